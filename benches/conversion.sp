@@ -1,0 +1,76 @@
+Artsig whole-circuit conversion with the logic co-simulated
+
+* OPTIONS
+.include header.spice
+.include cells.spice
+.include @PDK_ROOT@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include circuits/artsig.sp
+
+* PARAMETERS
+.param vin=@VIN@
+.param tperiod=500n
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vref_source vref_board 0 1.5
+rref vref_board vref 10
+cref vref 0 100n
+
+* INPUT
+* Source impedance and pin capacitance of the multiplexed channel.
+vin_source vin_board 0 {vin}
+rin vin_board vin 1k
+cin vin 0 10p
+
+* CLOCK
+* Low first, so that the first falling edge after reset starts the conversion.
+vclk clk_source 0 pulse(0 {vddd} {tperiod/2} 1n 1n {tperiod/2 - 1n} {tperiod})
+xclk_buffer clk clk_source vddd 0 sg13g2_buf_4
+vreset reset_source 0 pwl(0 {vddd} 5n {vddd} 6n 0 100n 0 101n {vddd})
+
+* LOGIC
+abridge_in [clk_source reset_source vddd bitl
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vddd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0]
++ [d_clk d_rst_n d_start d_bit
++ d_o16 d_o15 d_o14 d_o13 d_o12 d_o11 d_o10 d_o9 d_o8 d_o7 d_o6 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0
++ d_g15 d_g14 d_g13 d_g12 d_g11 d_g10 d_g9 d_g8 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0] to_logic
+.model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2}
+
+alogic [d_clk d_rst_n d_start d_bit
++ d_o16 d_o15 d_o14 d_o13 d_o12 d_o11 d_o10 d_o9 d_o8 d_o7 d_o6 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0
++ d_g15 d_g14 d_g13 d_g12 d_g11 d_g10 d_g9 d_g8 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0]
++ [d_r16 d_r15 d_r14 d_r13 d_r12 d_r11 d_r10 d_r9 d_r8 d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0
++ d_done d_busy d_mod_rst d_advance] artsig_logic
+.model artsig_logic d_cosim simulation="ivlng" sim_args=["@VVP@"]
+
+abridge_out [d_mod_rst d_done
++ d_r16 d_r15 d_r14 d_r13 d_r12 d_r11 d_r10 d_r9 d_r8 d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0]
++ [mod_rst done r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0] from_logic
+.model from_logic dac_bridge out_low=0 out_high={vddd} t_rise=200p t_fall=200p
+
+* RST reaches the clock generator through a kit buffer, as it leaves the logic.
+xrst_buffer rst mod_rst vddd 0 sg13g2_buf_1
+
+* DUT
+xdut vdd 0 vddd vref vin clk rst bitl y1p y1n y2p y2n artsig
+
+.control
+set num_threads=1
+save vdd#branch vref_source#branch y1p y1n y2p y2n done
++ r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
+tran 1n 128.9u
+meas tran idd_a avg vdd#branch from=0.75u to=128.75u
+meas tran iref_a avg vref_source#branch from=0.75u to=128.75u
+let y1 = v(y1p) - v(y1n)
+let y2 = v(y2p) - v(y2n)
+meas tran y1_max max y1 from=0.75u
+meas tran y1_min min y1 from=0.75u
+meas tran y2_max max y2 from=0.75u
+meas tran y2_min min y2 from=0.75u
+let last = length(done) - 1
+echo "done_level $&done[$&last]"
+echo "result_bits $&r16[$&last] $&r15[$&last] $&r14[$&last] $&r13[$&last] $&r12[$&last] $&r11[$&last] $&r10[$&last] $&r9[$&last] $&r8[$&last] $&r7[$&last] $&r6[$&last] $&r5[$&last] $&r4[$&last] $&r3[$&last] $&r2[$&last] $&r1[$&last] $&r0[$&last]"
+.endc
+.end

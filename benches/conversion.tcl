@@ -1,0 +1,71 @@
+# Runs benches/conversion.sp at the corner that signoff sets, and prints error_mv and idd_ma.
+# ARTSIG_VIN sets another input voltage (default 0.85 V, the mid-scale of the binding rows).
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib measure.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_VDDD} {
+    if {![info exists env($name)]} {
+        puts stderr "conversion: $name is not set; run this bench through signoff"
+        exit 2
+    }
+}
+set dir $env(SIGNOFF_DIR)
+set vddd $env(SIGNOFF_VDDD)
+set vin 0.85
+if {[info exists env(ARTSIG_VIN)]} {
+    set vin $env(ARTSIG_VIN)
+}
+
+# LOGIC
+set vvp [file join $dir artsig_logic.vvp]
+exec iverilog -g2012 -o $vvp [file join $root rtl artsig_logic.sv]
+
+# DECK
+set file [open [file join $root benches conversion.sp]]
+set deck [read $file]
+close $file
+set deck [string map [list @PDK_ROOT@ $env(PDK_ROOT) @VIN@ $vin @VVP@ $vvp] $deck]
+set file [open [file join $dir conversion.cir] w]
+puts -nonewline $file $deck
+close $file
+
+# RUN
+set started [clock milliseconds]
+cd $dir
+set status [catch {exec ngspice -b conversion.cir >& conversion.log < /dev/null} message]
+set file [open [file join $dir conversion.log]]
+set log [read $file]
+close $file
+if {$status} {
+    puts stderr "conversion: ngspice failed: $message"
+    exit 1
+}
+foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)failed}} {
+    if {[regexp -line $pattern $log line]} {
+        puts stderr "conversion: ngspice reported: $line"
+        exit 1
+    }
+}
+
+# FIGURES
+if {[catch {
+    set values [measure::values $log {idd_a iref_a y1_max y1_min y2_max y2_min}]
+    set done [measure::tagged $log done_level]
+    if {$done < 0.75 * $vddd} {
+        error "done is low at the end of the run, so the result is stale"
+    }
+    set code [measure::code [measure::tagged $log result_bits] $vddd]
+} message]} {
+    puts stderr "conversion: $message"
+    exit 1
+}
+
+set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+puts [format "input %.4f V, result code %d, ideal code %.2f, ngspice wall time %.0f s" \
+    $vin $code [measure::ideal_code $vin] $seconds]
+puts [format "peak y1 %.3f V and %.3f V, peak y2 %.3f V and %.3f V differential" \
+    [dict get $values y1_max] [dict get $values y1_min] [dict get $values y2_max] [dict get $values y2_min]]
+puts [format "VREF current %.3f uA" [expr {-1e6 * [dict get $values iref_a]}]]
+puts [format "error_mv = %.4f" [measure::error_mv $code $vin]]
+puts [format "idd_ma = %.4f" [expr {-1e3 * [dict get $values idd_a]}]]

@@ -1,0 +1,78 @@
+* CORE
+.subckt ota2_core vdd vss ibias inp inn outp outn cmc vbn
+
+* BIAS
+xmpb ibias ibias vdd vdd sg13_hv_pmos w=9u l=1.5u  $ 10 uA from the bias block
+xmpr1 vbn ibias vdd vdd sg13_hv_pmos w=4.5u l=1.5u  $ 5 uA bias branches
+xmnr vbn vbcn nr vss sg13_hv_nmos w=1.2u l=1u  $ cascoded diode, so the sinks copy at their own Vds
+xmnrb nr vbn vss vss sg13_hv_nmos w=3u l=2u
+xmpr2 vbcn ibias vdd vdd sg13_hv_pmos w=4.5u l=1.5u
+xmncb vbcn vbcn vss vss sg13_hv_nmos w=0.5u l=3u
+xmnr3 vbcp vbn vss vss sg13_hv_nmos w=3u l=2u
+xmpcb vbcp vbcp vdd vdd sg13_hv_pmos w=1u l=2u
+
+* INPUT PAIR
+xmt tail vbn vss vss sg13_hv_nmos w=30u l=2u  $ 50 uA
+xm1 fa inp tail vss sg13_hv_nmos w=25u l=1u ng=5
+xm2 fb inn tail vss sg13_hv_nmos w=25u l=1u ng=5
+
+* FOLDED CASCODE
+xmp1 fa ibias vdd vdd sg13_hv_pmos w=45u l=1.5u ng=3  $ 50 uA
+xmp2 fb ibias vdd vdd sg13_hv_pmos w=45u l=1.5u ng=3
+xmpc1 outn vbcp fa vdd sg13_hv_pmos w=30u l=1u ng=3
+xmpc2 outp vbcp fb vdd sg13_hv_pmos w=30u l=1u ng=3
+xmnc1 outn vbcn sa vss sg13_hv_nmos w=12u l=1u ng=2
+xmnc2 outp vbcn sb vss sg13_hv_nmos w=12u l=1u ng=2
+xmn1 sa cmc vss vss sg13_hv_nmos w=15u l=2u ng=2  $ 25 uA, gate driven by the CMFB
+xmn2 sb cmc vss vss sg13_hv_nmos w=15u l=2u ng=2
+
+* COMPENSATION
+xcc1 outp vss cap_cmim w=12u l=12u  $ 0.22 pF, margin for wiring
+xcc2 outn vss cap_cmim w=12u l=12u  $ 0.22 pF, margin for wiring
+.ends ota2_core
+
+* SWITCHED-CAPACITOR CMFB
+.subckt ota2_cmfb vdd vss vref vbn outp outn cmc p1 p1b p2 p2b
+xcsp outp cmc cap_cmim w=6u l=6u
+xcsn outn cmc cap_cmim w=6u l=6u
+
+* bank a: refreshed in p1, on the outputs in p2
+xcap xap yap cap_cmim w=6u l=6u
+xcan xan yan cap_cmim w=6u l=6u
+xsa1 xap vref p1 p1b vdd vss ota2_tg
+xsa2 xan vref p1 p1b vdd vss ota2_tg
+xsa3 yap vbn p1 vss ota2_ns
+xsa4 yan vbn p1 vss ota2_ns
+xsa5 xap outp p2 p2b vdd vss ota2_tg
+xsa6 xan outn p2 p2b vdd vss ota2_tg
+xsa7 yap cmc p2 vss ota2_ns
+xsa8 yan cmc p2 vss ota2_ns
+
+* bank b: refreshed in p2, on the outputs in p1
+xcbp xbp ybp cap_cmim w=6u l=6u
+xcbn xbn ybn cap_cmim w=6u l=6u
+xsb1 xbp vref p2 p2b vdd vss ota2_tg
+xsb2 xbn vref p2 p2b vdd vss ota2_tg
+xsb3 ybp vbn p2 vss ota2_ns
+xsb4 ybn vbn p2 vss ota2_ns
+xsb5 xbp outp p1 p1b vdd vss ota2_tg
+xsb6 xbn outn p1 p1b vdd vss ota2_tg
+xsb7 ybp cmc p1 vss ota2_ns
+xsb8 ybn cmc p1 vss ota2_ns
+.ends ota2_cmfb
+
+* SWITCHES
+.subckt ota2_tg a b on onb vdd vss
+xn a on b vss sg13_hv_nmos w=1u l=0.5u
+xp a onb b vdd sg13_hv_pmos w=2u l=0.5u
+.ends ota2_tg
+
+.subckt ota2_ns a b on vss
+xn a on b vss sg13_hv_nmos w=1u l=0.5u
+.ends ota2_ns
+
+* OTA
+.subckt ota2 vdd vss vref ibias inp inn outp outn p1 p1b p2 p2b
+xcore vdd vss ibias inp inn outp outn cmc vbn ota2_core
+xcmfb vdd vss vref vbn outp outn cmc p1 p1b p2 p2b ota2_cmfb
+.ends ota2

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by reading and arithmetic, with an ideal model of the modulator equations, and reported only faults that they could show with a failing case. No circuit was simulated in the review. A second reading of the plan added three cases (rows 8 to 10). No requirement was eased for any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 9 30 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - The comparator evaluated the stale y2 in cycle 0 while the reset phase set its SR latch. With a negative stale y2 the reset input outlasts the set, so the DAC applies v[0] = -1 while the logic counts +1. The result is 514 codes (23.6 mV) off at every input.
+     - blocking
+     - The StrongARM is clocked by p1c = p1 and not RSTp2, so in cycle 0 the set is the latch's only input. RST passes a latch in the clock generator that is transparent only in p2, so p1r and p1c cannot glitch where p1 lags CLK. The logic samples BIT in cycle 0 like in every other cycle.
+     - Bench latch (clock generator and comparator through a reset cycle with y2 held at -0.5 V, 0 and +0.5 V), row latch_race of the project's configuration. The conversion rows at every corner.
+   * - 2
+     - The whole-circuit conversion costs 36 to 46 CPU-min a corner at the measured rate of 17 CPU-s per simulated us for 240 switching MOSFETs. That passes the default 30-minute run limit, and all corners with samples and faults pass 120 minutes on a 2-core machine.
+     - blocking
+     - The conversion deck holds at most about 220 MOSFETs outside the kit's stdcell buffers, has few edge times per cycle, starts from the operating point, and saves only the nodes that it measures. Its bench has a 60-minute limit. Model samples are 5 a corner, and planted circuit faults target block benches.
+     - The 10-cycle slice timing and the CPU time of every bench, in the README with the run that made them, and the duration of the CI run.
+   * - 3
+     - With b1 = a1 = 1/3 the first integrator peaks at 1.28 V differential (VREF +- 0.64 V an output) near 0.2 and 1.5 V, beyond the 1.2 V swing budget.
+     - serious
+     - Ci1 is 100 units, so b1 = a1 = 0.3. Integrator 2 uses Cs2:Cd2:Ci2 = 10:6:20, which keeps a2 = 2 c1 a1. y1 then peaks at 1.15 V and y2 at 0.83 V, and the decimator is unchanged.
+     - Conversions at 0.2 V and 1.5 V at typical (make swing) record the peaks of y1 and y2. Bench steps compares each integrator step with the equations near the extremes.
+   * - 4
+     - beta f_unity = 7 MHz gives 173 ns of linear settling plus 30 ns of slewing, 203 ns against 200 ns, with nothing left for the second pole or the extracted wiring.
+     - minor
+     - The integration-phase loop needs beta f_unity >= 9 MHz at slow with every load attached.
+     - Bench settling at the slow corner, on the schematic now and on the extracted layout later.
+   * - 5
+     - Noise was missing from the trimmed error budget. The plan's own terms give 61 uV rms (0.18 mV at 3 sigma), and trim words from single conversions add 0.22 to 0.26 mV.
+     - minor
+     - Noise is carried at 0.25 mV and the trim averages 8 conversions at each trim point. The 0.5 mV stretch row needs lower noise or extended counting.
+     - Bench noise (an estimate from .noise) and the model bench, which is not built yet.
+   * - 6
+     - The VREF current was claimed to be independent of the signal, but the input top plates and the 17-unit group draw 1.72 uA at 0.2 V and 1.41 uA at 1.5 V.
+     - minor
+     - The claim is dropped. The datasheet reports the VREF current against VIN.
+     - The conversion bench prints the mean VREF current, and make swing prints it at 0.2 V and 1.5 V.
+   * - 7
+     - The offset budget counted OTA1 once, but its offset reaches the input through both Cs1 and Cd1, and capacitor and DAC-half mismatch add about 0.8 mV.
+     - minor
+     - OTA1 needs sigma <= 1.4 mV, which takes an input pair near 100 um^2 a device.
+     - Bench offset, 30 mismatch samples at typical.
+   * - 8
+     - A hub that switches channel on DONE corrupts the next back-to-back conversion. DONE rises with cycle 0 of the next conversion, so a hub on the same clock switches after cycle 0 has sampled the old channel. That sample weighs 255 of 32640, so a 1.3 V step costs 10.2 mV.
+     - serious
+     - The logic has an output advance that is high for cycle 255, whose input sample has no weight in the result. The input must have settled before CLK falls in cycle 0.
+     - The logic bench, which is not built yet, checks the advance pulse against the cycle count.
+   * - 9
+     - A model bench that trims again at each corner hides the drift of offset and gain after a production trim at 3.3 V and 27 C.
+     - serious
+     - The model bench is not built yet. Its description in the pending list carries the rule: trim words are derived at 3.3 V and 27 C for each process corner and mismatch sample, then kept at the corner's supply and temperature, and the trimmed budget gets a drift term.
+     - The model bench, when it is built.
+   * - 10
+     - A mid-scale conversion cannot see a swapped input branch or a clipping OTA, because at 0.85 V the input branches deliver no net charge and y1 stays small.
+     - serious
+     - Bench steps drives both integrators at 0.2 V and 1.5 V with the bit sequence of the ideal equations, which takes y1 and y2 to their extremes, and compares every step with the equations.
+     - Bench steps at every corner, row integrator_steps of the project's configuration.
