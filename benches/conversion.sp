@@ -24,13 +24,22 @@ rin vin_board vin 1k
 cin vin 0 10p
 
 * CLOCK
-* Low first, so that the first falling edge after reset starts the conversion.
-vclk clk_source 0 pulse(0 {vddd} {tperiod/2} 1n 1n {tperiod/2 - 1n} {tperiod})
+* High first, so that the operating point is taken in p1 with the integrators in reset. In
+* p2 an integrator has no DC feedback and the operating point fails. The RST latch of the
+* clock generator is opaque in p1, so the nodeset gives it the reset state that the logic
+* asserts at 5 ns anyway. The clock buffer gets its state in the same way, since the
+* operating point fails to find it on its own.
+vclk clk_source 0 pulse({vddd} 0 {tperiod/2} 1n 1n {tperiod/2 - 1n} {tperiod})
 xclk_buffer clk clk_source vddd 0 sg13g2_buf_4
 vreset reset_source 0 pwl(0 {vddd} 5n {vddd} 6n 0 100n 0 101n {vddd})
+.nodeset v(xdut.xclockgen.lq)=0 v(clk)={vddd} v(xclk_buffer.net1)=0
 
-* LOGIC
-abridge_in [clk_source reset_source vddd bitl
+* START
+* Start rises after eight idle cycles, in which the logic holds RST and the SC CMFB of both
+* OTAs settles from the operating point, whose capacitor charges are arbitrary.
+vstart start 0 pwl(0 0 3.3u 0 3.301u {vddd})
+
+abridge_in [clk_source reset_source start bitl
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vddd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0]
 + [d_clk d_rst_n d_start d_bit
@@ -60,17 +69,24 @@ xdut vdd 0 vddd vref vin clk rst bitl y1p y1n y2p y2n artsig
 set num_threads=1
 save vdd#branch vref_source#branch y1p y1n y2p y2n done
 + r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
-tran 1n 128.9u
-meas tran idd_a avg vdd#branch from=0.75u to=128.75u
-meas tran iref_a avg vref_source#branch from=0.75u to=128.75u
+tran 1n @TSTOP@
+meas tran idd_a avg vdd#branch from=4u to=132u
+meas tran iref_a avg vref_source#branch from=4u to=132u
 let y1 = v(y1p) - v(y1n)
 let y2 = v(y2p) - v(y2n)
-meas tran y1_max max y1 from=0.75u
-meas tran y1_min min y1 from=0.75u
-meas tran y2_max max y2 from=0.75u
-meas tran y2_min min y2 from=0.75u
+meas tran y1_max max y1 from=4u
+meas tran y1_min min y1 from=4u
+meas tran y2_max max y2 from=4u
+meas tran y2_min min y2 from=4u
 let last = length(done) - 1
-echo "done_level $&done[$&last]"
-echo "result_bits $&r16[$&last] $&r15[$&last] $&r14[$&last] $&r13[$&last] $&r12[$&last] $&r11[$&last] $&r10[$&last] $&r9[$&last] $&r8[$&last] $&r7[$&last] $&r6[$&last] $&r5[$&last] $&r4[$&last] $&r3[$&last] $&r2[$&last] $&r1[$&last] $&r0[$&last]"
+let done_level = done[last]
+echo "done_level $&done_level"
+set bits = result_bits
+foreach bit r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
+  let level = $bit[last]
+  set bits = "$bits $&level"
+end
+echo $bits
+rusage time
 .endc
 .end

@@ -17,6 +17,15 @@ if {[info exists env(ARTSIG_VIN)]} {
     set vin $env(ARTSIG_VIN)
 }
 
+# The conversion starts at 4 us and its result is out at 132 us.
+# ARTSIG_CYCLES stops the run after that many cycles, to time a slice of the deck.
+set stop 132.15u
+set slice 0
+if {[info exists env(ARTSIG_CYCLES)]} {
+    set slice $env(ARTSIG_CYCLES)
+    set stop [format %.3fu [expr {4.0 + 0.5 * $slice}]]
+}
+
 # LOGIC
 set vvp [file join $dir artsig_logic.vvp]
 exec iverilog -g2012 -o $vvp [file join $root rtl artsig_logic.sv]
@@ -25,7 +34,7 @@ exec iverilog -g2012 -o $vvp [file join $root rtl artsig_logic.sv]
 set file [open [file join $root benches conversion.sp]]
 set deck [read $file]
 close $file
-set deck [string map [list @PDK_ROOT@ $env(PDK_ROOT) @VIN@ $vin @VVP@ $vvp] $deck]
+set deck [string map [list @PDK_ROOT@ $env(PDK_ROOT) @VIN@ $vin @VVP@ $vvp @TSTOP@ $stop] $deck]
 set file [open [file join $dir conversion.cir] w]
 puts -nonewline $file $deck
 close $file
@@ -37,15 +46,29 @@ set status [catch {exec ngspice -b conversion.cir >& conversion.log < /dev/null}
 set file [open [file join $dir conversion.log]]
 set log [read $file]
 close $file
+# ngspice's echo of a string variable leaves a pair of quotes in front of it.
+set log [string map {{""} {}} $log]
 if {$status} {
     puts stderr "conversion: ngspice failed: $message"
     exit 1
 }
-foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)failed}} {
+set patterns {{(?i)timestep too small} {(?i)simulation\(s\) aborted}}
+if {!$slice} {
+    lappend patterns {(?i)^\s*error} {(?i)failed}
+}
+foreach pattern $patterns {
     if {[regexp -line $pattern $log line]} {
         puts stderr "conversion: ngspice reported: $line"
         exit 1
     }
+}
+
+# SLICE
+# The measures of the whole conversion fail on a slice, so only the run itself is checked.
+if {$slice} {
+    regexp -line {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu
+    puts [format "slice of %d cycles: %.1f CPU-s, %.2f CPU-s per simulated us" $slice $cpu [expr {$cpu / (4.0 + 0.5 * $slice)}]]
+    exit 0
 }
 
 # FIGURES
