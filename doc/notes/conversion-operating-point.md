@@ -1,0 +1,15 @@
+# Operating point of the whole converter
+
+The first runs of the conversion deck stopped before the transient: gmin and source stepping failed, and the transient operating point ended with "timestep too small".
+
+## Cause
+
+The clock started low, so the operating point was taken in p2. In p2 an integrator has no DC feedback: Ci is open, the top plates float, and the OTA inputs are set by leakage only. The kit's clock buffer at the CLK pin also did not converge on its own.
+
+## Fix
+
+- The clock starts high, so the operating point is taken in p1 with the integrators shorted by p1r.
+- A nodeset gives the RST latch of the clock generator the reset state that the logic asserts 5 ns later, and gives the clock buffer its state.
+- Start rises after eight idle cycles. The logic holds RST in every idle cycle, and the SC CMFB of both OTAs settles from the arbitrary capacitor charges of the operating point (the outputs start near the upper rail).
+
+With these, the operating point converges without stepping, and the typical run reaches the result (1226 CPU-s for 132 us, schematic).
