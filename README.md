@@ -37,7 +37,9 @@ All figures are from the schematic, typical corner (tt, 3.3 V, 27 C), made by `s
 | conversion | supply current over a conversion | 0.386 mA (ngspice log) | at most 0.9 mA |
 | conversion | error of a 0.85 V conversion | not parsed yet | within 1 mV |
 
-The conversion deck took 1226 CPU-s (one thread) for 132 us at typical.
+The conversion deck took 1226 CPU-s (one thread) for 132 us at typical. That run ended with DONE high, but its result bits were lost to a print bug in the deck. The bug is fixed on a small deck, and the whole conversion has not been rerun since.
+
+`.ci/run` has not yet been run whole on a clean clone.
 
 ## Use
 
