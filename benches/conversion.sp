@@ -67,9 +67,12 @@ xdut vdd 0 vddd vref vin clk rst bitl y1p y1n y2p y2n artsig
 
 .control
 set num_threads=1
+set xtrtol=7
 save vdd#branch vref_source#branch y1p y1n y2p y2n done
 + r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
-tran 1n @TSTOP@
+* A 5 ns step limit and trtol restored to 7 (XSPICE devices cut it to 1) halve the time
+* points against a 1 ns limit.
+tran 1n @TSTOP@ 0 5n
 meas tran idd_a avg vdd#branch from=4u to=132u
 meas tran iref_a avg vref_source#branch from=4u to=132u
 let y1 = v(y1p) - v(y1n)
@@ -78,15 +81,27 @@ meas tran y1_max max y1 from=4u
 meas tran y1_min min y1 from=4u
 meas tran y2_max max y2 from=4u
 meas tran y2_min min y2 from=4u
-let last = length(done) - 1
-let done_level = done[last]
-echo "done_level $&done_level"
-set bits = result_bits
-foreach bit r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
-  let level = $bit[last]
-  set bits = "$bits $&level"
-end
-echo $bits
+
+* RESULT
+* Each level is measured under its own name, since strings built in a loop lose values.
+meas tran done_v find v(done) at=132.1u
+meas tran r16_v find v(r16) at=132.1u
+meas tran r15_v find v(r15) at=132.1u
+meas tran r14_v find v(r14) at=132.1u
+meas tran r13_v find v(r13) at=132.1u
+meas tran r12_v find v(r12) at=132.1u
+meas tran r11_v find v(r11) at=132.1u
+meas tran r10_v find v(r10) at=132.1u
+meas tran r9_v find v(r9) at=132.1u
+meas tran r8_v find v(r8) at=132.1u
+meas tran r7_v find v(r7) at=132.1u
+meas tran r6_v find v(r6) at=132.1u
+meas tran r5_v find v(r5) at=132.1u
+meas tran r4_v find v(r4) at=132.1u
+meas tran r3_v find v(r3) at=132.1u
+meas tran r2_v find v(r2) at=132.1u
+meas tran r1_v find v(r1) at=132.1u
+meas tran r0_v find v(r0) at=132.1u
 rusage time
 .endc
 .end

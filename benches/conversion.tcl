@@ -46,8 +46,6 @@ set status [catch {exec ngspice -b conversion.cir >& conversion.log < /dev/null}
 set file [open [file join $dir conversion.log]]
 set log [read $file]
 close $file
-# ngspice's echo of a string variable leaves a pair of quotes in front of it.
-set log [string map {{""} {}} $log]
 if {$status} {
     puts stderr "conversion: ngspice failed: $message"
     exit 1
@@ -72,13 +70,20 @@ if {$slice} {
 }
 
 # FIGURES
+set bits {}
+for {set index 16} {$index >= 0} {incr index -1} {
+    lappend bits r${index}_v
+}
 if {[catch {
-    set values [measure::values $log {idd_a iref_a y1_max y1_min y2_max y2_min}]
-    set done [measure::tagged $log done_level]
-    if {$done < 0.75 * $vddd} {
-        error "done is low at the end of the run, so the result is stale"
+    set values [measure::values $log [list idd_a iref_a y1_max y1_min y2_max y2_min done_v {*}$bits]]
+    if {[dict get $values done_v] < 0.75 * $vddd} {
+        error "done is low when the result is read, so the result is stale"
     }
-    set code [measure::code [measure::tagged $log result_bits] $vddd]
+    set levels {}
+    foreach bit $bits {
+        lappend levels [dict get $values $bit]
+    }
+    set code [measure::code $levels $vddd]
 } message]} {
     puts stderr "conversion: $message"
     exit 1

@@ -6,18 +6,90 @@
 xota vdd vss vref ibias2 gp gn outp outn p1 p1b p2 p2b ota2
 
 * SAMPLING CAPACITORS
-xcsp topp bp cap_cmim w=3u l=3u m=10
-xcsn topn bn cap_cmim w=3u l=3u m=10
+* Cs2 P, 10 units
+xcsp_1 topp bp cap_cmim w=3u l=3u
+xcsp_2 topp bp cap_cmim w=3u l=3u
+xcsp_3 topp bp cap_cmim w=3u l=3u
+xcsp_4 topp bp cap_cmim w=3u l=3u
+xcsp_5 topp bp cap_cmim w=3u l=3u
+xcsp_6 topp bp cap_cmim w=3u l=3u
+xcsp_7 topp bp cap_cmim w=3u l=3u
+xcsp_8 topp bp cap_cmim w=3u l=3u
+xcsp_9 topp bp cap_cmim w=3u l=3u
+xcsp_10 topp bp cap_cmim w=3u l=3u
+* Cs2 N, 10 units
+xcsn_1 topn bn cap_cmim w=3u l=3u
+xcsn_2 topn bn cap_cmim w=3u l=3u
+xcsn_3 topn bn cap_cmim w=3u l=3u
+xcsn_4 topn bn cap_cmim w=3u l=3u
+xcsn_5 topn bn cap_cmim w=3u l=3u
+xcsn_6 topn bn cap_cmim w=3u l=3u
+xcsn_7 topn bn cap_cmim w=3u l=3u
+xcsn_8 topn bn cap_cmim w=3u l=3u
+xcsn_9 topn bn cap_cmim w=3u l=3u
+xcsn_10 topn bn cap_cmim w=3u l=3u
 
 * DAC HALVES
-xcdpa topp dpa cap_cmim w=3u l=3u m=3
-xcdpb topp dpb cap_cmim w=3u l=3u m=3
-xcdna topn dna cap_cmim w=3u l=3u m=3
-xcdnb topn dnb cap_cmim w=3u l=3u m=3
+* Cd2 P, half a
+xcdpa_1 topp dpa cap_cmim w=3u l=3u
+xcdpa_2 topp dpa cap_cmim w=3u l=3u
+xcdpa_3 topp dpa cap_cmim w=3u l=3u
+* Cd2 P, half b
+xcdpb_1 topp dpb cap_cmim w=3u l=3u
+xcdpb_2 topp dpb cap_cmim w=3u l=3u
+xcdpb_3 topp dpb cap_cmim w=3u l=3u
+* Cd2 N, half a
+xcdna_1 topn dna cap_cmim w=3u l=3u
+xcdna_2 topn dna cap_cmim w=3u l=3u
+xcdna_3 topn dna cap_cmim w=3u l=3u
+* Cd2 N, half b
+xcdnb_1 topn dnb cap_cmim w=3u l=3u
+xcdnb_2 topn dnb cap_cmim w=3u l=3u
+xcdnb_3 topn dnb cap_cmim w=3u l=3u
 
 * INTEGRATING CAPACITORS
-xcip gn outp cap_cmim w=3u l=3u m=20
-xcin gp outn cap_cmim w=3u l=3u m=20
+* Ci2 P, 20 units
+xcip_1 gn outp cap_cmim w=3u l=3u
+xcip_2 gn outp cap_cmim w=3u l=3u
+xcip_3 gn outp cap_cmim w=3u l=3u
+xcip_4 gn outp cap_cmim w=3u l=3u
+xcip_5 gn outp cap_cmim w=3u l=3u
+xcip_6 gn outp cap_cmim w=3u l=3u
+xcip_7 gn outp cap_cmim w=3u l=3u
+xcip_8 gn outp cap_cmim w=3u l=3u
+xcip_9 gn outp cap_cmim w=3u l=3u
+xcip_10 gn outp cap_cmim w=3u l=3u
+xcip_11 gn outp cap_cmim w=3u l=3u
+xcip_12 gn outp cap_cmim w=3u l=3u
+xcip_13 gn outp cap_cmim w=3u l=3u
+xcip_14 gn outp cap_cmim w=3u l=3u
+xcip_15 gn outp cap_cmim w=3u l=3u
+xcip_16 gn outp cap_cmim w=3u l=3u
+xcip_17 gn outp cap_cmim w=3u l=3u
+xcip_18 gn outp cap_cmim w=3u l=3u
+xcip_19 gn outp cap_cmim w=3u l=3u
+xcip_20 gn outp cap_cmim w=3u l=3u
+* Ci2 N, 20 units
+xcin_1 gp outn cap_cmim w=3u l=3u
+xcin_2 gp outn cap_cmim w=3u l=3u
+xcin_3 gp outn cap_cmim w=3u l=3u
+xcin_4 gp outn cap_cmim w=3u l=3u
+xcin_5 gp outn cap_cmim w=3u l=3u
+xcin_6 gp outn cap_cmim w=3u l=3u
+xcin_7 gp outn cap_cmim w=3u l=3u
+xcin_8 gp outn cap_cmim w=3u l=3u
+xcin_9 gp outn cap_cmim w=3u l=3u
+xcin_10 gp outn cap_cmim w=3u l=3u
+xcin_11 gp outn cap_cmim w=3u l=3u
+xcin_12 gp outn cap_cmim w=3u l=3u
+xcin_13 gp outn cap_cmim w=3u l=3u
+xcin_14 gp outn cap_cmim w=3u l=3u
+xcin_15 gp outn cap_cmim w=3u l=3u
+xcin_16 gp outn cap_cmim w=3u l=3u
+xcin_17 gp outn cap_cmim w=3u l=3u
+xcin_18 gp outn cap_cmim w=3u l=3u
+xcin_19 gp outn cap_cmim w=3u l=3u
+xcin_20 gp outn cap_cmim w=3u l=3u
 
 * SAMPLING SWITCHES
 xm1 bp p1d inp vss sg13_hv_nmos w=1u l=0.45u     $ y1 swings 0.9 to 2.1 V, so transmission gates

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by reading and arithmetic, with an ideal model of the modulator equations, and reported only faults that they could show with a failing case. No circuit was simulated in the review. A second reading of the plan added three cases (rows 8 to 10). No requirement was eased for any fix.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by reading and arithmetic, with an ideal model of the modulator equations, and reported only faults that they could show with a failing case. No circuit was simulated in the review. A later review of one change to the plan (the advance output and the idle cycles of the common-mode feedback) added rows 8 and 9, and a second reading of the plan added rows 10 to 12. No requirement was eased for any fix.
 
 .. list-table::
    :header-rows: 1
@@ -48,16 +48,26 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - OTA1 needs sigma <= 1.4 mV, which takes an input pair near 100 um^2 a device.
      - Bench offset, 30 mismatch samples at typical.
    * - 8
+     - A hub that ties START high and releases rst_n as CLK starts gets one idle cycle before cycle 0, while the switched-capacitor CMFB of the OTAs may still hold its outputs near a rail. Every early cycle that the first integrator does not transfer costs about 255/32640 of 1.5 V (11.7 mV at 0.85 V).
+     - serious
+     - After rst_n is released the logic keeps busy low and RST asserted for the idle count that the CMFB start-up bench shows at the worst corner, from either rail, whatever START does. rst_n must be asserted across any clock stop. Not built yet: the CMFB start-up bench and the idle count in the logic are open items in the pending list.
+     - The CMFB start-up row and the logic bench, both not built yet.
+   * - 9
+     - At the slow corner a cycle of the conversion deck costs about 7.4 CPU-s, so 33 idle cycles would add 240 CPU-s to a run.
+     - minor
+     - The conversion deck starts from the operating point and runs eight idle cycles before START rises. Its CPU time is measured with them.
+     - CPU time of the conversion in the README.
+   * - 10
      - A hub that switches channel on DONE corrupts the next back-to-back conversion. DONE rises with cycle 0 of the next conversion, so a hub on the same clock switches after cycle 0 has sampled the old channel. That sample weighs 255 of 32640, so a 1.3 V step costs 10.2 mV.
      - serious
      - The logic has an output advance that is high for cycle 255, whose input sample has no weight in the result. The input must have settled before CLK falls in cycle 0.
      - The logic bench, which is not built yet, checks the advance pulse against the cycle count.
-   * - 9
+   * - 11
      - A model bench that trims again at each corner hides the drift of offset and gain after a production trim at 3.3 V and 27 C.
      - serious
      - The model bench is not built yet. Its description in the pending list carries the rule: trim words are derived at 3.3 V and 27 C for each process corner and mismatch sample, then kept at the corner's supply and temperature, and the trimmed budget gets a drift term.
      - The model bench, when it is built.
-   * - 10
+   * - 12
      - A mid-scale conversion cannot see a swapped input branch or a clipping OTA, because at 0.85 V the input branches deliver no net charge and y1 stays small.
      - serious
      - Bench steps drives both integrators at 0.2 V and 1.5 V with the bit sequence of the ideal equations, which takes y1 and y2 to their extremes, and compares every step with the equations.

@@ -38,30 +38,27 @@ test code-threshold {levels near the rails still decode at 1.08 V} -body {
     measure::code [list {*}[lrepeat 15 0.05] 1.03 0.04] 1.08
 } -result 2
 
-# WORST PICK, BOTH ORDERS
-test worst-first {a larger negative value wins over a smaller positive one} -body {
-    measure::worst {-0.8 0.3}
-} -result -0.8
-
-test worst-second {and in the other order} -body {
-    measure::worst {0.3 -0.8}
-} -result -0.8
-
 # PARSING
 set log "
 Doing analysis at TEMP = 27.000000
 idd_a               =  -4.512000e-04 from=  7.500000e-07 to=  1.287500e-04
 iref_a              =  -1.600000e-06 from=  7.500000e-07 to=  1.287500e-04
-done_level 1.2
-result_bits 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1.2 0
+r2_v                =  1.198000e+00
+r1_v                =  4.100000e-03
+r0_v                =  1.200000e+00
 "
 test values-parse {meas lines give their values} -body {
     dict get [measure::values $log {idd_a iref_a}] idd_a
 } -result -4.512000e-04
 
-test tagged-parse {a tagged line gives its words} -body {
-    measure::code [measure::tagged $log result_bits] 1.2
-} -result 2
+test bits-parse {bit measures in the order asked for decode as 5} -body {
+    set values [measure::values $log {r2_v r1_v r0_v}]
+    set levels [lrepeat 14 0.0]
+    foreach bit {r2_v r1_v r0_v} {
+        lappend levels [dict get $values $bit]
+    }
+    measure::code $levels 1.2
+} -result 5
 
 # MISSING OR GARBLED INPUT
 test values-missing {a missing measure fails} -body {
@@ -76,9 +73,9 @@ test values-twice {a measure printed twice fails} -body {
     measure::values "idd_a = 1\nidd_a = 2\n" {idd_a}
 } -returnCodes error -result {idd_a is printed twice}
 
-test tagged-missing {a missing tagged line fails} -body {
-    measure::tagged "nothing here" result_bits
-} -returnCodes error -match glob -result {expected one line*}
+test values-failed-measure {a measure that ngspice reports as failed is missing} -body {
+    measure::values "r0_v                failed\n" {r0_v}
+} -returnCodes error -result {no value for r0_v}
 
 test code-short {too few bits fail} -body {
     measure::code [lrepeat 16 0.0] 1.2
@@ -91,9 +88,5 @@ test code-undecided {a bit at mid-supply fails} -body {
 test code-garbled {a bit that is not a number fails} -body {
     measure::code [list {*}[lrepeat 16 0.0] nan] 1.2
 } -returnCodes error -match glob -result {result bit is not a number*}
-
-test worst-empty {an empty list fails} -body {
-    measure::worst {}
-} -returnCodes error -result {no numbers to pick a worst from}
 
 cleanupTests

@@ -36,15 +36,6 @@ proc measure::values {text names} {
     return $found
 }
 
-# The words that follow a tag at the start of a line, from the one line that has it.
-proc measure::tagged {text tag} {
-    set hits [regexp -all -inline -line "^$tag\\s+(.*)\$" $text]
-    if {[llength $hits] != 2} {
-        error "expected one line '$tag', found [expr {[llength $hits] / 2}]"
-    }
-    return [string trim [lindex $hits 1]]
-}
-
 # Signed result code from bit voltages, most significant bit first.
 proc measure::code {voltages supply} {
     variable result_bits
@@ -79,18 +70,4 @@ proc measure::error_mv {code vin} {
     variable vref
     variable full_code
     return [expr {($code - [ideal_code $vin]) * $vref / $full_code * 1000.0}]
-}
-
-# Largest magnitude of a list, keeping its sign.
-proc measure::worst {numbers} {
-    if {[llength $numbers] == 0} {
-        error "no numbers to pick a worst from"
-    }
-    set worst [lindex $numbers 0]
-    foreach number $numbers {
-        if {abs($number) > abs($worst)} {
-            set worst $number
-        }
-    }
-    return $worst
 }
