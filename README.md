@@ -17,29 +17,58 @@ The 0.85 V mid-scale is made by capacitor ratio (17 units on VREF and 13 on VSS 
 
 ## Results
 
-All figures are from the schematic, typical corner (tt, 3.3 V, 27 C), made by `signoff sim signoff/artsig.toml BENCH --corner typical` in this state of the project. The slow and fast corners have not been run yet.
+The figures below come from the schematic, with estimated wire loads and no extracted layout. The corner figures were printed by `.ci/run` on a clean clone on 8 cores, the run that `signoff run signoff/artsig.toml` made there. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C.
 
-| bench | figure | value | specification |
+| bench | figure | typical | slow | fast | specification |
+|---|---|---|---|---|---|
+| conversion | error of an untrimmed 0.85 V conversion | 0 mV | 0 mV | 0.09 mV | within 1 mV at typical, 2 mV at every corner |
+| conversion | mean current from the 3.3 V supply | 0.386 mA | 0.302 mA | 0.524 mA | at most 0.9 mA at typical |
+| conversion | mean VREF current | 1.88 uA | 2.06 uA | 1.70 uA | reported |
+| ota1 | DC gain, hold phase | 87.9 dB | 87.4 dB | 88.1 dB | at least 60 dB |
+| ota1 | phase margin, hold phase | 77.8 deg | 79.3 deg | 76.3 deg | at least 55 deg |
+| ota1 | CM loop phase margin | 88.5 deg | 88.3 deg | 88.7 deg | at least 45 deg |
+| ota2 | phase margin, hold phase | 74.9 deg | 76.3 deg | 73.6 deg | at least 55 deg |
+| ota2 | CM loop phase margin | 84.5 deg | 84.5 deg | 84.4 deg | at least 45 deg |
+| startup | settling after a 1 us / 100 us supply ramp | 0.004 / 0 us | 0.012 / 0 us | 0 / 0 us | at most 20 us |
+| settling | integrator1 to 0.05 % | | 59.4 ns | | at most 200 ns at slow, on the extracted layout (not drawn yet) |
+| noise | one conversion, estimated from .noise | 25.3 uV | 22.8 uV | 28.3 uV | under 100 uV (stretch) |
+| offset | integrator1 input-referred, 30 mismatch samples | -4.86 to 4.29 mV | | | within 10 mV |
+| latch | lowest bit in p2 of cycle 0, y2 at -0.5, 0, +0.5 V | 3.30 V | 3.00 V | 3.60 V | at least 2.7 V (own row) |
+| latch | highest p1c in cycle 0 | 0.025 V | 0.024 V | 0.026 V | at most 0.3 V (own row) |
+| clocks | non-overlap gaps | 3.06, 3.09 ns | 3.60, 3.63 ns | 2.76, 2.80 ns | at least 1 ns (own row) |
+| steps | worst integrator1 step against the equations, input-referred | 0.67 mV | 0.39 mV | 1.31 mV | at most 2 mV (own row) |
+| steps | sign of the input gain | +1 | +1 | +1 | +1 (own row) |
+
+The noise and steps decks reached their operating point only through ngspice's transient fallback, which signoff notes in the run. The noise figure is therefore an estimate on an operating point that is not proven. The model rows, the logic bench and reset test and the flow are not built yet, so they stand open in signoff/pending, and the sign-off ends SIGNOFF OPEN.
+
+### Swing
+
+`make swing` ran the conversion at the ends of the input range at typical (schematic, `ARTSIG_VIN=0.2` and `1.5` with `signoff sim signoff/artsig.toml conversion --corner typical`). The peaks are the extremes of the differential outputs over the whole run, edge spikes included, against a budget of 1.2 V.
+
+| input | code (ideal) | error | peak y1 | peak y2 | VREF current |
+|---|---|---|---|---|---|
+| 0.2 V | -14148 (-14144) | -0.18 mV | 0.478 / -1.138 V | 0.459 / -0.808 V | 2.04 uA |
+| 0.85 V | 0 (0) | 0 mV | 0.570 / -0.550 V | 0.469 / -0.469 V | 1.88 uA |
+| 1.5 V | 14148 (14144) | +0.18 mV | 1.188 / -0.555 V | 0.860 / -0.471 V | 1.72 uA |
+
+### CPU time
+
+Each run is one ngspice thread. The conversion figures are ngspice's own analysis time. The other figures are the time from each run's deck to its log in the CI run above, where eight runs shared the machine, so they are wall times of one thread under load.
+
+| bench | typical | slow | fast |
 |---|---|---|---|
-| ota1 | DC gain, hold phase | 87.9 dB | at least 60 dB |
-| ota1 | phase margin, hold phase | 77.8 deg | at least 55 deg |
-| ota1 | CM loop phase margin | 88.5 deg | at least 45 deg |
-| ota2 | phase margin | 74.9 deg | at least 55 deg |
-| ota2 | CM loop phase margin | 84.5 deg | at least 45 deg |
-| startup | settling after a 1 us ramp | 0.004 us | at most 20 us |
-| settling | integrator1, 0.05 % | 46 ns | at most 200 ns (slow, extracted: not run) |
-| noise | one conversion, estimated from .noise | 25 uV | under 100 uV (stretch) |
-| offset | 30 mismatch samples | -10.80 to 9.28 mV | within 10 mV: missed, see doc/notes |
-| latch | bit in p2 of cycle 0, y2 at -0.5, 0, +0.5 V | at least 3.30 V | at least 2.7 V (own row) |
-| latch | p1c in cycle 0 | at most 0.025 V | at most 0.3 V (own row) |
-| clocks | non-overlap gaps | 3.06 and 3.09 ns | at least 1 ns (own row) |
-| steps | worst integrator1 step against the equations | 0.67 mV input-referred | at most 2 mV (own row) |
-| conversion | supply current over a conversion | 0.386 mA (ngspice log) | at most 0.9 mA |
-| conversion | error of a 0.85 V conversion | not parsed yet | within 1 mV |
+| conversion | 1399 s | 1876 s | 1364 s |
+| steps | 312 s | 410 s | 309 s |
+| settling | | 204 s | |
+| latch | 91 s | 88 s | 108 s |
+| clocks | 52 s | 40 s | 34 s |
+| offset | 17 to 39 s a sample, 30 samples | | |
+| noise | 6 s | 4 s | 3 s |
+| startup, 1 us / 100 us ramp | 3 / 6 s | 6 / 5 s | 4 / 7 s |
+| ota1 | 1 s | 1 s | 1 s |
+| ota2 | 1 s | 1 s | 2 s |
 
-The conversion deck took 1226 CPU-s (one thread) for 132 us at typical. That run ended with DONE high, but its result bits were lost to a print bug in the deck. The bug is fixed on a small deck, and the whole conversion has not been rerun since.
-
-`.ci/run` has not yet been run whole on a clean clone.
+A 10-cycle slice of the conversion deck (`ARTSIG_CYCLES=10`, the operating point, eight idle cycles and ten conversion cycles) took 124 CPU-s at typical. The slow conversion is 76 s over the plan's 30 CPU-min budget in the CI run. The whole CI run took 31 minutes on 8 cores and 117 CPU-min. doc/notes/ has the cause and the settings that were tried.
 
 ## Use
 
@@ -51,3 +80,5 @@ Sign-off needs `signoff`, which is installed on every machine of the project. On
 | `make test` | runs the tests of the project's measurement scripts |
 
 `make swing` runs the conversion at 0.2 and 1.5 V. CI is `.ci/run`.
+
+The logic does not yet hold the idle cycles that the common-mode feedback of both OTAs needs after power-up or a clock start. Until it does, START must stay low for at least eight clock cycles after rst_n is released, as in the conversion deck, and rst_n must be asserted across any clock stop.

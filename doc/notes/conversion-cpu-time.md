@@ -10,7 +10,7 @@ ngspice also cuts trtol from 7 to 1 when a deck holds XSPICE devices (the bridge
 
 ## Fix
 
-The deck sets `xtrtol=7` and a 5 ns step limit (`tran 1n TSTOP 0 5n`). A third setting, a 10 ns limit, was timed on the slice but not run through a whole conversion, so it is not used.
+The deck sets `xtrtol=7` and a 5 ns step limit (`tran 1n TSTOP 0 5n`). A 10 ns limit was faster on the slice, but whole conversions with it stopped with "timestep too small" at a CLK rise: at 23.75 us (1.5 V, typical), 33.75 us (0.85 V, slow) and 58.75 us (0.2 V, typical). The stiffness sits in the CLK up-shifter of the clock generator, so that limit is not used.
 
 | 10-cycle slice at typical, one thread | accepted / rejected time points | CPU-s |
 |---|---|---|
@@ -22,12 +22,12 @@ The slice was run as `ARTSIG_CYCLES=10 signoff sim signoff/artsig.toml conversio
 
 ## Result
 
-Whole conversions at 0.85 V on the schematic with every capacitor unit its own instance, each `signoff sim signoff/artsig.toml conversion --corner CORNER` with four to five such runs sharing the machine:
+Whole conversions at 0.85 V on the schematic with every capacitor unit its own instance. The column signoff sim is `signoff sim signoff/artsig.toml conversion --corner CORNER`, with four to five such runs sharing the machine. The column CI run is the run of `.ci/run` on a clean clone on 8 cores, with every bench of the sign-off sharing them.
 
-| corner | CPU-s (ngspice) | code | error |
-|---|---|---|---|
-| typical | 1305 | 0 | 0 mV |
-| slow | 1735 | 0 | 0 mV |
-| fast | 1275 | 2 | 0.09 mV |
+| corner | code | error | CPU-s, signoff sim | CPU-s, CI run |
+|---|---|---|---|---|
+| typical | 0 | 0 mV | 1305 | 1399 |
+| slow | 0 | 0 mV | 1735 | 1876 |
+| fast | 2 | 0.09 mV | 1275 | 1364 |
 
-Every corner is under the 30 CPU-min budget, the slow one by only 65 s. The idle cycles before START (eight, from the operating point) are included. Extracting integrator1 will add wiring nodes, so the deck needs more headroom before then.
+The CPU-s are ngspice's own analysis time and include the eight idle cycles before START. The slow corner is over the 30 CPU-min budget in the CI run, by 76 s, and just under it when fewer runs share the machine. It stays inside the bench's 60-minute limit, and the whole CI run took 31 min on 8 cores. We have not found a setting that cuts the time points further without a stall at the CLK up-shifter. That shifter, and fewer distinct edge times a cycle, are where the deck must gain before integrator1 is extracted, because extraction adds wiring nodes.
