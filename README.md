@@ -17,7 +17,7 @@ The 0.85 V mid-scale is made by capacitor ratio (17 units on VREF and 13 on VSS 
 
 ## Results
 
-The figures below come from the schematic, with estimated wire loads and no extracted layout. The corner figures were printed by `.ci/run` on a clean clone on 8 cores, the run that `signoff run signoff/artsig.toml` made there. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C.
+The figures below come from the schematic, with estimated wire loads and no extracted layout. The corner figures were printed by `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone on 8 cores. Two such runs of this state of the circuits printed the same figures. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C.
 
 | bench | figure | typical | slow | fast | specification |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The noise and steps decks reached their operating point only through ngspice's t
 
 ### CPU time
 
-Each run is one ngspice thread. The conversion figures are ngspice's own analysis time. The other figures are the time from each run's deck to its log in the CI run above, where eight runs shared the machine, so they are wall times of one thread under load.
+Each run is one ngspice thread. The conversion figures are ngspice's own analysis time in the first CI run (1336, 1801 and 1309 s in the second). The other figures are the time from each run's deck to its log in the first CI run, where eight runs shared the machine, so they are wall times of one thread under load.
 
 | bench | typical | slow | fast |
 |---|---|---|---|
@@ -68,7 +68,7 @@ Each run is one ngspice thread. The conversion figures are ngspice's own analysi
 | ota1 | 1 s | 1 s | 1 s |
 | ota2 | 1 s | 1 s | 2 s |
 
-A 10-cycle slice of the conversion deck (`ARTSIG_CYCLES=10`, the operating point, eight idle cycles and ten conversion cycles) took 124 CPU-s at typical. The slow conversion is 76 s over the plan's 30 CPU-min budget in the CI run. The whole CI run took 31 minutes on 8 cores and 117 CPU-min. doc/notes/ has the cause and the settings that were tried.
+A 10-cycle slice of the conversion deck (`ARTSIG_CYCLES=10`, the operating point, eight idle cycles and ten conversion cycles) took 124 CPU-s at typical. The slow conversion is over the plan's 30 CPU-min budget in both CI runs, by 76 s and by 1 s. A whole CI run took 30 to 31 minutes on 8 cores and 117 CPU-min. doc/notes/ has the cause and the settings that were tried.
 
 ## Use
 

@@ -22,12 +22,12 @@ The slice was run as `ARTSIG_CYCLES=10 signoff sim signoff/artsig.toml conversio
 
 ## Result
 
-Whole conversions at 0.85 V on the schematic with every capacitor unit its own instance. The column signoff sim is `signoff sim signoff/artsig.toml conversion --corner CORNER`, with four to five such runs sharing the machine. The column CI run is the run of `.ci/run` on a clean clone on 8 cores, with every bench of the sign-off sharing them.
+Whole conversions at 0.85 V on the schematic with every capacitor unit its own instance. The column signoff sim is `signoff sim signoff/artsig.toml conversion --corner CORNER`, with four to five such runs sharing the machine. The columns CI run are two runs of `.ci/run`, each on a clean clone on 8 cores with every bench of the sign-off sharing them. The second run differs from the first only in the pending list and the documents.
 
-| corner | code | error | CPU-s, signoff sim | CPU-s, CI run |
-|---|---|---|---|---|
-| typical | 0 | 0 mV | 1305 | 1399 |
-| slow | 0 | 0 mV | 1735 | 1876 |
-| fast | 2 | 0.09 mV | 1275 | 1364 |
+| corner | code | error | CPU-s, signoff sim | CPU-s, first CI run | CPU-s, second CI run |
+|---|---|---|---|---|---|
+| typical | 0 | 0 mV | 1305 | 1399 | 1336 |
+| slow | 0 | 0 mV | 1735 | 1876 | 1801 |
+| fast | 2 | 0.09 mV | 1275 | 1364 | 1309 |
 
-The CPU-s are ngspice's own analysis time and include the eight idle cycles before START. The slow corner is over the 30 CPU-min budget in the CI run, by 76 s, and just under it when fewer runs share the machine. It stays inside the bench's 60-minute limit, and the whole CI run took 31 min on 8 cores. We have not found a setting that cuts the time points further without a stall at the CLK up-shifter. That shifter, and fewer distinct edge times a cycle, are where the deck must gain before integrator1 is extracted, because extraction adds wiring nodes.
+The CPU-s are ngspice's own analysis time and include the eight idle cycles before START. The slow corner is over the 30 CPU-min budget in both CI runs, by 76 s and by 1 s, and just under it when fewer runs share the machine. It stays inside the bench's 60-minute limit, and the whole CI runs took 31 and 30 min on 8 cores. We have not found a setting that cuts the time points further without a stall at the CLK up-shifter. That shifter, and fewer distinct edge times a cycle, are where the deck must gain before integrator1 is extracted, because extraction adds wiring nodes.
