@@ -43,7 +43,7 @@ The noise and steps decks reached their operating point only through ngspice's t
 
 ### Swing
 
-`make swing` ran the conversion at the ends of the input range at typical (schematic, `ARTSIG_VIN=0.2` and `1.5` with `signoff sim signoff/artsig.toml conversion --corner typical`). The peaks are the extremes of the differential outputs over the whole run, edge spikes included, against a budget of 1.2 V.
+The conversion was run at the ends of the input range at typical on the schematic, by the commands that `make swing` runs (`ARTSIG_VIN=0.2` and `1.5` with `signoff sim signoff/artsig.toml conversion --corner typical`), each in its own clone. The 0.85 V line is the same command without ARTSIG_VIN. The peaks are the extremes of the differential outputs over the whole run, edge spikes included, against a budget of 1.2 V.
 
 | input | code (ideal) | error | peak y1 | peak y2 | VREF current |
 |---|---|---|---|---|---|
