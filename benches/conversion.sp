@@ -71,7 +71,7 @@ set xtrtol=7
 save vdd#branch vref_source#branch y1p y1n y2p y2n done
 + r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
 * trtol is restored to 7, since XSPICE devices cut it to 1 and nearly double the time points.
-* A step limit above 5 ns stalls at the CLK up-shifter with a time step too small.
+* A 10 ns step limit stopped at a CLK rise with a time step too small (CLK up-shifter).
 tran 1n @TSTOP@ 0 5n
 meas tran idd_a avg vdd#branch from=4u to=132u
 meas tran iref_a avg vref_source#branch from=4u to=132u
