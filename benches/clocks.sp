@@ -67,5 +67,6 @@ echo "bottom1_ns = $&bottom1_ns"
 echo "bottom2_ns = $&bottom2_ns"
 echo "clockgen_idd_ua = $&idd_ua"
 echo "clockgen_iddd_ua = $&iddd_ua"
+rusage time
 .endc
 .end

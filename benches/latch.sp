@@ -105,5 +105,6 @@ let comparator_idd_ua = -comparator_idd_a*1e6
 echo "decide_fall_ns = $&decide_fall_ns"
 echo "decide_rise_ns = $&decide_rise_ns"
 echo "comparator_idd_ua = $&comparator_idd_ua"
+rusage time
 .endc
 .end

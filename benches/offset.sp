@@ -77,6 +77,7 @@ let y1_drift_mv = 1000*(y1[9400]-y1[5400])
 let offset_mv = y1_drift_mv/(4*0.3)
 print y1_drift_mv
 print offset_mv
+rusage time
 .endc
 
 .end

@@ -165,6 +165,7 @@ ac dec 10 1 100
 let aol_swing_db = db((v(drvp) - v(drvn))/(v(inp) - v(inn)))
 meas ac gain_swing_db find aol_swing_db at=10
 print gain_swing_db
+rusage time
 .endc
 
 .end

@@ -40,6 +40,7 @@ let ibias1_ua = ifinal*1e6
 let ibias2_ua = ifinal2*1e6
 let idd_ua = -idd_final*1e6
 print settle_us ibias1_ua ibias2_ua idd_ua
+rusage time
 .endc
 
 .end
