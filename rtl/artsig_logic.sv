@@ -16,6 +16,9 @@ module artsig_logic (
 );
 
     localparam int unsigned CYCLES = 256;
+    // The SC CMFB of OTA1 takes 11 cycles from the supply rail at the fast corner, and one more is margin.
+    localparam int unsigned IDLE_CYCLES = 12;
+    localparam int unsigned IDLE_WIDTH = $clog2(IDLE_CYCLES + 1);
 
     // NEGATIVE EDGE: SEQUENCER AND DECIMATOR
     // Sampling at the falling edge reads the decision that the comparator made at the
@@ -27,6 +30,7 @@ module artsig_logic (
     logic               ready;    // raw holds a finished conversion
     logic signed [9:0]  vote;
     logic               last;
+    logic [IDLE_WIDTH-1:0] idle;  // idle cycles left after rst_n
 
     assign vote = bit_in ? 10'sd1 : -10'sd1;
     assign last = (cycle == 8'(CYCLES - 1));
@@ -40,11 +44,15 @@ module artsig_logic (
             ready   <= 1'b0;
             busy    <= 1'b0;
             mod_rst <= 1'b1;
+            idle    <= IDLE_WIDTH'(IDLE_CYCLES);
         end else begin
             ready <= 1'b0;
             if (!busy) begin
                 mod_rst <= 1'b1;
-                if (start) begin
+                // START is ignored until the idle count has run out, since a hub may tie it high.
+                if (idle != '0) begin
+                    idle <= idle - 1'b1;
+                end else if (start) begin
                     busy  <= 1'b1;
                     cycle <= '0;
                 end
