@@ -1,0 +1,97 @@
+* SC CMFB start-up of both OTAs from either rail, RST held
+
+* OPTIONS
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../circuits/artsig.sp
+
+* PARAMETERS
+.param tperiod=500n
+.param from_supply=0
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vref_source vref_board 0 1.5
+rref vref_board vref 10  $ board reference, as in the conversion deck
+cref vref 0 100n  $ board decoupling
+
+* INPUT
+vin_source vin_board 0 0.85
+rin vin_board vin 1k  $ multiplexed channel
+cin vin 0 10p  $ pin and multiplexer
+
+* CLOCK AND RESET
+* CLK starts high, so the operating point is taken in p1 with both integrators shorted. The RST
+* latch and the clock buffer get their states by nodeset, as in the conversion deck.
+vclk clk_source 0 pulse({vddd} 0 {tperiod/2} 1n 1n {tperiod/2 - 1n} {tperiod})
+xclk_buffer clk clk_source vddd 0 sg13g2_buf_4  $ same drive as the conversion deck
+vreset reset_source 0 {vddd}
+xrst_buffer rst reset_source vddd 0 sg13g2_buf_1  $ as mod_rst leaves the logic
+.nodeset v(xdut.xclockgen.lq)=0 v(clk)={vddd} v(xclk_buffer.net1)=0
+
+* DUT
+xdut vdd 0 vddd vref vin clk rst bitl y1p y1n y2p y2n artsig
+xbitl_load bitl 0 cap_cmim w=2.5u l=2.5u  $ adc_bridge input and its wire, about 10 fF
+
+* START STATE
+* The CMFB holds its state on capacitors only, so the gate of the current sinks can start at
+* either rail. Without uic the rest of the operating point is solved around it.
+.ic v(xdut.xintegrator1.xota.cmc)={from_supply*vdd} v(xdut.xintegrator2.xota.cmc)={from_supply*vdd}
+
+* MEASURE
+* The output common mode of each OTA is read 5 ns before every CLK rise, at the end of p2.
+* A count is the first cycle from which every later reading is within 20 mV of VREF. The run
+* has 24 cycles, and a count needs at least 8 settled readings behind it.
+.control
+set num_threads=1
+save y1p y1n y2p y2n vref xdut.xintegrator1.xota.cmc xdut.xintegrator2.xota.cmc
+tran 1n 12u 0 5n
+
+meas tran cmc1_start find v(xdut.xintegrator1.xota.cmc) at=1n
+meas tran cmc2_start find v(xdut.xintegrator2.xota.cmc) at=1n
+meas tran cmc1_end find v(xdut.xintegrator1.xota.cmc) at=11.995u
+meas tran cmc2_end find v(xdut.xintegrator2.xota.cmc) at=11.995u
+
+* END OF EACH CYCLE
+let cm1 = (v(y1p) + v(y1n))/2 - v(vref)
+let cm2 = (v(y2p) + v(y2n))/2 - v(vref)
+linearize cm1 cm2
+let cycles = 24
+let last1 = 0
+let last2 = 0
+let k = 1
+while k <= cycles
+  let index = 500*k - 5
+  if abs(cm1[index]) >= 0.02
+    let last1 = k
+  end
+  if abs(cm2[index]) >= 0.02
+    let last2 = k
+  end
+  let k = k + 1
+end
+let cm1_cycle1_mv = 1000*cm1[495]
+let cm2_cycle1_mv = 1000*cm2[495]
+let cm1_cycle4_mv = 1000*cm1[1995]
+let cm2_cycle4_mv = 1000*cm2[1995]
+let cm1_end_mv = 1000*cm1[500*cycles - 5]
+let cm2_end_mv = 1000*cm2[500*cycles - 5]
+print cm1_cycle1_mv cm2_cycle1_mv cm1_cycle4_mv cm2_cycle4_mv cm1_end_mv cm2_end_mv
+
+* SETTLED COUNTS
+* The figure is left out when either loop has not settled well inside the run.
+let ota1_cycles = last1 + 1
+let ota2_cycles = last2 + 1
+let idle_cycles = ota1_cycles
+if ota2_cycles > ota1_cycles
+  let idle_cycles = ota2_cycles
+end
+print ota1_cycles ota2_cycles
+if idle_cycles <= cycles - 8
+  print idle_cycles
+else
+  echo "the common mode has not settled within the run"
+end
+.endc
+
+.end
