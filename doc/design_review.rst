@@ -50,8 +50,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 8
      - A hub that ties START high and releases rst_n as CLK starts gets one idle cycle before cycle 0, while the switched-capacitor CMFB of the OTAs may still hold its outputs near a rail. Every early cycle that the first integrator does not transfer costs about 255/32640 of 1.5 V (11.7 mV at 0.85 V).
      - serious
-     - After rst_n is released the logic keeps busy low and RST asserted for the idle count that the CMFB start-up bench shows at the worst corner, from either rail, whatever START does. rst_n must be asserted across any clock stop. Not built yet: the CMFB start-up bench and the idle count in the logic are open items in the pending list.
-     - The CMFB start-up row and the logic bench, both not built yet.
+     - After rst_n is released the logic keeps busy low and RST asserted for 12 falling CLK edges, whatever START does. Bench cmfb starts the CMFB of both OTAs from either rail with RST held, and the slowest case (OTA1 from the supply rail at the fast corner, schematic) took 11 cycles, so the count carries one cycle of margin. rst_n must be asserted across any clock stop.
+     - Bench cmfb at every corner from both rails, row cmfb_idle_cycles of the project's configuration. The logic bench, not built yet, is to check the idle count after rst_n with START tied high.
    * - 9
      - At the slow corner a cycle of the conversion deck costs about 7.4 CPU-s, so 33 idle cycles would add 240 CPU-s to a run.
      - minor

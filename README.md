@@ -15,6 +15,8 @@ Artsig is an incremental second-order sigma-delta converter for IHP SG13G2. It c
 
 The 0.85 V mid-scale is made by capacitor ratio (17 units on VREF and 13 on VSS against 30 on VIN), so only VIN, VREF and VSS are switched. VIN must settle before CLK falls in cycle 0. The logic pulses ADVANCE at the rise of cycle 255, whose input sample has no weight, so a channel multiplexer can switch there.
 
+The switched-capacitor CMFB of both OTAs holds its state on capacitors only, so after power-up it may start anywhere between the rails. After rst_n is released the logic therefore holds RST and keeps BUSY low for 12 falling CLK edges, whatever START does, and the integrators are reset in every p1 meanwhile. START may be tied high, in which case the 13th falling edge starts the conversion. The slowest start on the schematic, from the supply rail at the fast corner, took 11 cycles. rst_n must be asserted across any clock stop.
+
 ## Results
 
 The figures below come from the schematic, with estimated wire loads and no extracted layout. The corner figures were printed by `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone on 8 cores. Two such runs of this state of the circuits printed the same figures. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C.
@@ -80,5 +82,3 @@ Sign-off needs `signoff`, which is installed on every machine of the project. On
 | `make test` | runs the tests of the project's measurement scripts |
 
 `make swing` runs the conversion at 0.2 and 1.5 V. CI is `.ci/run`.
-
-The logic does not yet hold the idle cycles that the common-mode feedback of both OTAs needs after power-up or a clock start. Until it does, START must stay low for at least eight clock cycles after rst_n is released, as in the conversion deck, and rst_n must be asserted across any clock stop.

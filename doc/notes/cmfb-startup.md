@@ -1,0 +1,35 @@
+# Start-up of the SC CMFB and the idle count
+
+The SC CMFB of OTA1 and OTA2 keeps its state on capacitors only, so after power-up or a clock stop the gate of the current sinks (cmc) can sit anywhere between the rails. The logic holds RST for a fixed number of cycles after rst_n, and the integrators are reset in every p1 while the CMFB settles.
+
+## Bench
+
+Bench cmfb holds the whole analog top level (bias, clock generator, both integrators and the comparator as their load) with RST asserted through a kit buffer. CLK runs at 2 MHz through a kit sg13g2_buf_4 and starts high, VIN is 0.85 V through 1 kOhm and 10 pF, and VREF comes through 10 Ohm with 100 nF. The cmc node of both OTAs is set to 0 V or to the supply for the operating point only, and everything else is solved around it.
+
+The output common mode of each OTA is read against VREF 5 ns before every CLK rise (end of p2), over 24 cycles. A count is the first cycle from which every later reading stays within 20 mV. The figure idle_cycles is the larger count of the two OTAs. The row cmfb_idle_cycles holds it to the 12 idle cycles of the logic.
+
+## Results
+
+Schematic with estimated wire loads. Each line was printed by `signoff sim signoff/artsig.toml cmfb --corner C --at from_supply=R`. The wall time is that of one ngspice thread on a shared machine.
+
+| corner | cmc start | OTA1 cycles | OTA2 cycles | idle_cycles | OTA1 CM at cycle 24 | OTA2 CM at cycle 24 | wall time |
+|---|---|---|---|---|---|---|---|
+| typical | 0 V | 6 | 4 | 6 | +7.7 mV | -14.2 mV | 100 s |
+| typical | 3.3 V | 10 | 7 | 10 | +7.7 mV | -14.2 mV | 108 s |
+| slow | 0 V | 6 | 4 | 6 | +6.5 mV | -11.0 mV | 142 s |
+| slow | 3.0 V | 9 | 6 | 9 | +6.5 mV | -11.0 mV | 142 s |
+| fast | 0 V | 6 | 4 | 6 | +8.8 mV | -18.9 mV | 103 s |
+| fast | 3.6 V | 11 | 9 | 11 | +8.8 mV | -18.9 mV | 85 s |
+
+The worst case is OTA1 started from the supply rail at the fast corner, 11 cycles. The logic enforces 12, which leaves one cycle of margin for a clock that starts in p2 or an rst_n that is released just before a falling edge.
+
+## Observations
+
+- From the supply rail the sinks pull both outputs of OTA1 to ground, and at the fast corner the common mode stays near -1.4 V for seven cycles while the CMFB banks walk cmc down. It then reaches the band in about four cycles (-935, -320, -77 and -13 mV at the ends of cycles 8 to 11). We have not separated the cause of the slow walk. The likely one is the gate capacitance of the OTA1 sinks (two devices of 60 um by 4 um) against the 8.5 um bank capacitors, which moves cmc by a small step each phase.
+- From 0 V the outputs start near the upper rail and both loops settle within 6 cycles at every corner.
+- OTA2 settles to a common mode 11 to 19 mV below VREF. At the fast corner this is within 1.1 mV of the 20 mV band, so the OTA2 count there is set by its slow approach to that offset rather than by the start. A larger offset at a crossing of the specification's ranges would leave OTA2 outside the band for good, and the bench would then print no figure.
+- A 40-cycle run of the same deck gave the same counts and end values, so 24 cycles are enough.
+
+## Effect on the conversion deck
+
+With START high from rst_n, the 13th falling edge starts the conversion, so cycle 0 begins at the 13th CLK rise. In the conversion deck (rst_n released at 101 ns) cycle 0 therefore moves from 4 us to 6.5 us, and the result is out at 134.5 us instead of 132 us.
