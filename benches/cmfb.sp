@@ -92,6 +92,7 @@ if idle_cycles <= cycles - 8
 else
   echo "the common mode has not settled within the run"
 end
+rusage time
 .endc
 
 .end

@@ -15,31 +15,40 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 vref_source vref_board 0 1.5
 rref vref_board vref 10
-cref vref 0 100n
+cref vref_decoupling 0 100n
+rref_esr vref vref_decoupling 50m  $ series resistance of the decoupling capacitor
 
 * INPUT
-* Source impedance and pin capacitance of the multiplexed channel.
+* Source impedance and pin capacitance of the multiplexed channel. Both capacitors carry a
+* series resistance: without it, runs stopped with a time step too small as the sampling
+* capacitors switched onto vin, where a bare 10 pF or 100 nF swamps the Newton step at fs.
 vin_source vin_board 0 {vin}
 rin vin_board vin 1k
-cin vin 0 10p
+cin vin_pin 0 10p
+rin_pin vin vin_pin 10  $ pin and board trace
 
 * CLOCK
 * High first, so that the operating point is taken in p1 with the integrators in reset. In
-* p2 an integrator has no DC feedback and the operating point fails. The RST latch of the
-* clock generator is opaque in p1, so the nodeset gives it the reset state that the logic
-* asserts at 5 ns anyway. The clock buffer gets its state in the same way, since the
-* operating point fails to find it on its own.
+* p2 an integrator has no DC feedback and the operating point fails.
 vclk clk_source 0 pulse({vddd} 0 {tperiod/2} 1n 1n {tperiod/2 - 1n} {tperiod})
 xclk_buffer clk clk_source vddd 0 sg13g2_buf_4
 vreset reset_source 0 pwl(0 {vddd} 5n {vddd} 6n 0 100n 0 101n {vddd})
-.nodeset v(xdut.xclockgen.lq)=0 v(clk)={vddd} v(xclk_buffer.net1)=0
+
+* INITIAL STATE
+* The RST latch of the clock generator is opaque in p1 and the CMFB control nodes are held by
+* capacitors only, so the operating point holds them: the latch in the reset state that the
+* logic asserts at 5 ns anyway, and both CMFB gates at 0.8 V, inside the range from which the
+* idle cycles bring the output common modes to VREF. The clock buffer gets its state by a
+* nodeset, since the operating point fails to find it on its own.
+.ic v(xdut.xclockgen.lq)=0 v(xdut.xintegrator1.xota.cmc)=0.8 v(xdut.xintegrator2.xota.cmc)=0.8
+.nodeset v(clk)={vddd} v(xclk_buffer.net1)=0
 
 * START
-* Start rises after eight idle cycles, in which the logic holds RST and the SC CMFB of both
-* OTAs settles from the operating point, whose capacitor charges are arbitrary.
-vstart start 0 pwl(0 0 3.3u 0 3.301u {vddd})
+* Start is tied high. The logic holds RST for its twelve idle cycles after rst_n, in which the
+* SC CMFB of both OTAs settles from its start at 0.8 V, and cycle 0 begins at 6.5 us.
+vstart start 0 {vddd}
 
-abridge_in [clk_source reset_source start bitl
+abridge_in [clk_source reset_source start bit_logic
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vddd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0]
 + [d_clk d_rst_n d_start d_bit
@@ -59,49 +68,54 @@ abridge_out [d_mod_rst d_done
 + [mod_rst done r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vddd} t_rise=200p t_fall=200p
 
-* RST reaches the clock generator through a kit buffer, as it leaves the logic.
+* RST reaches the clock generator through a kit buffer, as it leaves the logic, and BIT enters
+* the logic through one. With the bridge on bitl itself, runs stopped with a time step too
+* small a few ns after a CLK rise, as the comparator's latch flipped.
 xrst_buffer rst mod_rst vddd 0 sg13g2_buf_1
+xbit_buffer bit_logic bitl vddd 0 sg13g2_buf_1
 
 * DUT
 xdut vdd 0 vddd vref vin clk rst bitl y1p y1n y2p y2n artsig
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=50
 save vdd#branch vref_source#branch y1p y1n y2p y2n done
 + r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
-* trtol is restored to 7, since XSPICE devices cut it to 1 and nearly double the time points.
-* A 10 ns step limit stopped at a CLK rise with a time step too small (CLK up-shifter).
+* The time points set the cost of a conversion. XSPICE devices cut trtol to 1, and xtrtol
+* sets it to 50 instead. chgtol lifts the charge floor of the truncation error to 1e-13 C,
+* five unit charges. Both loosen the step control only, and reltol stays 1e-4 for Newton.
+option chgtol=1e-13
 tran 1n @TSTOP@ 0 5n
-meas tran idd_a avg vdd#branch from=4u to=132u
-meas tran iref_a avg vref_source#branch from=4u to=132u
+meas tran idd_a avg vdd#branch from=6.5u to=134.5u
+meas tran iref_a avg vref_source#branch from=6.5u to=134.5u
 let y1 = v(y1p) - v(y1n)
 let y2 = v(y2p) - v(y2n)
-meas tran y1_max max y1 from=4u
-meas tran y1_min min y1 from=4u
-meas tran y2_max max y2 from=4u
-meas tran y2_min min y2 from=4u
+meas tran y1_max max y1 from=6.5u
+meas tran y1_min min y1 from=6.5u
+meas tran y2_max max y2 from=6.5u
+meas tran y2_min min y2 from=6.5u
 
 * RESULT
 * Each level is measured under its own name, since strings built in a loop lose values.
-meas tran done_v find v(done) at=132.1u
-meas tran r16_v find v(r16) at=132.1u
-meas tran r15_v find v(r15) at=132.1u
-meas tran r14_v find v(r14) at=132.1u
-meas tran r13_v find v(r13) at=132.1u
-meas tran r12_v find v(r12) at=132.1u
-meas tran r11_v find v(r11) at=132.1u
-meas tran r10_v find v(r10) at=132.1u
-meas tran r9_v find v(r9) at=132.1u
-meas tran r8_v find v(r8) at=132.1u
-meas tran r7_v find v(r7) at=132.1u
-meas tran r6_v find v(r6) at=132.1u
-meas tran r5_v find v(r5) at=132.1u
-meas tran r4_v find v(r4) at=132.1u
-meas tran r3_v find v(r3) at=132.1u
-meas tran r2_v find v(r2) at=132.1u
-meas tran r1_v find v(r1) at=132.1u
-meas tran r0_v find v(r0) at=132.1u
+meas tran done_v find v(done) at=134.6u
+meas tran r16_v find v(r16) at=134.6u
+meas tran r15_v find v(r15) at=134.6u
+meas tran r14_v find v(r14) at=134.6u
+meas tran r13_v find v(r13) at=134.6u
+meas tran r12_v find v(r12) at=134.6u
+meas tran r11_v find v(r11) at=134.6u
+meas tran r10_v find v(r10) at=134.6u
+meas tran r9_v find v(r9) at=134.6u
+meas tran r8_v find v(r8) at=134.6u
+meas tran r7_v find v(r7) at=134.6u
+meas tran r6_v find v(r6) at=134.6u
+meas tran r5_v find v(r5) at=134.6u
+meas tran r4_v find v(r4) at=134.6u
+meas tran r3_v find v(r3) at=134.6u
+meas tran r2_v find v(r2) at=134.6u
+meas tran r1_v find v(r1) at=134.6u
+meas tran r0_v find v(r0) at=134.6u
 rusage time
 .endc
 .end

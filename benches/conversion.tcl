@@ -17,13 +17,13 @@ if {[info exists env(ARTSIG_VIN)]} {
     set vin $env(ARTSIG_VIN)
 }
 
-# The conversion starts at 4 us and its result is out at 132 us.
+# The conversion starts at 6.5 us and its result is out at 134.5 us.
 # ARTSIG_CYCLES stops the run after that many cycles, to time a slice of the deck.
-set stop 132.15u
+set stop 134.65u
 set slice 0
 if {[info exists env(ARTSIG_CYCLES)]} {
     set slice $env(ARTSIG_CYCLES)
-    set stop [format %.3fu [expr {4.0 + 0.5 * $slice}]]
+    set stop [format %.3fu [expr {6.5 + 0.5 * $slice}]]
 }
 
 # LOGIC
@@ -65,7 +65,7 @@ foreach pattern $patterns {
 # The measures of the whole conversion fail on a slice, so only the run itself is checked.
 if {$slice} {
     regexp -line {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu
-    puts [format "slice of %d cycles: %.1f CPU-s, %.2f CPU-s per simulated us" $slice $cpu [expr {$cpu / (4.0 + 0.5 * $slice)}]]
+    puts [format "slice of %d cycles: %.1f CPU-s, %.2f CPU-s per simulated us" $slice $cpu [expr {$cpu / (6.5 + 0.5 * $slice)}]]
     exit 0
 }
 

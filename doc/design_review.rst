@@ -55,7 +55,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 9
      - At the slow corner a cycle of the conversion deck costs about 7.4 CPU-s, so 33 idle cycles would add 240 CPU-s to a run.
      - minor
-     - The conversion deck starts from the operating point and runs eight idle cycles before START rises. Its CPU time is measured with them.
+     - The conversion deck starts from the operating point with START tied high, and runs the 12 idle cycles that the logic holds after rst_n. Its CPU time is measured with them.
      - CPU time of the conversion in the README.
    * - 10
      - A hub that switches channel on DONE corrupts the next back-to-back conversion. DONE rises with cycle 0 of the next conversion, so a hub on the same clock switches after cycle 0 has sampled the old channel. That sample weighs 255 of 32640, so a 1.3 V step costs 10.2 mV.
