@@ -5,6 +5,8 @@ Artsig first integrator settling in the integration phase
 
 * PARAMETERS
 .param vin_level=0.2
+.param node_report=0
+.csparam node_report={node_report}
 
 * FORCE
 vsupply vdd 0 {vdd}
@@ -66,11 +68,45 @@ xdut vdd vss vref vin ibias1 outp outn p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb 
 * Next stage
 xload vdd vss vref outp outn ibias2 loadp loadn p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb bit bitb integrator2
 
+* OPERATING POINT
+* The SC CMFB holds cmc on capacitors alone. Each OTA gets a DC path that puts cmc where the refresh
+* banks leave it, vout,cm - cmc = VREF - vbn, and the 1e15 H inductor opens that path in the transient.
+* The nodesets are the values of late p1 in the reset cycles, so the operating point converges without stepping.
+ecmfb1 cmset1 0 vol='v(xdut.xota.vbn)+(v(outp)+v(outn))/2-v(vref)'
+lcmfb1 cmset1 xdut.xota.cmc 1e15  $ open above DC and in the transient
+ecmfb2 cmset2 0 vol='v(xload.xota.vbn)+(v(loadp)+v(loadn))/2-v(vref)'
+lcmfb2 cmset2 xload.xota.cmc 1e15  $ open above DC and in the transient
+.nodeset v(outp)=1.508 v(outn)=1.508 v(xdut.gn)=1.508 v(xdut.gp)=1.508 v(xdut.xota.cmc)=0.857
+.nodeset v(xdut.xota.xcmfb.ybp)=0.857 v(xdut.xota.xcmfb.ybn)=0.857
+.nodeset v(loadp)=1.487 v(loadn)=1.487 v(xload.gn)=1.487 v(xload.gp)=1.487 v(xload.xota.cmc)=0.850
+.nodeset v(xload.xota.xcmfb.ybp)=0.850 v(xload.xota.xcmfb.ybn)=0.850
+
 * MEASURE
+* node_report=1 prints the operating point and the same nodes late in p1 of cycle 8 (4.24 us).
 .control
 set num_threads=1
+set report_nodes = ( outp outn xdut.gn xdut.gp xdut.xota.cmc xdut.topp xdut.topn xdut.bp xdut.bnr xdut.bng
++ xdut.dpa xdut.dpb xdut.dna xdut.dnb xdut.xota.xcmfb.xbp xdut.xota.xcmfb.ybp xdut.xota.xcmfb.xap xdut.xota.xcmfb.yap
++ loadp loadn xload.gn xload.gp xload.xota.cmc xload.topp xload.bp xload.bn )
+if node_report > 0
+  op
+  foreach node $report_nodes
+    let value = v($node)
+    echo "op_$node = $&value"
+  end
+  destroy all
+  foreach node $report_nodes
+    save v($node)
+  end
+end
 save outp outn p2
 tran 0.1n 4.5u 3.9u 0.1n
+if node_report > 0
+  foreach node $report_nodes
+    meas tran value find v($node) at=4240n
+    echo "tran_$node = $&value"
+  end
+end
 let y1 = v(outp)-v(outn)
 meas tran p2_start when v(p2)=1.5 rise=1 from=4250n
 meas tran y1_before find y1 at=4240n

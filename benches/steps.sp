@@ -6,6 +6,8 @@ Artsig integrator steps at the ends of the input range
 * PARAMETERS
 * Bits of the ideal loop for 16 cycles from reset, at 0.2 V first
 .param vin_level=0.2
+.param node_report=0
+.csparam node_report={node_report}
 .param b0=1 b1=0 b2=0 b3=0 b4=1 b5=0 b6=1 b7=0 b8=0 b9=0 b10=0 b11=1 b12=0 b13=1 b14=0 b15=0
 
 * FORCE
@@ -85,11 +87,39 @@ vddd vddd 0 {vddd}
 vp1c p1cs 0 0
 rp1c p1cs p1c 100
 
+* OPERATING POINT
+* The SC CMFB holds cmc on capacitors alone. Each OTA gets a DC path that puts cmc where the refresh
+* banks leave it, vout,cm - cmc = VREF - vbn, and the 1e15 H inductor opens that path in the transient.
+* The nodesets are the values of late p1 in the reset cycles, so the operating point converges without stepping.
+ecmfb1 cmset1 0 vol='v(xint1.xota.vbn)+(v(y1p)+v(y1n))/2-v(vref)'
+lcmfb1 cmset1 xint1.xota.cmc 1e15  $ open above DC and in the transient
+ecmfb2 cmset2 0 vol='v(xint2.xota.vbn)+(v(y2p)+v(y2n))/2-v(vref)'
+lcmfb2 cmset2 xint2.xota.cmc 1e15  $ open above DC and in the transient
+.nodeset v(y1p)=1.508 v(y1n)=1.508 v(xint1.gn)=1.508 v(xint1.gp)=1.508 v(xint1.xota.cmc)=0.857
+.nodeset v(xint1.xota.xcmfb.ybp)=0.857 v(xint1.xota.xcmfb.ybn)=0.857
+.nodeset v(y2p)=1.487 v(y2n)=1.487 v(xint2.gn)=1.487 v(xint2.gp)=1.487 v(xint2.xota.cmc)=0.850
+.nodeset v(xint2.xota.xcmfb.ybp)=0.850 v(xint2.xota.xcmfb.ybn)=0.850
+
 * MEASURE
+* node_report=1 prints the operating point of the 0.2 V run and the same nodes late in p1 of cycle 8 (4.24 us).
 * y1 and y2 are read late in p1 of each cycle. Each p2 step is compared with
 * dy1 = 0.3 (VIN - 0.85 V) - 0.45 V v and dy2 = 0.5 y1 - 0.45 V v.
 .control
 set num_threads=1
+set report_nodes = ( y1p y1n xint1.gn xint1.gp xint1.xota.cmc xint1.topp xint1.topn xint1.bp xint1.bnr xint1.bng
++ xint1.dpa xint1.dpb xint1.dna xint1.dnb xint1.xota.xcmfb.xbp xint1.xota.xcmfb.ybp xint1.xota.xcmfb.xap xint1.xota.xcmfb.yap
++ y2p y2n xint2.gn xint2.gp xint2.xota.cmc xint2.topp xint2.bp xint2.bn )
+if node_report > 0
+  op
+  foreach node $report_nodes
+    let value = v($node)
+    echo "op_$node = $&value"
+  end
+  destroy all
+  foreach node $report_nodes
+    save v($node)
+  end
+end
 save y1p y1n y2p y2n
 let run = 0
 while run < 2
@@ -114,6 +144,14 @@ while run < 2
     reset
   end
   tran 0.5n 12.25u
+  if node_report > 0
+    if run = 0
+      foreach node $report_nodes
+        meas tran value find v($node) at=4240n
+        echo "tran_$node = $&value"
+      end
+    end
+  end
   * 230 ns into cycle k of the conversion is index 1000 k + 8460 on the 0.5 ns grid
   linearize y1p y1n y2p y2n
   let y1 = vector(17)
