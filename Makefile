@@ -6,7 +6,7 @@ BUILD   := build
 
 RTL     := rtl/artsig_logic.sv
 
-.PHONY: all rtl lint test conversion swing signoff clean
+.PHONY: all rtl lint test conversion swing crossings signoff clean
 
 all: rtl lint
 
@@ -34,6 +34,12 @@ swing:
 	for vin in 0.2 1.5; do \
 	  ARTSIG_VIN=$$vin $(SIGNOFF) sim $(CONFIG) conversion --corner typical | tee $(BUILD)/swing/vin_$$vin.txt; \
 	done
+
+# Shortest bench of each block at the crossings of the supply, temperature and process ranges.
+crossings:
+	mkdir -p $(BUILD)/crossings
+	$(SIGNOFF) sim crossings/artsig_crossings.toml startup ota1 ota2 latch clocks steps -j 2 \
+	  > $(BUILD)/crossings/result.txt; status=$$?; cat $(BUILD)/crossings/result.txt; exit $$status
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
