@@ -151,6 +151,7 @@ let sample_uv = sqrt(p1_sample_uv^2+p2_sample_uv^2)
 let offset_band_uv = 1e6*sqrt($p1_low^2+$p2_low^2)
 let noise_uv = sqrt((sqrt(4/(3*256))*sample_uv)^2+offset_band_uv^2)
 print p1_sample_uv p2_sample_uv sample_uv offset_band_uv noise_uv
+rusage time
 .endc
 
 .end

@@ -118,6 +118,7 @@ let settle_ns = (settled-p2_start)*1e9
 let y1_step_v = y1_final-y1_before
 print y1_step_v
 print settle_ns
+rusage time
 .endc
 
 .end

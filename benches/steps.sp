@@ -39,9 +39,8 @@ rp2b p2bs p2b 100
 rp2d p2ds p2d 100
 rp2db p2dbs p2db 100
 
-* The switched-capacitor CMFB of the OTAs starts from an arbitrary operating point and needs about
-* eight cycles to bring the outputs to VREF (within 10 mV after four). The integrators are therefore
-* reset in every p1 of the first 9 cycles, and the conversion under test starts with the reset of cycle 8 (4 us).
+* The integrators are reset in every p1 of the first 9 cycles, as the logic does while idle, and the
+* conversion under test starts with the reset of cycle 8 (4 us).
 vp1r p1rs 0 pwl(0 {vdd} 242n {vdd} 244n 0 504n 0 506n {vdd} 742n {vdd} 744n 0 1004n 0 1006n {vdd}
 + 1242n {vdd} 1244n 0 1504n 0 1506n {vdd} 1742n {vdd} 1744n 0 2004n 0 2006n {vdd} 2242n {vdd}
 + 2244n 0 2504n 0 2506n {vdd} 2742n {vdd} 2744n 0 3004n 0 3006n {vdd} 3242n {vdd} 3244n 0
@@ -212,6 +211,7 @@ end
 let input_gain = ($drift_high - $drift_low)/(16*0.3*1.3)
 let input_gain_sign = input_gain/abs(input_gain)
 print step_error_mv y2_step_error_mv input_gain input_gain_sign
+rusage time
 .endc
 
 .end
