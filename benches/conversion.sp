@@ -19,9 +19,7 @@ cref vref_decoupling 0 100n
 rref_esr vref vref_decoupling 50m  $ series resistance of the decoupling capacitor
 
 * INPUT
-* Source impedance and pin capacitance of the multiplexed channel. Both capacitors carry a
-* series resistance: without it, runs stopped with a time step too small as the sampling
-* capacitors switched onto vin, where a bare 10 pF or 100 nF swamps the Newton step at fs.
+* Source impedance and pin capacitance of the multiplexed channel.
 vin_source vin_board 0 {vin}
 rin vin_board vin 1k
 cin vin_pin 0 10p
@@ -40,7 +38,7 @@ vreset reset_source 0 pwl(0 {vddd} 5n {vddd} 6n 0 100n 0 101n {vddd})
 * logic asserts at 5 ns anyway, and both CMFB gates at 0.8 V, inside the range from which the
 * idle cycles bring the output common modes to VREF. The clock buffer gets its state by a
 * nodeset, since the operating point fails to find it on its own.
-.ic v(xdut.xclockgen.lq)=0 v(xdut.xintegrator1.xota.cmc)=0.8 v(xdut.xintegrator2.xota.cmc)=0.8
+.ic v(xdut.xclockgen.lq)=0 v(@CMC1@)=0.8 v(xdut.xintegrator2.xota.cmc)=0.8
 .nodeset v(clk)={vddd} v(xclk_buffer.net1)=0
 
 * START
@@ -69,8 +67,7 @@ abridge_out [d_mod_rst d_done
 .model from_logic dac_bridge out_low=0 out_high={vddd} t_rise=200p t_fall=200p
 
 * RST reaches the clock generator through a kit buffer, as it leaves the logic, and BIT enters
-* the logic through one. With the bridge on bitl itself, runs stopped with a time step too
-* small a few ns after a CLK rise, as the comparator's latch flipped.
+* the logic through one, as at its input pin.
 xrst_buffer rst mod_rst vddd 0 sg13g2_buf_1
 xbit_buffer bit_logic bitl vddd 0 sg13g2_buf_1
 
@@ -79,13 +76,12 @@ xdut vdd 0 vddd vref vin clk rst bitl y1p y1n y2p y2n artsig
 
 .control
 set num_threads=1
-set xtrtol=50
+set xtrtol=7
 save vdd#branch vref_source#branch y1p y1n y2p y2n done
 + r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
-* The time points set the cost of a conversion. XSPICE devices cut trtol to 1, and xtrtol
-* sets it to 50 instead. chgtol lifts the charge floor of the truncation error to 1e-13 C,
-* five unit charges. Both loosen the step control only, and reltol stays 1e-4 for Newton.
-option chgtol=1e-13
+* trtol is restored to 7, since XSPICE devices cut it to 1 and nearly double the time points.
+* Looser step control halved the time but moved the result or stopped whole runs with a
+* time step too small after a CLK rise.
 tran 1n @TSTOP@ 0 5n
 meas tran idd_a avg vdd#branch from=6.5u to=134.5u
 meas tran iref_a avg vref_source#branch from=6.5u to=134.5u

@@ -30,11 +30,25 @@ if {[info exists env(ARTSIG_CYCLES)]} {
 set vvp [file join $dir artsig_logic.vvp]
 exec iverilog -g2012 -o $vvp [file join $root rtl artsig_logic.sv]
 
+# CMFB NODE OF OTA1
+# An extracted integrator1 is flat, so its inner nets are named xota_cmc rather than xota.cmc.
+set file [open [file join $dir cells.spice]]
+set cells [read $file]
+close $file
+if {[regexp {\mxota_cmc\M} $cells]} {
+    set cmc1 xdut.xintegrator1.xota_cmc
+} elseif {[regexp {(?n)^\.subckt ota1 } $cells]} {
+    set cmc1 xdut.xintegrator1.xota.cmc
+} else {
+    puts stderr "conversion: no cmc node of OTA1 in the netlist of the cells"
+    exit 2
+}
+
 # DECK
 set file [open [file join $root benches conversion.sp]]
 set deck [read $file]
 close $file
-set deck [string map [list @PDK_ROOT@ $env(PDK_ROOT) @VIN@ $vin @VVP@ $vvp @TSTOP@ $stop] $deck]
+set deck [string map [list @PDK_ROOT@ $env(PDK_ROOT) @VIN@ $vin @VVP@ $vvp @TSTOP@ $stop @CMC1@ $cmc1] $deck]
 set file [open [file join $dir conversion.cir] w]
 puts -nonewline $file $deck
 close $file

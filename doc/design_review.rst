@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by reading and arithmetic, with an ideal model of the modulator equations, and reported only faults that they could show with a failing case. No circuit was simulated in the review. A later review of one change to the plan (the advance output and the idle cycles of the common-mode feedback) added rows 8 and 9, and a second reading of the plan added rows 10 to 12. No requirement was eased for any fix.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by reading and arithmetic, with an ideal model of the modulator equations, and reported only faults that they could show with a failing case. No circuit was simulated in the review. A later review of one change to the plan (the advance output and the idle cycles of the common-mode feedback) added rows 8 and 9, and a second reading of the plan added rows 10 to 12. Rows 13 to 19 come from a review of the first whole circuit, which read every netlist and bench, ran CI on a clean clone and ran conversions at 0.2, 0.85 and 1.5 V at each corner. No requirement was eased for any fix.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,38 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - serious
      - Bench steps drives both integrators at 0.2 V and 1.5 V with the bit sequence of the ideal equations, which takes y1 and y2 to their extremes, and compares every step with the equations.
      - Bench steps at every corner, row integrator_steps of the project's configuration.
+   * - 13
+     - The conversion bench read no result. At every corner it stopped with "expected 17 result bits, got 6", because the loop in the deck that printed the bit levels lost values.
+     - blocking
+     - Each result bit and DONE are read by a measure of their own at a fixed time after DONE rises, and the parser of the bench decodes those measures and fails on a missing one.
+     - The conversion rows at every corner, and the tests of the measurement script (make test).
+   * - 14
+     - CPU time. The slow conversion took 1886 CPU-s with the step held to 1 ns, and splitting the capacitor groups into units adds about a third.
+     - serious
+     - trtol is restored to 7 and the step limited to 5 ns, which halved the time and kept the codes. The aim of 15 CPU-min at slow with the first integrator extracted is not met: three attempts at looser step control are recorded in the note on the conversion's CPU time, and the item is listed in the pending list with its figure.
+     - CPU time of every bench at every corner in the README, from the CI run. The 1 ns run at typical and 0.85 V (code 0) against the deck (code 0).
+   * - 15
+     - The noise, settling and steps decks reached their operating point only through ngspice's transient fallback, so the noise estimate sat on an operating point that was not shown.
+     - serious
+     - The CMFB control node of each OTA gets a DC path at its balance point, open in the transient, and the benches give the other capacitor-only nodes nodesets. The operating points converge without stepping, and their node voltages are compared with the transient at the same phase.
+     - Benches noise, settling and steps at every corner, and the note on the benches' operating points.
+   * - 16
+     - The SC CMFB of both OTAs starts from whatever its capacitors hold. In the conversion run the output common modes started at 3.2 V and took five cycles to reach VREF, and a hub that ties START high got one idle cycle.
+     - serious
+     - As row 8. Bench cmfb starts both loops from either rail at every corner, and the logic holds 12 idle cycles after rst_n whatever START does. The conversion deck ties START high.
+     - Row cmfb_idle_cycles of the project's configuration at every corner, and the conversion rows.
+   * - 17
+     - The offset row failed with one sample at -10.8 mV, because copies made with m= share one mismatch draw and the capacitor groups were single instances with m=.
+     - serious
+     - Every capacitor unit is its own instance, and no m= is left in circuits/.
+     - Bench offset, 30 mismatch samples, row integrator_offset.
+   * - 18
+     - The conversion deck could not start at slow with VIN at 1.5 V: the operating point ended with too many analog and event-driven alternations at the bridge of the bit, and the transient failed at t = 0.
+     - serious
+     - The operating point holds the RST latch of the clock generator and the CMFB control nodes by .ic, so the start no longer depends on the input or the corner. BIT enters the logic through a kit buffer.
+     - One-cycle starts at 0.2, 0.85 and 1.5 V at every corner, and a whole conversion at slow and 1.5 V, outside CI (README).
+   * - 19
+     - A pending reason of the first landing said that the result bits were fixed, while CI showed that they were not.
+     - minor
+     - Each pending reason states what the last CI run printed.
+     - signoff/pending, printed by CI.

@@ -1,33 +1,33 @@
 # CPU time of the conversion deck
 
-The plan holds the whole-circuit conversion under 30 CPU-min a corner. The first runs took 1246 CPU-s at typical and 1886 CPU-s at slow with the step held to 1 ns, so the slow corner was over that budget before the capacitor groups were split into single units.
+The plan holds the whole-circuit conversion under 30 CPU-min a corner, and the aim for the extracted first integrator is 15 CPU-min at the slow corner. The deck with the step limited to 5 ns, trtol restored to 7 and the project's reltol of 1e-4 (gear) is at about 29 to 31 CPU-min at slow. We have not reached 15 CPU-min: three attempts that loosened the step control cut the time by half or more, and each either moved the result or stopped whole runs with a time step too small.
 
-## Cause
+## Where the time goes
 
-The cost is set by the number of time points, not by the solver. A 10-cycle slice at typical needs about 8,700 accepted time points in 9 us, about one a nanosecond, because every cycle has a dozen edges (CLK, the four phases and their delayed copies, p1c, the comparator and the bit lines) and the OTAs settle behind each of them. Each Newton iteration costs about 3.3 ms with about 220 MOSFETs, 392 capacitor units and the co-simulated logic.
+A 10-cycle slice at slow (18 cycles in all with the idle ones, 9 us) has 11,915 time points and 39,031 Newton iterations in 125 CPU-s. The circuit has 2,180 equations. Device evaluation (matrix load) takes 64 % of the time, LU factoring 28 % and the solve 4 %.
 
-ngspice also cuts trtol from 7 to 1 when a deck holds XSPICE devices (the bridges and d_cosim), which nearly doubles the time points at every edge.
+The time points sit at the clock edges. Over the 10 converting cycles of that slice, 1,906 of 5,019 points fall in the first 10 ns after a CLK rise and 1,951 in the first 10 ns after a CLK fall. The rest of each cycle runs at the 5 ns limit, 20 points in each 100 ns. Each edge sets off about twenty transitions in the level shifters, the non-overlap gates, the phase drivers, the switches and the comparator, and each takes ten steps or more at reltol 1e-4. A longer step limit therefore saves little, and only a looser step control at the edges saves much.
 
-## Fix
+## Attempts
 
-The deck sets `xtrtol=7` and a 5 ns step limit (`tran 1n TSTOP 0 5n`). A 10 ns limit was faster on the slice, but whole conversions with it stopped with "timestep too small" at a CLK rise: at 23.75 us (1.5 V, typical), 33.75 us (0.85 V, slow) and 58.75 us (0.2 V, typical). The stiffness sits in the CLK up-shifter of the clock generator, so that limit is not used.
+Slices are the 10-cycle slice at slow (`ARTSIG_CYCLES=10 signoff sim signoff/artsig.toml conversion --corner slow`, run again with ngspice alone on the deck it wrote, one setting changed at a time). CPU-s of a slice varied by up to 30 % with the load of the machine, so the iterations are the better measure. Whole runs are `signoff sim signoff/artsig.toml conversion --corner C` with ARTSIG_VIN set, each in its own clone.
 
-| 10-cycle slice at typical, one thread | accepted / rejected time points | CPU-s |
-|---|---|---|
-| trtol cut to 1, 5 ns limit | 15,523 / 5,511 | 194.6 |
-| xtrtol=7, 5 ns limit (the deck) | 8,693 / 2,896 | 124.4 |
-| xtrtol=7, 10 ns limit | 7,940 / 2,902 | 99.5 |
+| attempt | setting (against gear, reltol 1e-4, trtol 7, 5 ns) | slice iterations | slice CPU-s | whole runs |
+|---|---|---|---|---|
+| deck | none | 39,031 | 125 | typical 0.85 V: code 0 |
+| 1 | reltol 1e-3 (gear, 5 ns and 10 ns) | 19,415 | 62 | typical 0.85 V: code 2 with either limit, against code 0 of the 1 ns run |
+| 1 | reltol 1e-3, trapezoidal, 10 ns | 12,752 | 46 | stopped with a time step too small at 10.0, 21.5 and 105.5 us (typical 0.85 V, slow 1.5 V, slow 0.85 V) |
+| 2 | reltol 1e-3, trapezoidal, 20 ns, rshunt 1e12 | 12,004 | 25 to 37 | the operating point failed at typical 0.85 V; with rshunt 1e14 a run stopped at 17.5 us (typical) and the operating point failed at slow |
+| 3 | trtol 50, chgtol 1e-13 | 13,979 | 60 | six runs at 0.2, 0.85 and 1.5 V stopped between 8.5 and 90 us; with the two bench changes below, typical 0.85 V gave code 0 in 483 CPU-s and five of six runs stopped between 25 and 122 us |
 
-The slice was run as `ARTSIG_CYCLES=10 signoff sim signoff/artsig.toml conversion --corner typical`, and the three variants from its deck with ngspice alone.
+Attempt 3 kept the result at typical, and would have come near the aim had its runs not stopped: at slow they reached 44 and 59 us in 320 and 419 CPU-s, about 16 CPU-min for a whole conversion on a loaded machine.
 
-## Result
+The stops of attempts 1 and 3 came 4 to 5 ns after a CLK rise, as p1 rises and the comparator fires, with a time step of 1/8 of ngspice's least step (1e-11 of the step limit). Once the step has collapsed there it never recovers. Two bench changes made the stops of attempt 3 rarer but did not remove them: a kit buffer between bitl and the bridge into the logic, and a series resistance on the 10 pF pin capacitor and on the 100 nF VREF capacitor. Both stay in the deck as parts of a real logic input and board.
 
-Whole conversions at 0.85 V on the schematic with every capacitor unit its own instance. The column signoff sim is `signoff sim signoff/artsig.toml conversion --corner CORNER`, with four to five such runs sharing the machine. The columns CI run are two runs of `.ci/run`, each on a clean clone on 8 cores with every bench of the sign-off sharing them. The second run differs from the first only in the pending list and the documents.
+## What the deck keeps
 
-| corner | code | error | CPU-s, signoff sim | CPU-s, first CI run | CPU-s, second CI run |
-|---|---|---|---|---|---|
-| typical | 0 | 0 mV | 1305 | 1399 | 1336 |
-| slow | 0 | 0 mV | 1735 | 1876 | 1801 |
-| fast | 2 | 0.09 mV | 1275 | 1364 | 1309 |
+The deck keeps the settings of line 0, which have never stopped in a whole run here. The first integrator's capacitor units are each their own instance, as the offset row needs. The conversion at slow stays over the 15 CPU-min aim and is listed in signoff/pending with its figure.
 
-The CPU-s are ngspice's own analysis time and include the eight idle cycles before START. The slow corner is over the 30 CPU-min budget in both CI runs, by 76 s and by 1 s, and just under it when fewer runs share the machine. It stays inside the bench's 60-minute limit, and the whole CI runs took 31 and 30 min on 8 cores. We have not found a setting that cuts the time points further without a stall at the CLK up-shifter. That shifter, and fewer distinct edge times a cycle, are where the deck must gain before integrator1 is extracted, because extraction adds wiring nodes.
+The 1 ns reference for the result is the same deck with the step limited to 1 ns, at typical and 0.85 V: code 0 in 1,683 CPU-s. The deck as kept gives code 0 there too.
+
+What remains is the number of transitions at each edge, which is a property of the clock generator and comparator, not of the deck. Fewer delayed phase copies or a clock generator with fewer stages would cut it, and a rerun of every block bench would have to follow.
