@@ -6,7 +6,7 @@ BUILD   := build
 
 RTL     := rtl/artsig_logic.sv
 
-.PHONY: all rtl lint test conversion swing crossings signoff clean
+.PHONY: all rtl lint test conversion swing cputime crossings signoff clean
 
 all: rtl lint
 
@@ -28,12 +28,20 @@ test:
 conversion:
 	$(SIGNOFF) sim $(CONFIG) conversion --corner typical
 
-# Peak integrator swing at the ends of the input range, typical corner.
+# Conversions at the ends of the input range, with the peak integrator swing.
+# CORNER=slow runs them at the slow corner.
+CORNER ?= typical
+
 swing:
 	mkdir -p $(BUILD)/swing
 	for vin in 0.2 1.5; do \
-	  ARTSIG_VIN=$$vin $(SIGNOFF) sim $(CONFIG) conversion --corner typical | tee $(BUILD)/swing/vin_$$vin.txt; \
+	  ARTSIG_VIN=$$vin $(SIGNOFF) sim $(CONFIG) conversion --corner $(CORNER) > $(BUILD)/swing/$(CORNER)_$$vin.txt; \
+	  status=$$?; cat $(BUILD)/swing/$(CORNER)_$$vin.txt; [ $$status -eq 0 ] || exit $$status; \
 	done
+
+# CPU time of every bench at every corner, from the run folders of `make signoff`.
+cputime:
+	tclsh doc/cputime.tcl $(BUILD)/signoff/artsig
 
 # Shortest bench of each block at the crossings of the supply, temperature and process ranges.
 crossings:
