@@ -4,11 +4,16 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/artsig.toml
 BUILD   := build
 
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT     := $(wildcard layout/*.tcl)
+
 RTL     := rtl/artsig_logic.sv
 
-.PHONY: all rtl lint test conversion swing signoff clean
+.PHONY: all rtl lint layout plot test conversion swing signoff clean
 
-all: rtl lint
+all: rtl lint layout
 
 # LOGIC
 rtl: $(BUILD)/rtl/artsig_logic.vvp
@@ -19,6 +24,21 @@ $(BUILD)/rtl/artsig_logic.vvp: $(RTL)
 
 lint: $(RTL)
 	verilator --lint-only -Wall $(RTL)
+
+# LAYOUT
+# Magic keeps running after a script error, so the script writes the GDS only at its end
+# and the rule checks for it.
+layout: $(BUILD)/gds/integrator1.gds
+
+$(BUILD)/gds/integrator1.gds: $(LAYOUT)
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl < /dev/null > $(BUILD)/gds/integrator1.log 2>&1
+	@grep -q "^integrator1: array" $(BUILD)/gds/integrator1.log && test -s $@ || \
+	  { tail -20 $(BUILD)/gds/integrator1.log; echo "layout: integrator1.gds was not written" >&2; exit 1; }
+
+plot: $(BUILD)/gds/integrator1.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/integrator1_layout.png
 
 # TESTS
 test:

@@ -380,20 +380,4 @@ xm21 gn p1rb outp vdd sg13_hv_pmos w=4u l=0.45u
 xm22 gp p1r outn vss sg13_hv_nmos w=2u l=0.45u
 xm23 gp p1rb outn vdd sg13_hv_pmos w=4u l=0.45u
 
-* ESTIMATED WIRE LOADS
-* Top plates and Ci run across the 320-unit array, bottom plates leave it to the switch row.
-cw_topp topp vss 20f
-cw_topn topn vss 20f
-cw_gp gp vss 10f
-cw_gn gn vss 10f
-cw_outp outp vss 20f
-cw_outn outn vss 20f
-cw_bp bp vss 10f
-cw_bnr bnr vss 10f
-cw_bng bng vss 10f
-cw_dpa dpa vss 5f
-cw_dpb dpb vss 5f
-cw_dna dna vss 5f
-cw_dnb dnb vss 5f
-
 .ends integrator1

@@ -1,0 +1,38 @@
+# Sampling, bottom-plate, top-plate, DAC and reset switches of integrator1.
+
+proc switch_devices {} {
+    # SAMPLING
+    device xm1 nmos 4 0.45 1 bp p1d vin vss
+    device xm2 nmos 2 0.45 1 bnr p1d vref vss
+    device xm3 nmos 2 0.45 1 bng p1d vss vss
+
+    # BOTTOM-PLATE SHORT
+    device xm4 nmos 4 0.45 1 bp p2d bnr vss
+    device xm5 nmos 4 0.45 1 bp p2d bng vss
+
+    # TOP PLATE
+    device xm6 nmos 4 0.45 1 topp p1 vref vss
+    device xm8 nmos 4 0.45 1 topp p2 gn vss
+    device xm9 nmos 4 0.45 1 topn p2 gp vss
+    device xm7 nmos 4 0.45 1 topn p1 vref vss
+
+    # DAC P SIDE
+    device xm10 nmos 2 0.45 1 dpa p1d vref vss
+    device xm11 nmos 2 0.45 1 dpa bit vref vss
+    device xm14 nmos 2 0.45 1 dpa p2d dpb vss
+    device xm12 nmos 2 0.45 1 dpb p1d vss vss
+    device xm13 nmos 2 0.45 1 dpb bitb vss vss
+
+    # DAC N SIDE
+    device xm15 nmos 2 0.45 1 dna p1d vref vss
+    device xm16 nmos 2 0.45 1 dna bitb vref vss
+    device xm19 nmos 2 0.45 1 dna p2d dnb vss
+    device xm17 nmos 2 0.45 1 dnb p1d vss vss
+    device xm18 nmos 2 0.45 1 dnb bit vss vss
+
+    # RESET
+    device xm20 nmos 2 0.45 1 gn p1r outp vss
+    device xm22 nmos 2 0.45 1 gp p1r outn vss
+    device xm21 pmos 4 0.45 1 gn p1rb outp vdd
+    device xm23 pmos 4 0.45 1 gp p1rb outn vdd
+}

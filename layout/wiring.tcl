@@ -1,0 +1,271 @@
+# Placement and straight-track wiring on top of the kit's device generators.
+# Every coordinate is in microns. Tracks of the channel run on metal3; devices below
+# it rise on metal4, the capacitor side above it drops on metal2.
+
+units microns
+drc off
+
+# VIA AND METAL SIZES
+array set via_size {1 0.3 2 0.2 3 0.2 4 0.2 5 0.8 6 1.9}
+array set metal_width {1 0.2 2 0.2 3 0.2 4 0.2 5 0.8 6 2.0 7 2.0}
+set track_pitch 1.0
+set track_width 0.3
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc vertical {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc horizontal {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# via between metal(level) and metal(level + 1)
+proc via {level x y} {
+    set half [expr {$::via_size($level) / 2.0}]
+    rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Offset vias from metal(from) to metal(to) along y, starting at (x, y) and stepping in
+# direction (+1 or -1). Stacked vias are not used: Magic replaces one contact by the other.
+# Returns the centre of the last via.
+proc stair {x y from to direction} {
+    set step [expr {$from < $to ? 1 : -1}]
+    set level $from
+    set previous ""
+    while {$level != $to} {
+        set cut [expr {$step > 0 ? $level : $level - 1}]
+        if {$previous ne ""} {
+            lassign $previous last_cut last_y
+            set y [expr {$last_y + $direction * ($::via_size($last_cut) / 2.0 + $::via_size($cut) / 2.0 + 0.4)}]
+            set width [expr {max($::metal_width($level), $::via_size($last_cut), $::via_size($cut))}]
+            set margin [expr {$level == 6 ? 0.35 : 0.1}]
+            set y1 [expr {$last_y - $direction * ($::via_size($last_cut) / 2.0 + $margin)}]
+            set y2 [expr {$y + $direction * ($::via_size($cut) / 2.0 + $margin)}]
+            vertical metal$level $x $y1 $y2 $width
+        }
+        via $cut $x $y
+        set previous [list $cut $y]
+        set level [expr {$level + $step}]
+    }
+    return $y
+}
+
+# CHANNEL
+# Every connection records its net and x; the tracks are drawn once all are known.
+array set track_y {}
+array set track_span {}
+
+proc channel_tracks {base nets} {
+    set k 0
+    foreach net $nets {
+        set ::track_y($net) [expr {$base + $k * $::track_pitch}]
+        incr k
+    }
+    return [expr {$base + $k * $::track_pitch}]
+}
+
+proc touch {net x} {
+    if {![info exists ::track_y($net)]} { error "no channel track for net $net" }
+    if {[info exists ::track_span($net)]} {
+        lassign $::track_span($net) low high
+        set ::track_span($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set ::track_span($net) [list $x $x]
+    }
+}
+
+# metal4 from (x, y) up to the track of net
+proc rise {net x y} {
+    set top $::track_y($net)
+    vertical metal4 $x [expr {$y - 0.2}] [expr {$top + 0.2}] 0.2
+    via 3 $x $top
+    touch $net $x
+}
+
+# metal2 from (x, y) down to the track of net
+proc drop {net x y} {
+    set bottom $::track_y($net)
+    vertical metal2 $x [expr {$bottom - 0.2}] [expr {$y + 0.2}] 0.2
+    via 2 $x $bottom
+    touch $net $x
+}
+
+proc draw_tracks {} {
+    foreach net [array names ::track_span] {
+        lassign $::track_span($net) low high
+        horizontal metal3 $::track_y($net) [expr {$low - 0.25}] [expr {$high + 0.25}] $::track_width
+    }
+}
+
+proc port_on_track {net index} {
+    lassign $::track_span($net) low high
+    set y $::track_y($net)
+    box [um [expr {$low - 0.25}]] [um [expr {$y - 0.15}]] [um [expr {$low + 0.25}]] [um [expr {$y + 0.15}]]
+    label $net FreeSans 0.1 0 0 0 c metal3
+    port make $index
+}
+
+# DEVICES
+proc place {name x y} {
+    select cell $name
+    move to [um $x] [um $y]
+    select clear
+}
+
+proc bounds {name} {
+    select cell $name
+    set values [box values]
+    select clear
+    return $values
+}
+
+proc terminal {name label} {
+    findlabel $name/$label
+    lassign [box values] x y
+    return [list $x $y]
+}
+
+# A MOS from the generator with its own guard ring.
+# The lower-left corner of the guard ring lands on (x, y). Returns the right edge.
+proc mos {name type w l nf x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf guard 1
+    select top cell
+    expand
+    place $name $x $y
+    set ::device($name) [list $type $w $l $nf]
+    return [lindex [bounds $name] 2]
+}
+
+# Each source and drain strip and each gate contact rises to its net from the top of
+# the device, and the guard ring from its left side.
+proc wire_mos {name drain gate source bulk} {
+    lassign $::device($name) type w l nf
+    lassign [bounds $name] left bottom right top
+
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set label [expr {$i % 2 ? "S$i" : "D$i"}]
+        if {$i < $nf || $nf == 1} {
+            if {$nf == 1} { set label [expr {$i ? "S" : "D"}] }
+            lassign [terminal $name $label] sx sy
+            lappend strips $sx
+        } else {
+            lassign $strips a b
+            lappend strips [expr {[lindex $strips end] + ($b - $a)}]
+        }
+    }
+    set strip_top [expr {$sy + $w / 2.0}]
+    set i 0
+    foreach sx $strips {
+        set net [expr {$i % 2 ? $source : $drain}]
+        set y [stair $sx [expr {$strip_top - 0.2}] 2 4 1]
+        rise $net $sx $y
+        incr i
+    }
+
+    for {set g 0} {$g < $nf} {incr g} {
+        set label [expr {$nf == 1 ? "G" : "G$g"}]
+        lassign [terminal $name $label] gx gy
+        # The gate pads are too small to enclose a via2 or to meet the minimum area,
+        # so both are extended away from the channel.
+        rect metal2 [expr {$gx - 0.2}] $gy [expr {$gx + 0.2}] [expr {$gy + 0.45}]
+        set gb [expr {2 * $sy - $gy}]
+        rect metal2 [expr {$gx - 0.2}] [expr {$gb - 0.45}] [expr {$gx + 0.2}] $gb
+        set y [stair $gx [expr {$gy + 0.1}] 2 4 1]
+        rise $gate $gx $y
+    }
+
+    set ring [expr {$type eq "pmos" ? 0.77 : 0.42}]
+    set rx [expr {$left + $ring}]
+    set ry [expr {$top - $ring - 0.6}]
+    via 1 $rx $ry
+    set y [expr {$top + 0.3}]
+    vertical metal2 $rx [expr {$ry - 0.2}] [expr {$y + 0.2}] 0.2
+    set y [stair $rx $y 2 4 1]
+    rise $bulk $rx $y
+}
+
+# CAPACITORS
+proc cap {name w l x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::cap_cmim $name w $w l $l
+    select top cell
+    expand
+    place $name $x $y
+    return [lindex [bounds $name] 2]
+}
+
+# Devices are listed first and placed in one row, left to right, so that the channel can be
+# set above the tallest one before anything is wired.
+set row {}
+
+# name type w l nf drain gate source bulk; w is the width of one finger
+proc device {name type w l nf drain gate source bulk} {
+    lappend ::row [list $name $type $w $l $nf $drain $gate $source $bulk]
+}
+
+# Interdigitated pair: units in the order of pattern (A and B), with a shorted dummy finger
+# at both ends on the dummy net if one is given. A and B are lists {drain gate source}.
+proc pair {prefix type w l nf pattern a b dummy} {
+    set rail [expr {$type eq "pmos" ? "vdd" : "vss"}]
+    if {$dummy ne ""} { device ${prefix}_dummy_left $type $w $l 1 $dummy $dummy $dummy $dummy }
+    set count(A) 0
+    set count(B) 0
+    foreach unit [split $pattern ""] {
+        incr count($unit)
+        lassign [expr {$unit eq "A" ? $a : $b}] drain gate source
+        device ${prefix}_[string tolower $unit]$count($unit) $type $w $l $nf $drain $gate $source $rail
+    }
+    if {$dummy ne ""} { device ${prefix}_dummy_right $type $w $l 1 $dummy $dummy $dummy $dummy }
+}
+
+proc place_row {x y gap} {
+    set top $y
+    foreach entry $::row {
+        lassign $entry name type w l nf
+        set x [expr {[mos $name $type $w $l $nf $x $y] + $gap}]
+        set top [expr {max($top, [lindex [bounds $name] 3])}]
+    }
+    return [list $x $top]
+}
+
+proc wire_row {} {
+    foreach entry $::row {
+        lassign $entry name type w l nf drain gate source bulk
+        wire_mos $name $drain $gate $source $bulk
+    }
+}
+
+# STANDALONE CAPACITORS
+# The bottom plate leaves through a via4 in the plate margin, left of the centre. The top
+# plate goes up to TopMetal2 and back down beside the plate, so that no TopMetal1 crosses
+# the edge of the MIM.
+proc wire_cap {name top_net bottom_net} {
+    lassign [bounds $name] left bottom right top
+    set cx [expr {($left + $right) / 2.0}]
+    set cy [expr {($bottom + $top) / 2.0}]
+
+    set bx [expr {$cx - ($right - $left) / 4.0}]
+    via 4 $bx [expr {$bottom + 0.3}]
+    vertical metal4 $bx [expr {$bottom - 1.2}] [expr {$bottom + 0.5}] 0.2
+    set y [stair $bx [expr {$bottom - 1.0}] 4 2 -1]
+    drop $bottom_net $bx $y
+
+    via 6 $cx $cy
+    set y [expr {$bottom - 3.0}]
+    vertical metal7 $cx [expr {$y - 1.05}] [expr {$cy + 1.05}] 2.0
+    set y [stair $cx $y 7 2 -1]
+    drop $top_net $cx $y
+}
