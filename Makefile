@@ -7,7 +7,7 @@ BUILD   := build
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT     := $(wildcard layout/*.tcl)
+LAYOUT     := layout/integrator1.tcl layout/wiring.tcl layout/capacitors.tcl layout/switches.tcl layout/ota1.tcl
 
 RTL     := rtl/artsig_logic.sv
 
@@ -26,9 +26,9 @@ lint: $(RTL)
 	verilator --lint-only -Wall $(RTL)
 
 # LAYOUT
-# Magic keeps running after a script error, so the script writes the GDS only at its end
-# and the rule checks for it.
-layout: $(BUILD)/gds/integrator1.gds
+# Magic keeps running after a script error, so the scripts announce their end and the
+# rules check for it. The lean netlist merges fingers and drops shorted dummies.
+layout: $(BUILD)/gds/integrator1.gds $(BUILD)/pex/integrator1.spice
 
 $(BUILD)/gds/integrator1.gds: $(LAYOUT)
 	mkdir -p $(dir $@)
@@ -36,6 +36,14 @@ $(BUILD)/gds/integrator1.gds: $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl < /dev/null > $(BUILD)/gds/integrator1.log 2>&1
 	@grep -q "^integrator1: array" $(BUILD)/gds/integrator1.log && test -s $@ || \
 	  { tail -20 $(BUILD)/gds/integrator1.log; echo "layout: integrator1.gds was not written" >&2; exit 1; }
+
+$(BUILD)/pex/integrator1.spice: $(BUILD)/gds/integrator1.gds layout/extract.tcl layout/lean.tcl
+	mkdir -p $(dir $@)
+	rm -f $@ $(BUILD)/pex/integrator1.merged.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(BUILD)/pex/extract.log 2>&1
+	@grep -q "^integrator1: extracted" $(BUILD)/pex/extract.log || \
+	  { tail -20 $(BUILD)/pex/extract.log; echo "layout: integrator1 was not extracted" >&2; exit 1; }
+	tclsh layout/lean.tcl $(BUILD)/pex/integrator1.merged.spice $@
 
 plot: $(BUILD)/gds/integrator1.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/integrator1_layout.png

@@ -50,6 +50,13 @@ foreach net $ports {
     incr index
 }
 
+# Inner nets carry the flattened names of the schematic, so that benches can probe them
+# in the extracted netlist.
+foreach net {gp gn topp topn bp bnr bng dpa dpb dna dnb} { label_track $net $net }
+foreach net {vbn cmc} { label_track $net xota_$net }
+foreach net {vbcn nr vbcp tail fa fb sa sb} { label_track $net xota_xcore_$net }
+foreach net {xap xan yap yan xbp xbn ybp ybn} { label_track $net xota_xcmfb_$net }
+
 puts "integrator1: array [array_census]"
 select top cell
 file mkdir build/gds

@@ -108,11 +108,15 @@ proc draw_tracks {} {
     }
 }
 
-proc port_on_track {net index} {
+proc label_track {net name} {
     lassign $::track_span($net) low high
     set y $::track_y($net)
     box [um [expr {$low - 0.25}]] [um [expr {$y - 0.15}]] [um [expr {$low + 0.25}]] [um [expr {$y + 0.15}]]
-    label $net FreeSans 0.1 0 0 0 c metal3
+    label $name FreeSans 0.1 0 0 0 c metal3
+}
+
+proc port_on_track {net index} {
+    label_track $net $net
     port make $index
 }
 
