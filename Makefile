@@ -40,7 +40,7 @@ $(BUILD)/gds/integrator1.gds: $(LAYOUT)
 $(BUILD)/pex/integrator1.spice: $(BUILD)/gds/integrator1.gds layout/extract.tcl layout/lean.tcl
 	mkdir -p $(dir $@)
 	rm -f $@ $(BUILD)/pex/integrator1.merged.spice
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(BUILD)/pex/extract.log 2>&1
+	cd $(BUILD)/pex && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl < /dev/null > extract.log 2>&1
 	@grep -q "^integrator1: extracted" $(BUILD)/pex/extract.log || \
 	  { tail -20 $(BUILD)/pex/extract.log; echo "layout: integrator1 was not extracted" >&2; exit 1; }
 	tclsh layout/lean.tcl $(BUILD)/pex/integrator1.merged.spice $@

@@ -1,10 +1,11 @@
 # Capacitance-only extraction of integrator1 with parallel fingers merged, for the lean
-# netlist that the benches simulate. Run through `make layout`.
+# netlist that the benches simulate. Run through `make layout` from build/pex, where
+# Magic leaves its .ext files.
 
 crashbackups stop
 drc off
 gds readonly true
-gds read build/gds/integrator1.gds
+gds read ../gds/integrator1.gds
 load integrator1
 select top cell
 expand
@@ -19,6 +20,6 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice merge aggressive
 ext2spice cthresh 0.1
-ext2spice -o build/pex/integrator1.merged.spice
+ext2spice -o integrator1.merged.spice
 puts "integrator1: extracted"
 quit -noprompt
