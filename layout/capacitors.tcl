@@ -1,14 +1,4 @@
-# 320-unit array of Cs1, Cd1 and Ci1 with a ring of dummy units.
-#
-# Active units sit in 16 rows of 20. Each half row (10 units) shares one top plate on a
-# TopMetal2 strip, which leaves the array sideways to a TopMetal1 bus. A unit and its point
-# reflection through the centre always belong to the same group, and a unit's mirror image
-# about the vertical axis belongs to the opposite half (P and N), so every top-plate group
-# has its centroid at the centre. The odd groups (17, 13 and the 15-unit DAC halves) are
-# split in one pair and miss the centre by a fraction of a unit.
-# The bottom plates of Ci leave sideways under their half rows, the others downwards on
-# metal4 tracks under each column.
-
+# ARRAY
 set unit_pitch 5.0
 set unit_size 3
 set array_columns 20
@@ -21,6 +11,14 @@ set bottom_order {outp outn bp dpa dpb bnr bng dna dnb}
 array set mirror {topp topn topn topp gn gp gp gn bp bnr dpa dna dpb dnb}
 array set bottom_of {gn outp gp outn}
 
+# Active units sit in 16 rows of 20. Each half row (10 units) shares one top plate on a
+# TopMetal2 strip, which leaves the array sideways to a TopMetal1 bus. A unit and its point
+# reflection through the centre always belong to the same group, and a unit's mirror image
+# about the vertical axis belongs to the opposite half (P and N), so every top-plate group
+# has its centroid at the centre. The odd groups (17, 13 and the 15-unit DAC halves) are
+# split in one pair and miss the centre by a fraction of a unit.
+# The bottom plates of Ci leave sideways under their half rows, the others downwards on
+# metal4 tracks under each column.
 proc assign_array {} {
     global row_kind top_net bottom_net array_rows array_columns mirror bottom_of
     set half_columns [expr {$array_columns / 2}]
@@ -104,7 +102,7 @@ proc place_array {x y} {
 }
 
 proc wire_array {bus_nets} {
-    global array_columns array_rows top_net bottom_net bottom_order bottom_of
+    global array_columns array_rows top_net bottom_net bottom_order bottom_of mirror
     set last_i [expr {$array_columns + 1}]
     set last_j [expr {$array_rows + 1}]
     set half_columns [expr {$array_columns / 2}]
@@ -128,11 +126,14 @@ proc wire_array {bus_nets} {
     drop vss $x $y
 
     # TOP PLATES
-    # buses: left of the array for left half rows, right of it for right half rows
+    # Buses stand left of the array for left half rows and right of it for right half rows.
+    # The right side takes the mirror order, so that P and N each have the bus next to the
+    # dummy ring once: a top plate's parasitic to vss that differs between P and N showed
+    # up as 3.3 mV of offset.
     set k 0
     foreach net $bus_nets {
         set bus_x($net,L) [expr {[unit_x 0] - 5.0 - 4.0 * $k}]
-        set bus_x($net,R) [expr {[unit_x $last_i] + 5.0 + 4.0 * $k}]
+        set bus_x($mirror($net),R) [expr {[unit_x $last_i] + 5.0 + 4.0 * $k}]
         set bus_top($net) $bottom_edge
         incr k
     }
@@ -170,9 +171,9 @@ proc wire_array {bus_nets} {
     # Each Ci half row joins its bottom plates on a metal3 strip under the row, which ends
     # on a metal2 bus beside the array. Vertical tracks here would run beside each other
     # over the full height of every column and couple outp to outn.
-    foreach net {outp outn} k {0 1} {
+    foreach net {outp outn} k {0 1} other {outn outp} {
         set ci_bus($net,L) [expr {[unit_x 0] - 3.0 - 0.6 * $k}]
-        set ci_bus($net,R) [expr {[unit_x $last_i] + 3.0 + 0.6 * $k}]
+        set ci_bus($other,R) [expr {[unit_x $last_i] + 3.0 + 0.6 * $k}]
         set ci_top($net) $bottom_edge
     }
     for {set r 0} {$r < $array_rows} {incr r} {

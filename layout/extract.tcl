@@ -1,10 +1,7 @@
-# Capacitance-only extraction of integrator1 with parallel fingers merged, for the lean
-# netlist that the benches simulate. Run through `make layout` from build/pex, where
-# Magic leaves its .ext files.
-
 crashbackups stop
 drc off
 gds readonly true
+# Magic writes its .ext files in the working directory, so this runs from build/pex.
 gds read ../gds/integrator1.gds
 load integrator1
 select top cell
@@ -18,6 +15,7 @@ extract all
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
+# Parallel fingers are merged here and split back into gates by lean.tcl.
 ext2spice merge aggressive
 ext2spice cthresh 0.1
 ext2spice -o integrator1.merged.spice

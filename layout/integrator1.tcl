@@ -1,6 +1,3 @@
-# Top level of integrator1: one row of devices, a metal3 channel above it, and the
-# capacitors above the channel. Run through `make layout`.
-
 set here [file dirname [info script]]
 source $here/wiring.tcl
 source $here/capacitors.tcl
@@ -8,10 +5,14 @@ source $here/switches.tcl
 source $here/ota1.tcl
 
 set ports {vdd vss vref vin ibias1 outp outn p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb bit bitb}
-# Quiet nets lie between the outputs, the OTA inputs and the folded nodes.
-set channel_order {vss outp vref outn vdd gn ibias1 gp vbn fa vbcn fb vbcp tail nr sa cmc sb
-                   vin p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb bit bitb
-                   topp topn bp bnr bng dpa dpb dna dnb xap xan yap yan xbp xbn ybp ybn}
+# Each net of the differential pairs below lies between two quiet nets, and both nets
+# of a pair span the same length of channel. Top plates are the most sensitive: 0.5 fF
+# more from p2 on one of them gave 2 mV of offset.
+set channel_order {vss topp topn vref gn ibias1 gp vbcn fa nr fb vbcp sa tail sb cmc
+                   outp vdd outn vbn vin p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb bit bitb
+                   yap yan ybp ybn bp bnr bng dpa dpb dna dnb xap xan xbp xbn}
+set pairs {topp topn gn gp fa fb sa sb outp outn yap yan ybp ybn dpa dna dpb dnb
+           xap xan xbp xbn bit bitb}
 
 load integrator1 -silent
 
@@ -24,13 +25,22 @@ lassign [place_row 0 0 2.0] row_end row_top
 set channel_base [expr {$row_top + 2.5}]
 set channel_top [channel_tracks $channel_base $channel_order]
 
+# The lower net of a pair rises as high as the other, so that the switch gates beside
+# both couple equally.
+foreach {p n} $pairs { set reach($p) [expr {max($track_y($p), $track_y($n))}]; set reach($n) $reach($p) }
+
 # CAPACITORS
+# The capacitors stand left of the device row, so that no metal2 drop from them runs
+# over a metal4 rise: a top-plate drop above a p2d gate rise coupled 0.13 fF.
 set cap_base [expr {$channel_top + 9.0}]
+set array_left -135.0
 assign_array
-lassign [place_array 20.0 $cap_base] array_right array_top
-set x [expr {$array_right + 24.0}]
+place_array $array_left $cap_base
+set x [expr {$array_left - 20.0}]
 foreach {name size plate_top plate_bottom} $ota1_capacitors {
-    set x [expr {[cap $name $size $size $x $cap_base] + 4.0}]
+    set x [expr {$x - $size - 1.2}]
+    cap $name $size $size $x $cap_base
+    set x [expr {$x - 4.0}]
 }
 
 # WIRING
@@ -42,6 +52,9 @@ foreach {name size plate_top plate_bottom} $ota1_capacitors {
 
 # p1db and p2db reach no device; they keep a short labelled track.
 foreach net {p1db p2db} { touch $net 0.0 }
+foreach {p n} $pairs {
+    foreach x [concat $track_span($p) $track_span($n)] { touch $p $x; touch $n $x }
+}
 draw_tracks
 
 set index 1

@@ -1,14 +1,12 @@
-# Turns Magic's merged netlist into the one that the benches simulate:
-#   tclsh layout/lean.tcl MERGED LEAN
-# Shorted dummies are dropped. Merged fingers (M=n) become one device of n gates with the
-# total width and junctions, because copies made with M would share one mismatch draw.
-
+# tclsh layout/lean.tcl MERGED LEAN
 lassign $argv source target
 set input [open $source]
 set text [read $input]
 close $input
 regsub -all {\n\+} $text " " text
 
+# Shorted dummies are dropped. Merged fingers (M=n) become one device of n gates with the
+# total width and junctions, because copies made with M would share one mismatch draw.
 set dropped 0
 set merged 0
 set output {}

@@ -1,8 +1,6 @@
-# OTA1: folded cascode with NMOS input and switched-capacitor CMFB. Matched pairs are
-# split in two units each, placed A B B A; the input pair and the mirrors sit between
-# shorted dummy fingers. Magic extracts every finger as a device of its own, so the
-# fingers are kept few and wide to hold down the device count of the converter deck.
-
+# Matched pairs are split in two units each, placed A B B A, and the input pair and the
+# mirrors sit between shorted dummy fingers. Fingers are few and wide because Magic
+# extracts every finger as a device of its own.
 proc ota1_devices {} {
     # BIAS
     device xmpb pmos 18 3 1 ibias1 ibias1 vdd vdd

@@ -1,5 +1,3 @@
-# Sampling, bottom-plate, top-plate, DAC and reset switches of integrator1.
-
 proc switch_devices {} {
     # SAMPLING
     device xm1 nmos 4 0.45 1 bp p1d vin vss
@@ -11,10 +9,14 @@ proc switch_devices {} {
     device xm5 nmos 4 0.45 1 bp p2d bng vss
 
     # TOP PLATE
+    # 0.13 fF from p2d to one top plate alone gave 1 mV of offset, so this group stands
+    # apart and mirrored.
+    space 12
     device xm6 nmos 4 0.45 1 topp p1 vref vss
     device xm8 nmos 4 0.45 1 topp p2 gn vss
     device xm9 nmos 4 0.45 1 topn p2 gp vss
     device xm7 nmos 4 0.45 1 topn p1 vref vss
+    space 12
 
     # DAC P SIDE
     device xm10 nmos 2 0.45 1 dpa p1d vref vss
@@ -31,8 +33,10 @@ proc switch_devices {} {
     device xm18 nmos 2 0.45 1 dnb bit vss vss
 
     # RESET
+    space 12
     device xm20 nmos 2 0.45 1 gn p1r outp vss
-    device xm22 nmos 2 0.45 1 gp p1r outn vss
     device xm21 pmos 4 0.45 1 gn p1rb outp vdd
     device xm23 pmos 4 0.45 1 gp p1rb outn vdd
+    device xm22 nmos 2 0.45 1 gp p1r outn vss
+    space 12
 }

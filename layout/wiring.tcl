@@ -1,7 +1,3 @@
-# Placement and straight-track wiring on top of the kit's device generators.
-# Every coordinate is in microns. Tracks of the channel run on metal3; devices below
-# it rise on metal4, the capacitor side above it drops on metal2.
-
 units microns
 drc off
 
@@ -62,7 +58,9 @@ proc stair {x y from to direction} {
 }
 
 # CHANNEL
-# Every connection records its net and x; the tracks are drawn once all are known.
+# One metal3 track a net. Devices below the channel rise to it on metal4 and capacitors
+# above it drop to it on metal2, so wires cross only where the layers differ. Every
+# connection records its net and x, and the tracks are drawn once all are known.
 array set track_y {}
 array set track_span {}
 
@@ -85,10 +83,14 @@ proc touch {net x} {
     }
 }
 
-# metal4 from (x, y) up to the track of net
+# metal4 from (x, y) up to the track of net, or up to reach($net) if that is higher
+array set reach {}
+
 proc rise {net x y} {
     set top $::track_y($net)
-    vertical metal4 $x [expr {$y - 0.2}] [expr {$top + 0.2}] 0.2
+    set end $top
+    if {[info exists ::reach($net)]} { set end [expr {max($top, $::reach($net))}] }
+    vertical metal4 $x [expr {$y - 0.2}] [expr {$end + 0.2}] 0.2
     via 3 $x $top
     touch $net $x
 }
@@ -235,10 +237,16 @@ proc pair {prefix type w l nf pattern a b dummy} {
     if {$dummy ne ""} { device ${prefix}_dummy_right $type $w $l 1 $dummy $dummy $dummy $dummy }
 }
 
+# extra room in the row, to keep clock gates away from the top plates
+proc space {width} {
+    lappend ::row [list space $width]
+}
+
 proc place_row {x y gap} {
     set top $y
     foreach entry $::row {
         lassign $entry name type w l nf
+        if {$name eq "space"} { set x [expr {$x + $type}]; continue }
         set x [expr {[mos $name $type $w $l $nf $x $y] + $gap}]
         set top [expr {max($top, [lindex [bounds $name] 3])}]
     }
@@ -248,6 +256,7 @@ proc place_row {x y gap} {
 proc wire_row {} {
     foreach entry $::row {
         lassign $entry name type w l nf drain gate source bulk
+        if {$name eq "space"} continue
         wire_mos $name $drain $gate $source $bulk
     }
 }
