@@ -1,10 +1,11 @@
 # Layout of integrator1
 
-Integrator1 is drawn by the Magic Tcl scripts in layout/ (`make layout`), from the kit's generators only. All devices stand in one row, each in its own guard ring. A channel of metal3 tracks, one a net, runs above the row, and the capacitors sit above the channel. Every source, drain and gate contact rises to its track on metal4, and every capacitor terminal drops to its track on metal2, so no wire bends except at a via. The ports are labelled on their tracks.
+Integrator1 is drawn by the Magic Tcl scripts in layout/ (`make layout`), from the kit's generators only. All devices stand in one row, each in its own guard ring. A channel of metal3 tracks, one a net, runs above the row, and the capacitors sit above the channel, left of the device row. Every source, drain and gate contact rises to its track on metal4, and every capacitor terminal drops to its track on metal2, so no wire bends except at a via. The ports are labelled on their tracks.
 
 - The input pair, the PMOS load, both cascode pairs and the NMOS sinks are split in two units a device and placed A B B A. The input pair, the PMOS load and the sinks have a shorted dummy finger at each end.
 - The 320 array units sit in 16 rows of 20, inside a ring of 76 dummy units whose plates are all on vss. Each half row shares one top plate on a TopMetal2 strip that leaves sideways to a TopMetal1 bus. A unit and its point reflection through the centre are in the same group, and the mirror image of a unit about the vertical axis is in the opposite half (P or N). Every top-plate group therefore has its centroid at the centre. The odd groups (Cs1 N on vref and vss, and the DAC halves) are split in one pair.
 - The bottom plates of Ci1 are joined on a metal3 strip under each half row. The other bottom plates leave on metal4 tracks under each column.
+- Both nets of each differential pair (top plates, OTA inputs, folded nodes, outputs, DAC halves and CMFB nodes) span the same length of channel, and each lies between quiet nets. The TopMetal1 buses on the right of the array take the mirror order of those on the left.
 
 ## Problems met
 
@@ -16,5 +17,6 @@ Integrator1 is drawn by the Magic Tcl scripts in layout/ (`make layout`), from t
 | contacts missing from the GDS | Magic replaces a contact by another painted over it, so stacked vias vanished | offset the vias along the wire (a staircase) |
 | M4.c1 errors at the array edge | the metal4 column tracks ended flush with their last via3 | run them 0.1 um past the via |
 | extracted settling 107 ns at slow (59.4 ns on the schematic) | the outp and outn column tracks ran side by side over the full array height in every column, 456 fF between the outputs | Ci bottom plates moved to metal3 strips under their rows and a metal2 bus beside the array; quiet nets (vss, vref, vdd, bias) placed between the outputs, the OTA inputs and the folded nodes in the channel, at a 1 um pitch. The coupling fell to 56 fF and settling to 78.5 ns |
-| 151 MOSFETs in the extracted netlist against 66 in the schematic | Magic extracts every finger as a device of its own | fewer, wider fingers (95 MOSFETs, of which 6 are dummies) |
+| extracted offset 3.3 mV at typical (0.05 mV on the schematic) | the top plates are the most sensitive nodes: 17.6 fF more to vss on topp, because its bus alone lay next to the dummy ring, and 0.13 fF from p2d to topp alone, where a metal2 drop of topp ran above a metal4 rise of a p2d gate, gave about 1 mV each | mirrored bus order, paired tracks of equal span, the top-plate and reset switches set 12 um apart from the others, and the capacitors moved left of the device row so that no drop runs above a rise. The offset fell to 0.52 mV |
+| 151 MOSFETs in the extracted netlist against 66 in the schematic | Magic extracts every finger as a device of its own | fewer, wider fingers (95 MOSFETs, of which 6 are dummies), then our own extraction (`make layout`), in which Magic merges the fingers and the shorted dummies are dropped: 66 MOSFETs, as in the schematic |
 | the settling bench failed in the block's own configuration | it holds the bias cell and integrator2, which that configuration does not list | both schematics are included through `spice.include` |
