@@ -20,3 +20,7 @@ Integrator1 is drawn by the Magic Tcl scripts in layout/ (`make layout`), from t
 | extracted offset 3.3 mV at typical (0.05 mV on the schematic) | the top plates are the most sensitive nodes: 17.6 fF more to vss on topp, because its bus alone lay next to the dummy ring, and 0.13 fF from p2d to topp alone, where a metal2 drop of topp ran above a metal4 rise of a p2d gate, gave about 1 mV each | mirrored bus order, paired tracks of equal span, the top-plate and reset switches set 12 um apart from the others, and the capacitors moved left of the device row so that no drop runs above a rise. The offset fell to 0.52 mV |
 | 151 MOSFETs in the extracted netlist against 66 in the schematic | Magic extracts every finger as a device of its own | fewer, wider fingers (95 MOSFETs, of which 6 are dummies), then our own extraction (`make layout`), in which Magic merges the fingers and the shorted dummies are dropped: 66 MOSFETs, as in the schematic |
 | the settling bench failed in the block's own configuration | it holds the bias cell and integrator2, which that configuration does not list | both schematics are included through `spice.include` |
+
+## Open
+
+The integrator_steps row (2 mV) is missed on the extracted netlist: 6.1 mV at typical against 0.73 mV on the schematic. The parasitics at the top plates and at the OTA inputs each move the step by about 40 mV when simulated alone (38.8 mV with only those at the OTA inputs, 46.0 mV with only those at the top plates) and nearly cancel together, because they add to Cs1, Cd1 and Ci1 alike. The residue acts like a 0.4 % error of Cd1 against Ci1. Removing both sets gives 0.34 mV, and removing only the couplings between the top plates and the OTA inputs, or only those to the supplies and vref, leaves 6.4 to 6.6 mV. The likely cure is the same bottom-plate wiring for every unit: today Ci1 units join on metal3 strips under their rows and Cs1 and Cd1 units on metal4 column tracks, so the units do not carry the same parasitic. These runs were made with ngspice on copies of the steps deck with capacitors removed from the extracted netlist.
