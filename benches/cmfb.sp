@@ -36,7 +36,8 @@ xbitl_load bitl 0 cap_cmim w=2.5u l=2.5u  $ adc_bridge input and its wire, about
 * START STATE
 * The CMFB holds its state on capacitors only, so the gate of the current sinks can start at
 * either rail. Without uic the rest of the operating point is solved around it.
-.ic v(xdut.xintegrator1.xota.cmc)={from_supply*vdd} v(xdut.xintegrator2.xota.cmc)={from_supply*vdd}
+* integrator1 is its extracted netlist, which is flat, so its inner nets read xota_cmc, not xota.cmc.
+.ic v(xdut.xintegrator1.xota_cmc)={from_supply*vdd} v(xdut.xintegrator2.xota.cmc)={from_supply*vdd}
 
 * MEASURE
 * The output common mode of each OTA is read 5 ns before every CLK rise, at the end of p2.
@@ -44,12 +45,12 @@ xbitl_load bitl 0 cap_cmim w=2.5u l=2.5u  $ adc_bridge input and its wire, about
 * has 24 cycles, and a count needs at least 8 settled readings behind it.
 .control
 set num_threads=1
-save y1p y1n y2p y2n vref xdut.xintegrator1.xota.cmc xdut.xintegrator2.xota.cmc
+save y1p y1n y2p y2n vref xdut.xintegrator1.xota_cmc xdut.xintegrator2.xota.cmc
 tran 1n 12u 0 5n
 
-meas tran cmc1_start find v(xdut.xintegrator1.xota.cmc) at=1n
+meas tran cmc1_start find v(xdut.xintegrator1.xota_cmc) at=1n
 meas tran cmc2_start find v(xdut.xintegrator2.xota.cmc) at=1n
-meas tran cmc1_end find v(xdut.xintegrator1.xota.cmc) at=11.995u
+meas tran cmc1_end find v(xdut.xintegrator1.xota_cmc) at=11.995u
 meas tran cmc2_end find v(xdut.xintegrator2.xota.cmc) at=11.995u
 
 * END OF EACH CYCLE
