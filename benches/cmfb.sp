@@ -37,6 +37,7 @@ xbitl_load bitl 0 cap_cmim w=2.5u l=2.5u  $ adc_bridge input and its wire, about
 * The CMFB holds its state on capacitors only, so the gate of the current sinks can start at
 * either rail. Without uic the rest of the operating point is solved around it.
 * integrator1 is its extracted netlist, which is flat, so its inner nets read xota_cmc, not xota.cmc.
+* signoff renames such probes one level down only, and integrator1 sits two levels down here.
 .ic v(xdut.xintegrator1.xota_cmc)={from_supply*vdd} v(xdut.xintegrator2.xota.cmc)={from_supply*vdd}
 
 * MEASURE

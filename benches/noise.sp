@@ -65,16 +65,15 @@ vmidsrc vmid 0 {(vin_level+0.85)/2+bottom_shift}
 * The switched-capacitor CMFB leaves its control node (cmc) without a DC path. This noiseless 1 nS
 * source draws the charge that its refresh bank would, (vout,cm - cmc) - (VREF - vbn), so the output
 * common mode settles at VREF in the operating point. It does nothing in the band.
-* integrator1 is its extracted netlist, which is flat, so its inner nets read xota_cmc, not xota.cmc.
-bcmfb xdut.xota_cmc vss i=-1e-9*((v(outp)+v(outn))/2-v(xdut.xota_cmc)-v(vref)+v(xdut.xota_vbn))
+bcmfb xdut.xota.cmc vss i=-1e-9*((v(outp)+v(outn))/2-v(xdut.xota.cmc)-v(vref)+v(xdut.xota.vbn))
 
 * Nodesets at the transient's values late in p2 of cycle 4, so that both operating points converge
 * without stepping.
 .nodeset v(outp)=1.508 v(outn)=1.508 v(xdut.gn)=1.523 v(xdut.gp)=1.523 v(xdut.topp)=1.523 v(xdut.topn)=1.523
 .nodeset v(xdut.bp)=0.913 v(xdut.bnr)=0.913 v(xdut.bng)=0.913 v(xdut.dpa)=1.5 v(xdut.dpb)=1.5 v(xdut.dna)=0 v(xdut.dnb)=0
-.nodeset v(xdut.xota_cmc)=0.857 v(xdut.xota_xcmfb_xap)=1.508 v(xdut.xota_xcmfb_xan)=1.508
-.nodeset v(xdut.xota_xcmfb_yap)=0.857 v(xdut.xota_xcmfb_yan)=0.857
-.nodeset v(xdut.xota_xcmfb_xbp)=1.5 v(xdut.xota_xcmfb_xbn)=1.5 v(xdut.xota_xcmfb_ybp)=0.849 v(xdut.xota_xcmfb_ybn)=0.849
+.nodeset v(xdut.xota.cmc)=0.857 v(xdut.xota.xcmfb.xap)=1.508 v(xdut.xota.xcmfb.xan)=1.508
+.nodeset v(xdut.xota.xcmfb.yap)=0.857 v(xdut.xota.xcmfb.yan)=0.857
+.nodeset v(xdut.xota.xcmfb.xbp)=1.5 v(xdut.xota.xcmfb.xbn)=1.5 v(xdut.xota.xcmfb.ybp)=0.849 v(xdut.xota.xcmfb.ybn)=0.849
 
 * CHARGE PROBE
 * Differential charge on the branch capacitors that face the summing nodes, in units of Cs1 volts.
@@ -95,8 +94,8 @@ set p2_low = "$&onoise_total"
 noise v(charge) vinsrc dec 10 3.9k 10G 1
 set p2_white = "$&onoise_total"
 write contributions_p2.txt
-set report_nodes = ( outp outn xdut.gn xdut.gp xdut.xota_cmc xdut.topp xdut.topn xdut.bp xdut.bnr xdut.bng
-+ xdut.dpa xdut.dpb xdut.dna xdut.dnb xdut.xota_xcmfb_xap xdut.xota_xcmfb_yap xdut.xota_xcmfb_xbp xdut.xota_xcmfb_ybp )
+set report_nodes = ( outp outn xdut.gn xdut.gp xdut.xota.cmc xdut.topp xdut.topn xdut.bp xdut.bnr xdut.bng
++ xdut.dpa xdut.dpb xdut.dna xdut.dnb xdut.xota.xcmfb.xap xdut.xota.xcmfb.yap xdut.xota.xcmfb.xbp xdut.xota.xcmfb.ybp )
 if node_report > 0
   op
   foreach node $report_nodes

@@ -72,13 +72,12 @@ xload vdd vss vref outp outn ibias2 loadp loadn p1 p1b p1d p1db p2 p2b p2d p2db 
 * The SC CMFB holds cmc on capacitors alone. Each OTA gets a DC path that puts cmc where the refresh
 * banks leave it, vout,cm - cmc = VREF - vbn, and the 1e15 H inductor opens that path in the transient.
 * The nodesets are the values of late p1 in the reset cycles, so the operating point converges without stepping.
-* integrator1 is its extracted netlist, which is flat, so its inner nets read xota_cmc, not xota.cmc.
-ecmfb1 cmset1 0 vol='v(xdut.xota_vbn)+(v(outp)+v(outn))/2-v(vref)'
-lcmfb1 cmset1 xdut.xota_cmc 1e15  $ open above DC and in the transient
+ecmfb1 cmset1 0 vol='v(xdut.xota.vbn)+(v(outp)+v(outn))/2-v(vref)'
+lcmfb1 cmset1 xdut.xota.cmc 1e15  $ open above DC and in the transient
 ecmfb2 cmset2 0 vol='v(xload.xota.vbn)+(v(loadp)+v(loadn))/2-v(vref)'
 lcmfb2 cmset2 xload.xota.cmc 1e15  $ open above DC and in the transient
-.nodeset v(outp)=1.508 v(outn)=1.508 v(xdut.gn)=1.508 v(xdut.gp)=1.508 v(xdut.xota_cmc)=0.857
-.nodeset v(xdut.xota_xcmfb_ybp)=0.857 v(xdut.xota_xcmfb_ybn)=0.857
+.nodeset v(outp)=1.508 v(outn)=1.508 v(xdut.gn)=1.508 v(xdut.gp)=1.508 v(xdut.xota.cmc)=0.857
+.nodeset v(xdut.xota.xcmfb.ybp)=0.857 v(xdut.xota.xcmfb.ybn)=0.857
 .nodeset v(loadp)=1.487 v(loadn)=1.487 v(xload.gn)=1.487 v(xload.gp)=1.487 v(xload.xota.cmc)=0.850
 .nodeset v(xload.xota.xcmfb.ybp)=0.850 v(xload.xota.xcmfb.ybn)=0.850
 
@@ -86,8 +85,8 @@ lcmfb2 cmset2 xload.xota.cmc 1e15  $ open above DC and in the transient
 * node_report=1 prints the operating point and the same nodes late in p1 of cycle 8 (4.24 us).
 .control
 set num_threads=1
-set report_nodes = ( outp outn xdut.gn xdut.gp xdut.xota_cmc xdut.topp xdut.topn xdut.bp xdut.bnr xdut.bng
-+ xdut.dpa xdut.dpb xdut.dna xdut.dnb xdut.xota_xcmfb_xbp xdut.xota_xcmfb_ybp xdut.xota_xcmfb_xap xdut.xota_xcmfb_yap
+set report_nodes = ( outp outn xdut.gn xdut.gp xdut.xota.cmc xdut.topp xdut.topn xdut.bp xdut.bnr xdut.bng
++ xdut.dpa xdut.dpb xdut.dna xdut.dnb xdut.xota.xcmfb.xbp xdut.xota.xcmfb.ybp xdut.xota.xcmfb.xap xdut.xota.xcmfb.yap
 + loadp loadn xload.gn xload.gp xload.xota.cmc xload.topp xload.bp xload.bn )
 if node_report > 0
   op

@@ -90,13 +90,12 @@ rp1c p1cs p1c 100
 * The SC CMFB holds cmc on capacitors alone. Each OTA gets a DC path that puts cmc where the refresh
 * banks leave it, vout,cm - cmc = VREF - vbn, and the 1e15 H inductor opens that path in the transient.
 * The nodesets are the values of late p1 in the reset cycles, so the operating point converges without stepping.
-* integrator1 is its extracted netlist, which is flat, so its inner nets read xota_cmc, not xota.cmc.
-ecmfb1 cmset1 0 vol='v(xint1.xota_vbn)+(v(y1p)+v(y1n))/2-v(vref)'
-lcmfb1 cmset1 xint1.xota_cmc 1e15  $ open above DC and in the transient
+ecmfb1 cmset1 0 vol='v(xint1.xota.vbn)+(v(y1p)+v(y1n))/2-v(vref)'
+lcmfb1 cmset1 xint1.xota.cmc 1e15  $ open above DC and in the transient
 ecmfb2 cmset2 0 vol='v(xint2.xota.vbn)+(v(y2p)+v(y2n))/2-v(vref)'
 lcmfb2 cmset2 xint2.xota.cmc 1e15  $ open above DC and in the transient
-.nodeset v(y1p)=1.508 v(y1n)=1.508 v(xint1.gn)=1.508 v(xint1.gp)=1.508 v(xint1.xota_cmc)=0.857
-.nodeset v(xint1.xota_xcmfb_ybp)=0.857 v(xint1.xota_xcmfb_ybn)=0.857
+.nodeset v(y1p)=1.508 v(y1n)=1.508 v(xint1.gn)=1.508 v(xint1.gp)=1.508 v(xint1.xota.cmc)=0.857
+.nodeset v(xint1.xota.xcmfb.ybp)=0.857 v(xint1.xota.xcmfb.ybn)=0.857
 .nodeset v(y2p)=1.487 v(y2n)=1.487 v(xint2.gn)=1.487 v(xint2.gp)=1.487 v(xint2.xota.cmc)=0.850
 .nodeset v(xint2.xota.xcmfb.ybp)=0.850 v(xint2.xota.xcmfb.ybn)=0.850
 
@@ -106,8 +105,8 @@ lcmfb2 cmset2 xint2.xota.cmc 1e15  $ open above DC and in the transient
 * dy1 = 0.3 (VIN - 0.85 V) - 0.45 V v and dy2 = 0.5 y1 - 0.45 V v.
 .control
 set num_threads=1
-set report_nodes = ( y1p y1n xint1.gn xint1.gp xint1.xota_cmc xint1.topp xint1.topn xint1.bp xint1.bnr xint1.bng
-+ xint1.dpa xint1.dpb xint1.dna xint1.dnb xint1.xota_xcmfb_xbp xint1.xota_xcmfb_ybp xint1.xota_xcmfb_xap xint1.xota_xcmfb_yap
+set report_nodes = ( y1p y1n xint1.gn xint1.gp xint1.xota.cmc xint1.topp xint1.topn xint1.bp xint1.bnr xint1.bng
++ xint1.dpa xint1.dpb xint1.dna xint1.dnb xint1.xota.xcmfb.xbp xint1.xota.xcmfb.ybp xint1.xota.xcmfb.xap xint1.xota.xcmfb.yap
 + y2p y2n xint2.gn xint2.gp xint2.xota.cmc xint2.topp xint2.bp xint2.bn )
 if node_report > 0
   op
