@@ -72,7 +72,7 @@ cputime:
 	tclsh doc/cputime.tcl $(BUILD)/signoff/artsig
 
 # Shortest bench of each block at the crossings of the supply, temperature and process ranges.
-crossings:
+crossings: layout
 	mkdir -p $(BUILD)/crossings
 	$(SIGNOFF) sim crossings/artsig_crossings.toml startup ota1 ota2 latch clocks steps -j 2 \
 	  > $(BUILD)/crossings/result.txt; status=$$?; cat $(BUILD)/crossings/result.txt; exit $$status

@@ -15,7 +15,7 @@ vddd follows the supply as in the sign-off corners (1.08 V at 3.0 V, 1.32 V at 3
 | ss_passives_bcs | ss | 3.0 | 1.08 | -20 | bcs | wcs |
 | ff_passives_wcs | ff | 3.6 | 1.32 | 85 | wcs | bcs |
 
-The configuration is crossings/artsig_crossings.toml. It uses the cells, schematics and testbenches of the sign-off configuration and holds the rows that those testbenches feed, with the specification's limits for OTA gain, stability and start-up and the project's limits for the latch race, clock gaps and integrator steps. It sits outside signoff/ so that CI does not run it. Every figure is from the schematic, since integrator1 is not drawn yet.
+The configuration is crossings/artsig_crossings.toml. It uses the cells, schematics and testbenches of the sign-off configuration and holds the rows that those testbenches feed, with the specification's limits for OTA gain, stability and start-up and the project's limits for the latch race, clock gaps and integrator steps. It sits outside signoff/ so that CI does not run it. Every figure below is from the schematic with estimated wire loads, run before integrator1 was drawn. The configuration now simulates the extracted integrator1, as the sign-off does, and the crossings have not been run again on it.
 
 | block | testbench |
 |---|---|
