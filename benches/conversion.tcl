@@ -27,8 +27,9 @@ if {[info exists env(ARTSIG_CYCLES)]} {
 }
 
 # LOGIC
-set vvp [file join $dir artsig_logic.vvp]
-exec iverilog -g2012 -o $vvp [file join $root rtl artsig_logic.sv]
+# ngspice lowercases the deck, so the compiled logic is named relative to the run folder,
+# where ngspice starts, rather than by a path that may hold capitals.
+exec iverilog -g2012 -o [file join $dir artsig_logic.vvp] [file join $root rtl artsig_logic.sv]
 
 # CMFB NODE OF OTA1
 # An extracted integrator1 is flat, so its inner nets are named xota_cmc rather than xota.cmc.
@@ -48,7 +49,7 @@ if {[regexp {\mxota_cmc\M} $cells]} {
 set file [open [file join $root benches conversion.sp]]
 set deck [read $file]
 close $file
-set deck [string map [list @PDK_ROOT@ $env(PDK_ROOT) @VIN@ $vin @VVP@ $vvp @TSTOP@ $stop @CMC1@ $cmc1] $deck]
+set deck [string map [list @PDK_ROOT@ $env(PDK_ROOT) @VIN@ $vin @VVP@ artsig_logic.vvp @TSTOP@ $stop @CMC1@ $cmc1] $deck]
 set file [open [file join $dir conversion.cir] w]
 puts -nonewline $file $deck
 close $file
@@ -64,7 +65,7 @@ if {$status} {
     puts stderr "conversion: ngspice failed: $message"
     exit 1
 }
-set patterns {{(?i)timestep too small} {(?i)simulation\(s\) aborted}}
+set patterns {{(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)unable to open} {(?i)mismatched xspice/co-simulator}}
 if {!$slice} {
     lappend patterns {(?i)^\s*error} {(?i)failed}
 }
