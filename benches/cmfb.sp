@@ -40,19 +40,29 @@ xbitl_load bitl 0 cap_cmim w=2.5u l=2.5u  $ adc_bridge input and its wire, about
 * signoff renames such probes one level down only, and integrator1 sits two levels down here.
 .ic v(xdut.xintegrator1.xota_cmc)={from_supply*vdd} v(xdut.xintegrator2.xota.cmc)={from_supply*vdd}
 
+* The .ic is lost where the operating point falls back to a transient, so the start voltage is
+* kept on a node of its own and the figure is left out unless both gates started there.
+vcmc_target cmc_target 0 {from_supply*vdd}
+
 * MEASURE
 * The output common mode of each OTA is read 5 ns before every CLK rise, at the end of p2.
 * A count is the first cycle from which every later reading is within 20 mV of VREF. The run
 * has 24 cycles, and a count needs at least 8 settled readings behind it.
 .control
 set num_threads=1
-save y1p y1n y2p y2n vref xdut.xintegrator1.xota_cmc xdut.xintegrator2.xota.cmc
+save y1p y1n y2p y2n vref cmc_target xdut.xintegrator1.xota_cmc xdut.xintegrator2.xota.cmc
 tran 1n 12u 0 5n
 
+meas tran start_target find v(cmc_target) at=1n
 meas tran cmc1_start find v(xdut.xintegrator1.xota_cmc) at=1n
 meas tran cmc2_start find v(xdut.xintegrator2.xota.cmc) at=1n
 meas tran cmc1_end find v(xdut.xintegrator1.xota_cmc) at=11.995u
 meas tran cmc2_end find v(xdut.xintegrator2.xota.cmc) at=11.995u
+let start_error = abs(cmc1_start - start_target) + abs(cmc2_start - start_target)
+set started = 1
+if start_error > 0.05
+  set started = 0
+end
 
 * END OF EACH CYCLE
 let cm1 = (v(y1p) + v(y1n))/2 - v(vref)
@@ -89,10 +99,14 @@ if ota2_cycles > ota1_cycles
   let idle_cycles = ota2_cycles
 end
 print ota1_cycles ota2_cycles
-if idle_cycles <= cycles - 8
-  print idle_cycles
+if $started eq 0
+  echo "the CMFB gates did not start at the rail"
 else
-  echo "the common mode has not settled within the run"
+  if idle_cycles <= cycles - 8
+    print idle_cycles
+  else
+    echo "the common mode has not settled within the run"
+  end
 end
 rusage time
 .endc

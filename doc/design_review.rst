@@ -100,8 +100,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 18
      - The conversion deck could not start at slow with VIN at 1.5 V: the operating point ended with too many analog and event-driven alternations at the bridge of the bit, and the transient failed at t = 0.
      - serious
-     - The operating point holds the RST latch of the clock generator and the CMFB control nodes by .ic, so the start no longer depends on the input or the corner. BIT enters the logic through a kit buffer.
-     - One-cycle starts at 0.2, 0.85 and 1.5 V at every corner, and a whole conversion at slow and 1.5 V, outside CI (README).
+     - The operating point holds the RST latch of the clock generator and the CMFB control nodes by .ic, and BIT enters the logic through a kit buffer. On the schematic the operating point then converged by gmin stepping at 0.2, 0.85 and 1.5 V at every corner. With the extracted integrator1 it still falls back to a transient at slow, where the .ic is lost, but the conversion starts and the idle cycles settle the CMFB.
+     - One-cycle starts at 0.2, 0.85 and 1.5 V at every corner on the schematic, and whole conversions at slow and 1.5 V on the schematic and on the extracted integrator1, outside CI (README). The CMFB start-up bench prints no figure where the .ic is lost.
    * - 19
      - A pending reason of the first landing said that the result bits were fixed, while CI showed that they were not.
      - minor

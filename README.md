@@ -29,7 +29,7 @@ The operating points of the noise, settling and steps decks are held by a DC pat
 
 ### Layout
 
-Integrator1 is drawn by Magic Tcl scripts from the kit's device generators (`make layout`), and signoff/integrator1.toml signs it off on its own: zero DRC errors in the kit's KLayout deck, an LVS match, and settling on the extracted netlist at slow. The devices stand in one row, with the input pair, load, cascodes and sinks placed A B B A with dummies. The 320 capacitor units form a 16 by 20 common-centroid array inside a ring of 76 dummy units, with the P and N halves mirrored. The layout is a first cut, about 0.15 mm^2 of bounding box and mostly empty. doc/notes/ lists the problems met while drawing it.
+Integrator1 is drawn by Magic Tcl scripts from the kit's device generators (`make layout`), and signoff/integrator1.toml signs it off on its own: zero DRC errors in the kit's KLayout deck, an LVS match, and settling on the extracted netlist at slow. The devices stand in one row, with the input pair, load, cascodes and sinks placed A B B A with dummies. The 320 capacitor units form a 16 by 20 common-centroid array inside a ring of 76 dummy units, with the P and N halves mirrored. The layout is a first cut: 0.153 mm^2 of bounding box, mostly empty, with 4.79 pF of wiring capacitance in all. In the CI run above its own configuration passed DRC, LVS and extraction, and the extracted integrator settled in 85.3 ns at slow (59.4 ns on the schematic). doc/notes/ lists the problems met while drawing it.
 
 ![integrator1](doc/integrator1_layout.png)
 

@@ -24,3 +24,6 @@ Integrator1 is drawn by the Magic Tcl scripts in layout/ (`make layout`), from t
 ## Open
 
 The integrator_steps row (2 mV) is missed on the extracted netlist: 6.1 mV at typical against 0.73 mV on the schematic. The parasitics at the top plates and at the OTA inputs each move the step by about 40 mV when simulated alone (38.8 mV with only those at the OTA inputs, 46.0 mV with only those at the top plates) and nearly cancel together, because they add to Cs1, Cd1 and Ci1 alike. The residue acts like a 0.4 % error of Cd1 against Ci1. Removing both sets gives 0.34 mV, and removing only the couplings between the top plates and the OTA inputs, or only those to the supplies and vref, leaves 6.4 to 6.6 mV. The likely cure is the same bottom-plate wiring for every unit: today Ci1 units join on metal3 strips under their rows and Cs1 and Cd1 units on metal4 column tracks, so the units do not carry the same parasitic. These runs were made with ngspice on copies of the steps deck with capacitors removed from the extracted netlist.
+
+The largest wiring capacitances at the summing side, summed from the lean netlist of `make layout`: gn to outp 27.7 fF and gp to outn 27.8 fF, in parallel with Ci1 (100 units, about 1.58 pF, so 1.8 %); topp to gp 64.3 fF and topn to gn 67.7 fF, across the two halves; gn to gp 57.3 fF; and 7.5 fF from each top plate to p1 and to p2.
+
