@@ -67,7 +67,9 @@ if {$status} {
 }
 set patterns {{(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)unable to open} {(?i)mismatched xspice/co-simulator}}
 if {!$slice} {
-    lappend patterns {(?i)^\s*error} {(?i)failed}
+    # Failed steps of the operating point (gmin or source stepping) are warnings of a search
+    # that went on, so only other failures stop the run.
+    lappend patterns {(?i)^\s*error} {(?i)^(?!\s*warning).*failed}
 }
 foreach pattern $patterns {
     if {[regexp -line $pattern $log line]} {
