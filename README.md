@@ -21,7 +21,28 @@ The switched-capacitor CMFB of both OTAs holds its state on capacitors only, so 
 
 The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone on 8 cores (@CI@). Integrator1 is simulated as its extracted layout (capacitance only) in every bench that holds it: conversion, offset, settling, noise, steps and cmfb. The other blocks are schematics with estimated wire loads. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C. The last column but one gives the previous CI run, in which integrator1 was still a schematic with estimated wire loads.
 
-@TABLE@
+| bench | figure | typical | slow | fast | schematic, previous CI (typ / slow / fast) | specification |
+|---|---|---|---|---|---|---|
+| conversion | error of an untrimmed 0.85 V conversion (code) | 0.643 mV (14) | @SLOWERR@ | 0.735 mV (16) | 0 / 0 / 0.09 mV | within 1 mV at typical, 2 mV at every corner |
+| conversion | mean current from the 3.3 V supply | 0.392 mA | @SLOWIDD@ | 0.530 mA | 0.386 / 0.302 / 0.524 mA | at most 0.9 mA at typical |
+| conversion | mean VREF current | 4.57 uA | @SLOWREF@ | 4.37 uA | 1.88 / 2.06 / 1.70 uA | reported |
+| offset | integrator1 input-referred, 30 mismatch samples | -4.66 to 5.58 mV (sigma 2.85 mV) | | | -4.86 to 4.29 mV (sigma 2.48 mV) | within 10 mV |
+| settling | integrator1 to 0.05 % | | 85.3 ns | | 59.4 ns at slow | at most 200 ns at slow, extracted |
+| noise | one conversion, estimated from .noise | 23.8 uV | 21.6 uV | 26.4 uV | 25.3 / 22.8 / 28.3 uV | under 100 uV (stretch) |
+| steps | worst integrator1 step against the equations, input-referred | 6.11 mV | 5.54 mV | 6.79 mV | 0.67 / 0.39 / 1.31 mV | at most 2 mV (own row), missed |
+| steps | sign of the input gain | +1 | +1 | +1 | +1 | +1 (own row) |
+| cmfb | idle cycles from 0 V / from the supply | 7 / 9 | @SLOWCMFB@ | 8 / 10 | not built | at most 12 (own row) |
+| ota1 | DC gain, hold phase | 87.9 dB | 87.4 dB | 88.1 dB | same | at least 60 dB |
+| ota1 | phase margin, hold phase | 77.8 deg | 79.3 deg | 76.3 deg | same | at least 55 deg |
+| ota1 | CM loop phase margin | 88.5 deg | 88.3 deg | 88.7 deg | same | at least 45 deg |
+| ota2 | phase margin, hold phase | 74.9 deg | 76.3 deg | 73.6 deg | same | at least 55 deg |
+| ota2 | CM loop phase margin | 84.5 deg | 84.5 deg | 84.4 deg | same | at least 45 deg |
+| startup | settling after a 1 us / 100 us supply ramp | 0.004 / 0 us | 0.012 / 0 us | 0 / 0 us | same | at most 20 us |
+| latch | lowest bit in p2 of cycle 0, y2 at -0.5, 0, +0.5 V | 3.30 V | 3.00 V | 3.60 V | same | at least 2.7 V (own row) |
+| latch | highest p1c in cycle 0 | 0.025 V | 0.024 V | 0.026 V | same | at most 0.3 V (own row) |
+| clocks | non-overlap gaps | 3.06, 3.09 ns | 3.60, 3.63 ns | 2.76, 2.80 ns | same | at least 1 ns (own row) |
+
+The ota1 bench holds OTA1 alone, so it stays a schematic. The untrimmed mid-scale error grew from 0 to 14 codes with the layout, which is of the size of the 0.52 mV systematic offset that the extracted integrator1 shows on the offset bench without mismatch. It is inside both conversion rows, but over the 0.2 mV that the plan's budget gives the systematic offset of OTA1. The VREF current rose from 1.9 to 4.6 uA with the layout. We have not broken that rise down by net.
 
 The steps row is missed on the extracted integrator1 and stands open in signoff/pending. Wiring capacitance at the top plates and the OTA inputs acts like a 0.4 % error of Cd1 against Ci1. On a conversion that is a gain error, which leaves the mid-scale result alone and which the two-point trim is meant to remove, but the row holds every step to 2 mV. The model rows, the logic bench and reset test and the flow are not built yet, so the sign-off ends SIGNOFF OPEN.
 
@@ -37,11 +58,22 @@ Integrator1 is drawn by Magic Tcl scripts from the kit's device generators (`mak
 
 Row cmfb_idle_cycles counts the cycles that the SC CMFB of both OTAs takes from either rail to bring the output common modes within 20 mV of VREF, with RST held. The logic holds 12.
 
-@CMFB@
+At slow the operating point of the circuit with the extracted integrator1 falls back to a transient, which loses the .ic that starts both CMFB gates at a rail. The bench then prints no figure, so the row stands open in signoff/pending at slow. The figures above are the worst of the two OTAs. OTA1 from the supply rail at fast is the slowest case, at 10 cycles, and its common mode settles 16.7 mV above VREF there, inside the 20 mV band.
 
 ### Swing
 
-@SWING@
+The conversion was run at the ends of the input range with the extracted integrator1, by the commands that `make swing` runs (`ARTSIG_VIN=0.2` and `1.5` with `signoff sim signoff/artsig.toml conversion --corner typical`, and `--corner slow` at 1.5 V), each in its own clone with two to three other runs sharing the machine. The 0.85 V line is the CI run. The peaks are the extremes of the differential outputs over the whole run, edge spikes included, against a budget of 1.2 V.
+
+| corner, input | code (ideal) | error | peak y1 | peak y2 | VREF current |
+|---|---|---|---|---|---|
+| typical, 0.2 V | -14122 (-14144) | +1.01 mV | 0.226 / -0.979 V | 0.413 / -0.669 V | 4.73 uA |
+| typical, 0.85 V | 14 (0) | +0.64 mV | 0.511 / -0.451 V | 0.482 / -0.470 V | 4.57 uA |
+| typical, 1.5 V | 14150 (14144) | +0.28 mV | 1.120 / -0.303 V | 0.802 / -0.477 V | 4.42 uA |
+| slow, 1.5 V | 14148 (14144) | +0.18 mV | 1.062 / -0.324 V | 0.679 / -0.478 V | 4.60 uA |
+
+The slow 1.5 V run started through ngspice's transient fallback of the operating point and converted to the end. Its bench then reported a failure, because the bench took the warnings of that fallback for one. That was mended before the CI run, and the figures above were read from the run's log. On the schematic, with estimated wire loads, the same slow conversions gave code 0 at 0.85 V and 14146 at 1.5 V, with y1 peaking at 1.146 V.
+
+Before the layout, the start of the conversion was run at 0.2, 0.85 and 1.5 V at every corner on the schematic (`ARTSIG_CYCLES=1`): the operating point converged by gmin stepping in all nine, with no fallback to a transient.
 
 ### CPU time
 
