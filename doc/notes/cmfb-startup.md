@@ -33,3 +33,18 @@ The worst case is OTA1 started from the supply rail at the fast corner, 11 cycle
 ## Effect on the conversion deck
 
 With START high from rst_n, the 13th falling edge starts the conversion, so cycle 0 begins at the 13th CLK rise. In the conversion deck (rst_n released at 101 ns) cycle 0 therefore moves from 4 us to 6.5 us, and the result is out at 134.5 us instead of 132 us.
+
+## With the extracted integrator1
+
+With integrator1 extracted, the operating point of the bench at slow fails gmin and source stepping and falls back to a transient, and the .ic at both CMFB gates is lost there (both started near 0.89 V instead of 0 V or 3.0 V). The first CI run of that state still printed 4 cycles at slow, from that start, under the row. The bench now keeps the start voltage on a node of its own and prints no figure unless both gates start within 50 mV of it in total, so the row stands open at slow.
+
+A 1e15 H inductor from the start voltage to each gate, in place of the .ic, was tried: the operating point at slow still fell back to a transient, and a typical run from 0 V stopped with a time step too small at the first CLK fall.
+
+| corner | from 0 V | from the supply | OTA1 CM at the end | OTA2 CM at the end |
+|---|---|---|---|---|
+| typical | 7 | 9 | +10.9 mV | -13.4 mV |
+| slow | no figure | no figure | | |
+| fast | 8 | 10 | +16.7 mV | -17.0 mV |
+
+These figures are from the CI run of `.ci/run` on a clean clone, extracted integrator1.
+

@@ -1,0 +1,17 @@
+# Faults of the conversion bench with the extracted integrator1
+
+Two faults of the bench itself showed up once integrator1 was drawn. Neither was in the circuit.
+
+## The logic was not loaded
+
+Runs in a folder whose path held capitals ended with DONE low and every result bit 0. The log held "Unable to open input file" for the compiled logic and "mismatched XSPICE/co-simulator input counts: 37/0".
+
+- Cause: ngspice lowercases the deck, including the path to the compiled logic in the d_cosim model, so the path no longer existed. ngspice only warned, and the run went on with dead logic.
+- Fix: the deck names the compiled logic relative to the run folder, where ngspice starts, and the bench fails on either message.
+
+## The operating point search was read as a failure
+
+At slow, with the extracted integrator1, the operating point needs ngspice's fallback to a transient. The run then converted to the end (code 12 at 0.85 V in the CI run of that state, and 14148 at 1.5 V), but the bench stopped it as failed.
+
+- Cause: the bench failed on any log line with "failed", and the warnings of the gmin and source stepping that come before the fallback contain that word.
+- Fix: lines that begin with "Warning" are left out of that pattern. Errors, a failed transient operating point ("Error: Transient op failed") and a time step too small still stop the run.
