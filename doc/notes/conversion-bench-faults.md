@@ -11,7 +11,7 @@ Runs in a folder whose path held capitals ended with DONE low and every result b
 
 ## The operating point search was read as a failure
 
-At slow, with the extracted integrator1, the operating point needs ngspice's fallback to a transient. The run then converted to the end (code 12 at 0.85 V in the CI run of that state, and 14148 at 1.5 V), but the bench stopped it as failed.
+At slow, with the extracted integrator1, the operating point needs ngspice's fallback to a transient. The run then converted to the end, but the bench stopped it as failed. The codes read from the logs of such runs were 12 at 0.85 V (a CI run) and 14148 at 1.5 V.
 
 - Cause: the bench failed on any log line with "failed", and the warnings of the gmin and source stepping that come before the fallback contain that word.
 - Fix: lines that begin with "Warning" are left out of that pattern. Errors, a failed transient operating point ("Error: Transient op failed") and a time step too small still stop the run.
