@@ -15,23 +15,23 @@ Artsig is an incremental second-order sigma-delta converter for IHP SG13G2. It c
 
 The 0.85 V mid-scale is made by capacitor ratio (17 units on VREF and 13 on VSS against 30 on VIN), so only VIN, VREF and VSS are switched. VIN must settle before CLK falls in cycle 0. The logic pulses ADVANCE at the rise of cycle 255, whose input sample has no weight, so a channel multiplexer can switch there.
 
-The switched-capacitor CMFB of both OTAs holds its state on capacitors only, so after power-up it may start anywhere between the rails. After rst_n is released the logic therefore holds RST and keeps BUSY low for 12 falling CLK edges, whatever START does, and the integrators are reset in every p1 meanwhile. START may be tied high, in which case the 13th falling edge starts the conversion. The slowest start on the schematic, from the supply rail at the fast corner, took 11 cycles. rst_n must be asserted across any clock stop.
+The switched-capacitor CMFB of both OTAs holds its state on capacitors only, so after power-up it may start anywhere between the rails. After rst_n is released the logic therefore holds RST and keeps BUSY low for 12 falling CLK edges, whatever START does, and the integrators are reset in every p1 meanwhile. START may be tied high, in which case the 13th falling edge starts the conversion. The slowest start, from the supply rail at the fast corner, took 11 cycles on the schematic and 10 with the extracted integrator1. rst_n must be asserted across any clock stop.
 
 ## Results
 
-The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone on 8 cores (@CI@). Integrator1 is simulated as its extracted layout (capacitance only) in every bench that holds it: conversion, offset, settling, noise, steps and cmfb. The other blocks are schematics with estimated wire loads. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C. The last column but one gives the previous CI run, in which integrator1 was still a schematic with estimated wire loads.
+The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone on 8 cores (commit 07ed6a4, 34 min, exit 0, SIGNOFF OPEN with 16 of 25 items of the converter met and every failing one on the pending list). Integrator1 is simulated as its extracted layout (capacitance only) in every bench that holds it: conversion, offset, settling, noise, steps and cmfb. The other blocks are schematics with estimated wire loads. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C. The last column but one gives the previous CI run, in which integrator1 was still a schematic with estimated wire loads.
 
 | bench | figure | typical | slow | fast | schematic, previous CI (typ / slow / fast) | specification |
 |---|---|---|---|---|---|---|
-| conversion | error of an untrimmed 0.85 V conversion (code) | 0.643 mV (14) | @SLOWERR@ | 0.735 mV (16) | 0 / 0 / 0.09 mV | within 1 mV at typical, 2 mV at every corner |
-| conversion | mean current from the 3.3 V supply | 0.392 mA | @SLOWIDD@ | 0.530 mA | 0.386 / 0.302 / 0.524 mA | at most 0.9 mA at typical |
-| conversion | mean VREF current | 4.57 uA | @SLOWREF@ | 4.37 uA | 1.88 / 2.06 / 1.70 uA | reported |
+| conversion | error of an untrimmed 0.85 V conversion (code) | 0.643 mV (14) | 0.552 mV (12) | 0.735 mV (16) | 0 / 0 / 0.09 mV | within 1 mV at typical, 2 mV at every corner |
+| conversion | mean current from the 3.3 V supply | 0.392 mA | 0.308 mA | 0.530 mA | 0.386 / 0.302 / 0.524 mA | at most 0.9 mA at typical |
+| conversion | mean VREF current | 4.57 uA | 4.77 uA | 4.37 uA | 1.88 / 2.06 / 1.70 uA | reported |
 | offset | integrator1 input-referred, 30 mismatch samples | -4.66 to 5.58 mV (sigma 2.85 mV) | | | -4.86 to 4.29 mV (sigma 2.48 mV) | within 10 mV |
 | settling | integrator1 to 0.05 % | | 85.3 ns | | 59.4 ns at slow | at most 200 ns at slow, extracted |
 | noise | one conversion, estimated from .noise | 23.8 uV | 21.6 uV | 26.4 uV | 25.3 / 22.8 / 28.3 uV | under 100 uV (stretch) |
 | steps | worst integrator1 step against the equations, input-referred | 6.11 mV | 5.54 mV | 6.79 mV | 0.67 / 0.39 / 1.31 mV | at most 2 mV (own row), missed |
 | steps | sign of the input gain | +1 | +1 | +1 | +1 | +1 (own row) |
-| cmfb | idle cycles from 0 V / from the supply | 7 / 9 | @SLOWCMFB@ | 8 / 10 | not built | at most 12 (own row) |
+| cmfb | idle cycles from 0 V / from the supply | 7 / 9 | no figure | 8 / 10 | not built | at most 12 (own row) |
 | ota1 | DC gain, hold phase | 87.9 dB | 87.4 dB | 88.1 dB | same | at least 60 dB |
 | ota1 | phase margin, hold phase | 77.8 deg | 79.3 deg | 76.3 deg | same | at least 55 deg |
 | ota1 | CM loop phase margin | 88.5 deg | 88.3 deg | 88.7 deg | same | at least 45 deg |
@@ -58,7 +58,7 @@ Integrator1 is drawn by Magic Tcl scripts from the kit's device generators (`mak
 
 Row cmfb_idle_cycles counts the cycles that the SC CMFB of both OTAs takes from either rail to bring the output common modes within 20 mV of VREF, with RST held. The logic holds 12.
 
-At slow the operating point of the circuit with the extracted integrator1 falls back to a transient, which loses the .ic that starts both CMFB gates at a rail. The bench then prints no figure, so the row stands open in signoff/pending at slow. The figures above are the worst of the two OTAs. OTA1 from the supply rail at fast is the slowest case, at 10 cycles, and its common mode settles 16.7 mV above VREF there, inside the 20 mV band.
+At slow the operating point of the circuit with the extracted integrator1 falls back to a transient, which loses the .ic that starts both CMFB gates at a rail. The bench then prints no figure, so the row stands open in signoff/pending at slow. The figures above are the worst of the two OTAs. OTA1 from the supply rail at fast is the slowest case, at 10 cycles. At fast the common modes settle 16.7 mV above VREF (OTA1) and 17.0 mV below it (OTA2), so the 20 mV band leaves only 3 mV there.
 
 ### Swing
 
@@ -79,9 +79,23 @@ Before the layout, the start of the conversion was run at 0.2, 0.85 and 1.5 V at
 
 Each run is one ngspice thread. The figures are ngspice's own analysis time in the CI run above (`make cputime` on its build folder), summed over the samples and `at` values of a bench at each corner.
 
-@CPU@
+| bench | runs a corner | typical | slow | fast |
+|---|---|---|---|---|
+| conversion | 1 | 1554 s | 2023 s | 1572 s |
+| offset | 30 | 904 s in all | | |
+| cmfb | 2 | 288 s | 427 s | 246 s |
+| settling | 1 | | 237 s | |
+| steps | 1 | 191 s | 181 s | 170 s |
+| clocks | 1 | 51 s | 44 s | 44 s |
+| latch | 1 | 38 s | 42 s | 53 s |
+| startup | 2 | 9 s | 9 s | 10 s |
+| ota1 | 1 | 1 s | 2 s | 0 s |
+| ota2 | 1 | 1 s | 1 s | 1 s |
+| noise | 1 | 1 s | 1 s | 1 s |
 
-The slow conversion is over the aim of 15 CPU-min with integrator1 extracted and stands open in signoff/pending. Nearly 80 % of its time points fall in the 10 ns after each clock edge, and three attempts at looser step control halved the time but moved the result or stopped whole runs with a time step too small. The deck keeps a 5 ns step limit and trtol 7. The same deck with the step held to 1 ns gave code 0 at typical and 0.85 V on the schematic (1683 CPU-s), as the deck itself does.
+The configuration of integrator1 alone (DRC, LVS, extraction and settling at slow) ran beside it and took 4 min.
+
+The slow conversion is over the aim of 15 CPU-min with integrator1 extracted and stands open in signoff/pending. Nearly 80 % of its time points fall in the 10 ns after each clock edge, and three attempts at looser step control halved the time but moved the result or stopped whole runs with a time step too small. The deck keeps a 5 ns step limit and trtol 7. The same deck with the step held to 1 ns gave code 0 at typical and 0.85 V on the schematic (1683 CPU-s), as the deck with its 5 ns limit did in the previous CI run.
 
 ## Use
 

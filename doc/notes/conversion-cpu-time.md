@@ -1,6 +1,6 @@
 # CPU time of the conversion deck
 
-The plan holds the whole-circuit conversion under 30 CPU-min a corner, and the aim for the extracted first integrator is 15 CPU-min at the slow corner. The deck with the step limited to 5 ns, trtol restored to 7 and the project's reltol of 1e-4 (gear) is at about 29 to 31 CPU-min at slow. We have not reached 15 CPU-min: three attempts that loosened the step control cut the time by half or more, and each either moved the result or stopped whole runs with a time step too small.
+The plan holds the whole-circuit conversion under 30 CPU-min a corner, and the aim for the extracted first integrator is 15 CPU-min at the slow corner. The deck with the step limited to 5 ns, trtol restored to 7 and the project's reltol of 1e-4 (gear) takes 29 to 34 CPU-min at slow. We have not reached 15 CPU-min: three attempts that loosened the step control cut the time by half or more, and each either moved the result or stopped whole runs with a time step too small.
 
 ## Where the time goes
 
@@ -26,7 +26,7 @@ The stops of attempts 1 and 3 came 4 to 5 ns after a CLK rise, as p1 rises and t
 
 ## What the deck keeps
 
-The deck keeps the settings of line 0, which have never stopped in a whole run here. The first integrator's capacitor units are each their own instance, as the offset row needs. The conversion at slow stays over the 15 CPU-min aim and is listed in signoff/pending with its figure.
+The deck keeps the settings of line 0, which have never stopped in a whole run here. The first integrator's capacitor units are each their own instance, as the offset row needs. The conversion at slow stays over the 15 CPU-min aim and is listed in signoff/pending with its figure. In the CI run with integrator1 extracted (commit 07ed6a4) the conversion took 1554, 2023 and 1572 CPU-s at typical, slow and fast, with 12 idle cycles before cycle 0 and the configuration of integrator1 running beside it.
 
 The 1 ns reference for the result is the same deck with the step limited to 1 ns, at typical and 0.85 V: code 0 in 1,683 CPU-s. The deck as kept gives code 0 there too.
 
