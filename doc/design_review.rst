@@ -85,13 +85,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 15
      - The noise, settling and steps decks reached their operating point only through ngspice's transient fallback, so the noise estimate sat on an operating point that was not shown.
      - serious
-     - The CMFB control node of each OTA gets a DC path at its balance point, open in the transient, and the benches give the other capacitor-only nodes nodesets. The operating points converge without stepping, and their node voltages are compared with the transient at the same phase.
+     - The CMFB control node of each OTA gets a DC path at its balance point, open in the transient, and the benches give the other capacitor-only nodes nodesets. On the schematic the operating points converge without stepping, and their node voltages are compared with the transient at the same phase. On the extracted integrator1 the noise deck needs dynamic gmin stepping, with no fallback to a transient.
      - Benches noise, settling and steps at every corner, and the note on the benches' operating points.
    * - 16
      - The SC CMFB of both OTAs starts from whatever its capacitors hold. In the conversion run the output common modes started at 3.2 V and took five cycles to reach VREF, and a hub that ties START high got one idle cycle.
      - serious
      - As row 8. Bench cmfb starts both loops from either rail at every corner, and the logic holds 12 idle cycles after rst_n whatever START does. The conversion deck ties START high.
-     - Row cmfb_idle_cycles of the project's configuration at every corner, and the conversion rows.
+     - Row cmfb_idle_cycles of the project's configuration at every corner, and the conversion rows. At slow with the extracted integrator1 the bench prints no figure, and the row is listed in the pending list.
    * - 17
      - The offset row failed with one sample at -10.8 mV, because copies made with m= share one mismatch draw and the capacitor groups were single instances with m=.
      - serious
