@@ -18,11 +18,11 @@ Slices are the 10-cycle slice at slow (`ARTSIG_CYCLES=10 signoff sim signoff/art
 | 1 | reltol 1e-3 (gear, 5 ns and 10 ns) | 19,415 | 62 | typical 0.85 V: code 2 with either limit, against code 0 of the 1 ns run |
 | 1 | reltol 1e-3, trapezoidal, 10 ns | 12,752 | 46 | stopped with a time step too small at 10.0, 21.5 and 105.5 us (typical 0.85 V, slow 1.5 V, slow 0.85 V) |
 | 2 | reltol 1e-3, trapezoidal, 20 ns, rshunt 1e12 | 12,004 | 25 to 37 | the operating point failed at typical 0.85 V; with rshunt 1e14 a run stopped at 17.5 us (typical) and the operating point failed at slow |
-| 3 | trtol 50, chgtol 1e-13 | 13,979 | 60 | six runs at 0.2, 0.85 and 1.5 V stopped between 8.5 and 90 us; with the two bench changes below, typical 0.85 V gave code 0 in 483 CPU-s and five of six runs stopped between 25 and 122 us |
+| 3 | trtol 50, chgtol 1e-13 | 13,979 | 60 | six runs at 0.2, 0.85 and 1.5 V stopped between 8.5 and 90 us; with the bit buffer below, typical 0.85 V gave code 0 in 483 CPU-s and the five others stopped between 9.5 and 117 us; with the series resistances as well, all six stopped between 25 and 123 us |
 
 Attempt 3 kept the result at typical, and would have come near the aim had its runs not stopped: at slow they reached 44 and 59 us in 320 and 419 CPU-s, about 16 CPU-min for a whole conversion on a loaded machine.
 
-The stops of attempts 1 and 3 came 4 to 5 ns after a CLK rise, as p1 rises and the comparator fires, with a time step of 1/8 of ngspice's least step (1e-11 of the step limit). Once the step has collapsed there it never recovers. Two bench changes made the stops of attempt 3 rarer but did not remove them: a kit buffer between bitl and the bridge into the logic, and a series resistance on the 10 pF pin capacitor and on the 100 nF VREF capacitor. Both stay in the deck as parts of a real logic input and board.
+The stops of attempts 1 and 3 came 4 to 5 ns after a CLK rise, as p1 rises and the comparator fires, with a time step of 1/8 of ngspice's least step (1e-11 of the step limit). Once the step has collapsed there it never recovers. Two bench changes were tried against the stops of attempt 3 and did not remove them: a kit buffer between bitl and the bridge into the logic, and a series resistance on the 10 pF pin capacitor and on the 100 nF VREF capacitor. Each cleared the stop of one short run that had failed without it. Both stay in the deck as parts of a real logic input and board.
 
 ## What the deck keeps
 
