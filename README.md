@@ -67,7 +67,7 @@ The conversion was run at the ends of the input range with the extracted integra
 | corner, input | code (ideal) | error | peak y1 | peak y2 | VREF current |
 |---|---|---|---|---|---|
 | typical, 0.2 V | -14122 (-14144) | +1.01 mV | 0.226 / -0.979 V | 0.413 / -0.669 V | 4.73 uA |
-| typical, 0.85 V | 14 (0) | +0.64 mV | 0.511 / -0.451 V | 0.482 / -0.470 V | 4.57 uA |
+| typical, 0.85 V | 14 (0) | +0.64 mV | 0.511 / -0.451 V | 0.484 / -0.470 V | 4.57 uA |
 | typical, 1.5 V | 14150 (14144) | +0.28 mV | 1.120 / -0.303 V | 0.802 / -0.477 V | 4.42 uA |
 | slow, 1.5 V | 14148 (14144) | +0.18 mV | 1.062 / -0.324 V | 0.679 / -0.478 V | 4.60 uA |
 
