@@ -11,7 +11,7 @@ LAYOUT     := layout/integrator1.tcl layout/wiring.tcl layout/capacitors.tcl lay
 
 RTL     := rtl/artsig_logic.sv
 
-.PHONY: all rtl lint layout plot test conversion swing cputime crossings signoff clean
+.PHONY: all rtl lint layout plot ratios test conversion swing cputime crossings signoff clean
 
 all: rtl lint layout
 
@@ -47,6 +47,10 @@ $(BUILD)/pex/integrator1.spice: $(BUILD)/gds/integrator1.gds layout/extract.tcl 
 
 plot: $(BUILD)/gds/integrator1.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/integrator1_layout.png
+
+# ratio errors of the first integrator that the extracted wiring causes, by a charge model
+ratios: $(BUILD)/pex/integrator1.spice
+	python3 layout/ratios.py $<
 
 # TESTS
 test:

@@ -35,14 +35,17 @@ xbitl_load bitl 0 cap_cmim w=2.5u l=2.5u  $ adc_bridge input and its wire, about
 
 * START STATE
 * The CMFB holds its state on capacitors only, so the gate of the current sinks can start at
-* either rail. Without uic the rest of the operating point is solved around it.
+* either rail. A switch holds each gate at the start voltage through the operating point and
+* opens 2 ns into the run; everything else is solved around it. A switch, not an .ic, because
+* ngspice drops an .ic where the operating point falls back to a transient, as it does at slow
+* with the extracted integrator1.
 * integrator1 is its extracted netlist, which is flat, so its inner nets read xota_cmc, not xota.cmc.
 * signoff renames such probes one level down only, and integrator1 sits two levels down here.
-.ic v(xdut.xintegrator1.xota_cmc)={from_supply*vdd} v(xdut.xintegrator2.xota.cmc)={from_supply*vdd}
-
-* The .ic is lost where the operating point falls back to a transient, so the start voltage is
-* kept on a node of its own and the figure is left out unless both gates started there.
 vcmc_target cmc_target 0 {from_supply*vdd}
+vhold hold 0 pwl(0 1 2n 1 2.1n 0)  $ closes the switches until 2 ns
+shold1 cmc_target xdut.xintegrator1.xota_cmc hold 0 hold_switch
+shold2 cmc_target xdut.xintegrator2.xota.cmc hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
 
 * MEASURE
 * The output common mode of each OTA is read 5 ns before every CLK rise, at the end of p2.
@@ -53,9 +56,9 @@ set num_threads=1
 save y1p y1n y2p y2n vref cmc_target xdut.xintegrator1.xota_cmc xdut.xintegrator2.xota.cmc
 tran 1n 12u 0 5n
 
-meas tran start_target find v(cmc_target) at=1n
-meas tran cmc1_start find v(xdut.xintegrator1.xota_cmc) at=1n
-meas tran cmc2_start find v(xdut.xintegrator2.xota.cmc) at=1n
+meas tran start_target find v(cmc_target) at=3n
+meas tran cmc1_start find v(xdut.xintegrator1.xota_cmc) at=3n
+meas tran cmc2_start find v(xdut.xintegrator2.xota.cmc) at=3n
 meas tran cmc1_end find v(xdut.xintegrator1.xota_cmc) at=11.995u
 meas tran cmc2_end find v(xdut.xintegrator2.xota.cmc) at=11.995u
 let start_error = abs(cmc1_start - start_target) + abs(cmc2_start - start_target)

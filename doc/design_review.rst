@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - The SC CMFB of both OTAs starts from whatever its capacitors hold. In the conversion run the output common modes started at 3.2 V and took five cycles to reach VREF, and a hub that ties START high got one idle cycle.
      - serious
      - As row 8. Bench cmfb starts both loops from either rail at every corner, and the logic holds 12 idle cycles after rst_n whatever START does. The conversion deck ties START high.
-     - Row cmfb_idle_cycles of the project's configuration at every corner, and the conversion rows. At slow with the extracted integrator1 the bench prints no figure, and the row is listed in the pending list.
+     - Row cmfb_idle_cycles of the project's configuration at every corner, and the conversion rows. With the extracted integrator1 the operating point at slow falls back to a transient, which drops an .ic, so the bench holds both CMFB gates at the start voltage by switches that open 2 ns into the run, and prints no figure unless both gates started there.
    * - 17
      - The offset row failed with one sample at -10.8 mV, because copies made with m= share one mismatch draw and the capacitor groups were single instances with m=.
      - serious

@@ -5,8 +5,14 @@ set array_columns 20
 set array_rows 16
 
 # MIM TOP NETS
-# Row pairs (r, 15 - r) are sampling (S) or integrating (I) rows.
-set row_kind {I S I I S I S I}
+# Row pairs (r, 15 - r) are sampling (S) or integrating (I) rows. Row r takes the P net on the
+# left unless its swap bit is set. A top plate couples to the bottom plates of the rows above
+# and below, and the charge of those couplings adds to Ci, Cs or Cd when both plates are on one
+# side (P or N) and subtracts when they are on opposite sides. The order and the swaps set how
+# much each group gets, so that the wiring of every group adds the same fraction of its own
+# capacitance and the ratios hold (the layout note gives the figures).
+set row_kind {S I I S I I S I}
+set row_swap {0 0 0 0 1 0 1 0}
 set bottom_order {outp outn bp dpa dpb bnr bng dna dnb}
 array set mirror {topp topn topn topp gn gp gp gn bp bnr dpa dna dpb dnb}
 array set bottom_of {gn outp gp outn}
@@ -20,15 +26,13 @@ array set bottom_of {gn outp gp outn}
 # The bottom plates of Ci leave sideways under their half rows, the others downwards on
 # metal4 tracks under each column.
 proc assign_array {} {
-    global row_kind top_net bottom_net array_rows array_columns mirror bottom_of
+    global row_kind row_swap top_net bottom_net array_rows array_columns mirror bottom_of
     set half_columns [expr {$array_columns / 2}]
-    set swap 0
     for {set r 0} {$r < $array_rows / 2} {incr r} {
         set kind [lindex $row_kind $r]
         set p [expr {$kind eq "S" ? "topp" : "gn"}]
         set n $mirror($p)
-        if {$swap % 2} { lassign [list $n $p] p n }
-        incr swap
+        if {[lindex $row_swap $r]} { lassign [list $n $p] p n }
         set partner [expr {$array_rows - 1 - $r}]
         set top_net($r,L) $p
         set top_net($r,R) $n

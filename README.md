@@ -58,7 +58,7 @@ Integrator1 is drawn by Magic Tcl scripts from the kit's device generators (`mak
 
 Row cmfb_idle_cycles counts the cycles that the SC CMFB of both OTAs takes from either rail to bring the output common modes within 20 mV of VREF, with RST held. The logic holds 12.
 
-At slow the operating point of the circuit with the extracted integrator1 falls back to a transient, which loses the .ic that starts both CMFB gates at a rail. The bench then prints no figure, so the row stands open in signoff/pending at slow. The figures above are the worst of the two OTAs. OTA1 from the supply rail at fast is the slowest case, at 10 cycles. At fast the common modes settle 16.7 mV above VREF (OTA1) and 17.0 mV below it (OTA2), so the 20 mV band leaves only 3 mV there.
+At slow the operating point of the circuit with the extracted integrator1 falls back to a transient, which drops an .ic. The bench therefore holds both CMFB gates at the start voltage by switches that open 2 ns into the run, and prints no figure unless both gates started there. The figures above are the worst of the two OTAs. OTA1 from the supply rail at fast is the slowest case, at 10 cycles. At fast the common modes settle 16.7 mV above VREF (OTA1) and 17.0 mV below it (OTA2), so the 20 mV band leaves only 3 mV there.
 
 ### Swing
 
@@ -97,6 +97,15 @@ The configuration of integrator1 alone (DRC, LVS, extraction and settling at slo
 
 The slow conversion is over the aim of 15 CPU-min with integrator1 extracted and stands open in signoff/pending. Nearly 80 % of its time points fall in the 10 ns after each clock edge, and three attempts at looser step control halved the time but moved the result or stopped whole runs with a time step too small. The deck keeps a 5 ns step limit and trtol 7. The same deck with the step held to 1 ns gave code 0 at typical and 0.85 V on the schematic (1683 CPU-s), as the deck with its 5 ns limit did in the previous CI run.
 
+### Planted faults
+
+Each planted fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project and checks that an item which passes on the clean copy fails on the patched one.
+
+| fault | patch | caught by |
+|---|---|---|
+| the compensation capacitors of OTA2 wired to the folded nodes instead of the outputs | ota2_compensation_node.patch | row ota2_phase_margin, bench ota2 (signoff/artsig.toml) |
+| one unit of the 13-unit Cs1 N group on vss wired into the 17-unit group on vref | cs1n_unit_in_neighbour_group.patch | LVS of the drawn integrator1 (signoff/integrator1.toml) |
+
 ## Use
 
 Sign-off needs `signoff`, which is installed on every machine of the project. Only a last line of SIGNOFF PASS is signed off; open rows stand in signoff/pending, which CI prints.
@@ -106,6 +115,7 @@ Sign-off needs `signoff`, which is installed on every machine of the project. On
 | `make layout` | draws integrator1 (build/gds) and writes its extracted netlist (build/pex) |
 | `make conversion` | runs a typical 0.85 V conversion on transistors and prints its result |
 | `make swing` | runs conversions at 0.2 and 1.5 V (`CORNER=slow` for the slow corner) |
+| `make ratios` | prints the ratio errors of the first integrator that the extracted wiring causes (layout note) |
 | `make crossings` | runs the shortest bench of each block at the crossings of the ranges (doc/crossings.md) |
 | `make cputime` | tabulates the CPU time of every bench from the folders of `make signoff` |
 | `make test` | runs the tests of the project's measurement scripts |

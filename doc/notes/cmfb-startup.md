@@ -36,15 +36,16 @@ With START high from rst_n, the 13th falling edge starts the conversion, so cycl
 
 ## With the extracted integrator1
 
-With integrator1 extracted, the operating point of the bench at slow fails gmin and source stepping and falls back to a transient, and the .ic at both CMFB gates is lost there (both started near 0.89 V instead of 0 V or 3.0 V). The first CI run of that state still printed 4 cycles at slow, from that start, under the row. The bench now keeps the start voltage on a node of its own and prints no figure unless both gates start within 50 mV of it in total, so the row stands open at slow.
+With integrator1 extracted, the operating point of the bench at slow fails gmin and source stepping and falls back to a transient, and ngspice drops the .ic at both CMFB gates there (both started near 0.89 V instead of 0 V or 3.0 V). The first CI run of that state still printed 4 cycles at slow, from that start, under the row. The bench has since kept the start voltage on a node of its own and prints no figure unless both gates start within 50 mV of it in total.
 
 A 1e15 H inductor from the start voltage to each gate, in place of the .ic, was tried: the operating point at slow still fell back to a transient, and a typical run from 0 V stopped with a time step too small at the first CLK fall.
 
-| corner | from 0 V | from the supply | OTA1 CM at the end | OTA2 CM at the end |
-|---|---|---|---|---|
-| typical | 7 | 9 | +10.9 mV | -13.4 mV |
-| slow | no figure | no figure | | |
-| fast | 8 | 10 | +16.7 mV | -17.0 mV |
+Fix: a voltage-controlled switch (1 Ohm on, 1e15 Ohm off) joins each gate to the start voltage through the operating point and opens 2 ns into the run. A switch is part of the circuit, so the transient that replaces the operating point keeps it too. At slow the operating point still falls back to a transient, and both gates now start at the rail (read 3 ns into the run: 0.08 uV and 0.05 uV from 0 V, 3.0 V from the supply).
 
-These figures are from the CI run of `.ci/run` on a clean clone, extracted integrator1.
+| corner | from 0 V | from the supply | OTA1 CM at the end | OTA2 CM at the end | run |
+|---|---|---|---|---|---|
+| typical | 7 | 9 | +10.9 mV | -13.4 mV | CI of the .ic deck |
+| slow | 6 | 9 | +5.6 mV | -11.0 mV | switch deck, `signoff sim signoff/artsig.toml cmfb --corner slow --at from_supply=R` |
+| fast | 8 | 10 | +16.7 mV | -17.0 mV | CI of the .ic deck |
 
+Every figure is on the extracted integrator1. The slow line took 149 s of analysis for one run from 0 V.

@@ -21,9 +21,36 @@ Integrator1 is drawn by the Magic Tcl scripts in layout/ (`make layout`), from t
 | 151 MOSFETs in the extracted netlist against 66 in the schematic | Magic extracts every finger as a device of its own | fewer, wider fingers (95 MOSFETs, of which 6 are dummies), then our own extraction (`make layout`), in which Magic merges the fingers and the shorted dummies are dropped: 66 MOSFETs, as in the schematic |
 | the settling bench failed in the block's own configuration | it holds the bias cell and integrator2, which that configuration does not list | both schematics are included through `spice.include` |
 
-## Open
+## The steps row on the extracted layout
 
-The integrator_steps row (2 mV) is missed on the extracted netlist: 6.1 mV at typical against 0.73 mV on the schematic. The parasitics at the top plates and at the OTA inputs each move the step by about 40 mV when simulated alone (38.8 mV with only those at the OTA inputs, 46.0 mV with only those at the top plates) and nearly cancel together, because they add to Cs1, Cd1 and Ci1 alike. The residue acts like a 0.4 % error of Cd1 against Ci1. Removing both sets gives 0.34 mV, and removing only the couplings between the top plates and the OTA inputs, or only those to the supplies and vref, leaves 6.4 to 6.6 mV. The likely cure is the same bottom-plate wiring for every unit: today Ci1 units join on metal3 strips under their rows and Cs1 and Cd1 units on metal4 column tracks, so the units do not carry the same parasitic. These runs were made with ngspice on copies of the steps deck with capacitors removed from the extracted netlist.
+The first drawn array missed the integrator_steps row (2 mV): 6.11, 5.54 and 6.79 mV at typical, slow and fast in CI, against 0.67, 0.39 and 1.31 mV on the schematic. This section records the cause and the two attempts.
 
-The largest wiring capacitances at the summing side, summed from the lean netlist of `make layout`: gn to outp 27.7 fF and gp to outn 27.8 fF, in parallel with Ci1 (100 units, about 1.58 pF, so 1.8 %); topp to gp 64.3 fF and topn to gn 67.7 fF, across the two halves; gn to gp 57.3 fF; and 7.5 fF from each top plate to p1 and to p2.
+### Cause
 
+Each step was fitted, over the 32 steps of the bench's two runs, as a DAC term, an input term and a constant. The step error was a ratio error: a1 and b1 both 0.24 % and 0.28 % high, which is Ci1 0.25 % low against Cs1 and Cd1. The fit was made on copies of the steps deck at typical (ngspice run directly on the deck that signoff wrote), each with one set of wiring capacitors taken out of the extracted integrator1:
+
+| capacitors taken out | a1 error | b1 error | step error |
+|---|---|---|---|
+| none | +0.240 % | +0.278 % | 6.11 mV |
+| gn to outp and gp to outn (55.5 fF) | +2.241 % | +2.279 % | 49.1 mV |
+| topp to bp and topn to bnr, bng (16 fF) | +0.240 % | -1.597 % | 14.5 mV |
+| topp to the P DAC plates and topn to the N ones (15.8 fF) | -1.614 % | +0.278 % | 26.8 mV |
+| top plates and OTA inputs to the opposite side's outputs (22.4 fF) | -0.222 % | -0.184 % | 5.21 mV |
+| all wiring at the top plates and the OTA inputs | -0.012 % | +0.003 % | 0.34 mV |
+
+So the wiring of every group adds about 1.9 % of the group's own capacitance, which keeps the ratios, but the couplings from a top plate or an OTA input to the bottom plates of the other side subtract from Ci1 (0.46 %), and those came mostly from the array: the rows alternated P and N top plates from one row to the next, so most vertical neighbours were of opposite sides.
+
+A charge model of the same couplings (layout/ratios.py, `make ratios`), read from the lean netlist of `make layout`, reproduces the fitted errors within 0.04 %. In it, a coupling of a top plate (topp, topn) counts for every node that changes between p1 and p2, since the top plates are reset in p1; a coupling of an OTA input (gn, gp) counts only for the outputs, since the DAC and sampling plates return to the same voltage in every p1 and the OTA input keeps the charge of both edges. It gave the next layouts in 30 s each, instead of a 4-minute steps run.
+
+### Attempts
+
+| attempt | array | a1 error (model) | b1 error (model) | steps, typical / slow / fast | run |
+|---|---|---|---|---|---|
+| 1 | rows I S I I S I S I, P and N alternating row by row | +0.279 % | +0.318 % | 6.11 / 5.54 / 6.79 mV | CI of the first layout |
+| 2 | rows S I I S I I S I, P and N swapped only in rows 4 and 6 (and their partners) | +0.051 % | +0.087 % | 1.20 / 1.05 / 1.42 mV | `signoff sim signoff/artsig.toml steps --corner C`, one clone a corner |
+
+Six row orders and swap patterns were drawn and read with the model, and four of them were run through the steps deck at typical (1.20 to 1.83 mV). Attempt 2 is the order with the lowest step error among them. The bottom-plate wiring was not changed. The constant term of the fit, 0.15 mV of y1 a step, is the systematic offset of the drawn integrator (0.85 mV mean over the 30 mismatch samples of the offset bench, as before the change) and is now the largest part of the step error.
+
+With attempt 2, signoff/integrator1.toml passed DRC, LVS and the settling row (82.1 ns at slow, 85.3 before), and the offset bench gave -3.97 to 6.36 mV over 30 samples (sigma 2.99 mV). These runs were made in a clone of the project, not in CI.
+
+The largest wiring capacitances at the summing side of attempt 1, from the lean netlist: gn to outp 27.7 fF and gp to outn 27.8 fF, in parallel with Ci1 (100 units, about 1.4 pF); topp to gp 64.3 fF and topn to gn 67.7 fF, across the two halves; gn to gp 57.3 fF; and 7.5 fF from each top plate to p1 and to p2.
