@@ -19,19 +19,19 @@ The switched-capacitor CMFB of both OTAs holds its state on capacitors only, so 
 
 ## Results
 
-The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone on 8 cores (commit 07ed6a4, 34 min, exit 0, SIGNOFF OPEN with 16 of 25 items of the converter met and every failing one on the pending list). Integrator1 is simulated as its extracted layout (capacitance only) in every bench that holds it: conversion, offset, settling, noise, steps and cmfb. The other blocks are schematics with estimated wire loads. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C. The last column but one gives the previous CI run, in which integrator1 was still a schematic with estimated wire loads.
+The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone on 8 cores (commit 5451fe0, 40 min, exit 0, SIGNOFF OPEN with 18 of 25 items of the converter met and every failing one on the pending list, which holds only the model, logic and flow rows). Integrator1 is simulated as its extracted layout (capacitance only) in every bench that holds it: conversion, offset, settling, noise, steps and cmfb. The other blocks are schematics with estimated wire loads. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C. The last column but one gives the previous CI run, in which integrator1 was still a schematic with estimated wire loads.
 
 | bench | figure | typical | slow | fast | schematic, previous CI (typ / slow / fast) | specification |
 |---|---|---|---|---|---|---|
 | conversion | error of an untrimmed 0.85 V conversion (code) | 0.643 mV (14) | 0.552 mV (12) | 0.735 mV (16) | 0 / 0 / 0.09 mV | within 1 mV at typical, 2 mV at every corner |
 | conversion | mean current from the 3.3 V supply | 0.392 mA | 0.308 mA | 0.530 mA | 0.386 / 0.302 / 0.524 mA | at most 0.9 mA at typical |
-| conversion | mean VREF current | 4.57 uA | 4.77 uA | 4.37 uA | 1.88 / 2.06 / 1.70 uA | reported |
-| offset | integrator1 input-referred, 30 mismatch samples | -4.66 to 5.58 mV (sigma 2.85 mV) | | | -4.86 to 4.29 mV (sigma 2.48 mV) | within 10 mV |
-| settling | integrator1 to 0.05 % | | 85.3 ns | | 59.4 ns at slow | at most 200 ns at slow, extracted |
+| conversion | mean VREF current | 4.48 uA | 4.68 uA | 4.28 uA | 1.88 / 2.06 / 1.70 uA | reported |
+| offset | integrator1 input-referred, 30 mismatch samples | -3.97 to 6.36 mV (sigma 2.94 mV, mean 0.85 mV) | | | -4.86 to 4.29 mV (sigma 2.48 mV) | within 10 mV |
+| settling | integrator1 to 0.05 % | | 82.1 ns | | 59.4 ns at slow | at most 200 ns at slow, extracted |
 | noise | one conversion, estimated from .noise | 23.8 uV | 21.6 uV | 26.4 uV | 25.3 / 22.8 / 28.3 uV | under 100 uV (stretch) |
-| steps | worst integrator1 step against the equations, input-referred | 6.11 mV | 5.54 mV | 6.79 mV | 0.67 / 0.39 / 1.31 mV | at most 2 mV (own row), missed |
+| steps | worst integrator1 step against the equations, input-referred | 1.20 mV | 1.05 mV | 1.42 mV | 0.67 / 0.39 / 1.31 mV | at most 2 mV (own row) |
 | steps | sign of the input gain | +1 | +1 | +1 | +1 | +1 (own row) |
-| cmfb | idle cycles from 0 V / from the supply | 7 / 9 | no figure | 8 / 10 | not built | at most 12 (own row) |
+| cmfb | idle cycles from 0 V / from the supply | 7 / 9 | 6 / 9 | 8 / 10 | not built | at most 12 (own row) |
 | ota1 | DC gain, hold phase | 87.9 dB | 87.4 dB | 88.1 dB | same | at least 60 dB |
 | ota1 | phase margin, hold phase | 77.8 deg | 79.3 deg | 76.3 deg | same | at least 55 deg |
 | ota1 | CM loop phase margin | 88.5 deg | 88.3 deg | 88.7 deg | same | at least 45 deg |
@@ -44,13 +44,13 @@ The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/
 
 The ota1 bench holds OTA1 alone, so it stays a schematic. The untrimmed mid-scale error grew from 0 to 14 codes with the layout, which is of the size of the 0.52 mV systematic offset that the extracted integrator1 shows on the offset bench without mismatch. It is inside both conversion rows, but over the 0.2 mV that the plan's budget gives the systematic offset of OTA1. The VREF current rose from 1.9 to 4.6 uA with the layout. We have not broken that rise down by net.
 
-The steps row is missed on the extracted integrator1 and stands open in signoff/pending. Wiring capacitance at the top plates and the OTA inputs acts like a 0.4 % error of Cd1 against Ci1. On a conversion that is a gain error, which leaves the mid-scale result alone and which the two-point trim is meant to remove, but the row holds every step to 2 mV. The model rows, the logic bench and reset test and the flow are not built yet, so the sign-off ends SIGNOFF OPEN.
+The steps row was missed by the first drawn array (6.11, 5.54 and 6.79 mV in the previous CI run): the wiring of the array added less to Ci1 than to Cs1 and Cd1, because most rows had neighbours of the opposite side, whose couplings subtract. A new order of the array's rows and of their P and N halves balances the three groups, and the ratios are now within 0.1 % of their design values by the charge model of `make ratios`. The layout note gives the runs. The model rows, the logic bench and reset test and the flow are not built yet, so the sign-off ends SIGNOFF OPEN.
 
 The operating points of the noise, settling and steps decks are held by a DC path at the CMFB control node of each OTA, which is open in the transient, and by nodesets. On the schematic they converge without stepping. On the extracted integrator1 the noise deck's operating points need ngspice's dynamic gmin stepping, with no fallback to a transient. doc/notes/ compares them with the transient.
 
 ### Layout
 
-Integrator1 is drawn by Magic Tcl scripts from the kit's device generators (`make layout`), and signoff/integrator1.toml signs it off on its own: zero DRC errors in the kit's KLayout deck, an LVS match, and settling on the extracted netlist at slow. The devices stand in one row, with the input pair, load, cascodes and sinks placed A B B A with dummies. The 320 capacitor units form a 16 by 20 common-centroid array inside a ring of 76 dummy units, with the P and N halves mirrored. The layout is a first cut: 0.153 mm^2 of bounding box, mostly empty, with 4.79 pF of wiring capacitance in all. In the CI run above its own configuration passed DRC, LVS and extraction, and the extracted integrator settled in 85.3 ns at slow (59.4 ns on the schematic). doc/notes/ lists the problems met while drawing it.
+Integrator1 is drawn by Magic Tcl scripts from the kit's device generators (`make layout`), and signoff/integrator1.toml signs it off on its own: zero DRC errors in the kit's KLayout deck, an LVS match, and settling on the extracted netlist at slow. The devices stand in one row, with the input pair, load, cascodes and sinks placed A B B A with dummies. The 320 capacitor units form a 16 by 20 common-centroid array inside a ring of 76 dummy units, with the P and N halves mirrored. The layout is a first cut: 0.153 mm^2 of bounding box, mostly empty, with 4.73 pF of wiring capacitance in all. In the CI run above its own configuration passed DRC, LVS and extraction, and the extracted integrator settled in 82.1 ns at slow (59.4 ns on the schematic). doc/notes/ lists the problems met while drawing it.
 
 ![integrator1](doc/integrator1_layout.png)
 
@@ -58,11 +58,11 @@ Integrator1 is drawn by Magic Tcl scripts from the kit's device generators (`mak
 
 Row cmfb_idle_cycles counts the cycles that the SC CMFB of both OTAs takes from either rail to bring the output common modes within 20 mV of VREF, with RST held. The logic holds 12.
 
-At slow the operating point of the circuit with the extracted integrator1 falls back to a transient, which drops an .ic. The bench therefore holds both CMFB gates at the start voltage by switches that open 2 ns into the run, and prints no figure unless both gates started there. The figures above are the worst of the two OTAs. OTA1 from the supply rail at fast is the slowest case, at 10 cycles. At fast the common modes settle 16.7 mV above VREF (OTA1) and 17.0 mV below it (OTA2), so the 20 mV band leaves only 3 mV there.
+At slow the operating point of the circuit with the extracted integrator1 falls back to a transient, which drops an .ic. The bench therefore holds both CMFB gates at the start voltage by switches that open 2 ns into the run, and prints no figure unless both gates started there. In the CI run above both slow runs took that fallback (signoff notes it for the bench), and both gates started at the rail in every run. The figures above are the worst of the two OTAs. OTA1 from the supply rail at fast is the slowest case, at 10 cycles. At fast the common modes settle 16.7 mV above VREF (OTA1) and 17.0 mV below it (OTA2), so the 20 mV band leaves only 3 mV there.
 
 ### Swing
 
-The conversion was run at the ends of the input range with the extracted integrator1, by the commands that `make swing` runs (`ARTSIG_VIN=0.2` and `1.5` with `signoff sim signoff/artsig.toml conversion --corner typical`, and `--corner slow` at 1.5 V), each in its own clone with two to three other runs sharing the machine. The 0.85 V line is the CI run. The peaks are the extremes of the differential outputs over the whole run, edge spikes included, against a budget of 1.2 V.
+The conversion was run at the ends of the input range with the first drawn array of integrator1 (before its rows were reordered for the steps row; not rerun since), by the commands that `make swing` runs (`ARTSIG_VIN=0.2` and `1.5` with `signoff sim signoff/artsig.toml conversion --corner typical`, and `--corner slow` at 1.5 V), each in its own clone with two to three other runs sharing the machine. The 0.85 V line is the CI run of commit 07ed6a4, on the same array. The peaks are the extremes of the differential outputs over the whole run, edge spikes included, against a budget of 1.2 V.
 
 | corner, input | code (ideal) | error | peak y1 | peak y2 | VREF current |
 |---|---|---|---|---|---|
@@ -81,21 +81,21 @@ Each run is one ngspice thread. The figures are ngspice's own analysis time in t
 
 | bench | runs a corner | typical | slow | fast |
 |---|---|---|---|---|
-| conversion | 1 | 1554 s | 2023 s | 1572 s |
-| offset | 30 | 904 s in all | | |
-| cmfb | 2 | 288 s | 427 s | 246 s |
-| settling | 1 | | 237 s | |
-| steps | 1 | 191 s | 181 s | 170 s |
-| clocks | 1 | 51 s | 44 s | 44 s |
-| latch | 1 | 38 s | 42 s | 53 s |
-| startup | 2 | 9 s | 9 s | 10 s |
-| ota1 | 1 | 1 s | 2 s | 0 s |
+| conversion | 1 | 1863 s | 2342 s | 1871 s |
+| offset | 30 | 959 s in all | | |
+| cmfb | 2 | 271 s | 501 s | 305 s |
+| settling | 1 | | 232 s | |
+| steps | 1 | 182 s | 208 s | 234 s |
+| clocks | 1 | 44 s | 55 s | 62 s |
+| latch | 1 | 32 s | 29 s | 30 s |
+| startup | 2 | 9 s | 10 s | 8 s |
+| ota1 | 1 | 1 s | 1 s | 1 s |
 | ota2 | 1 | 1 s | 1 s | 1 s |
-| noise | 1 | 1 s | 1 s | 1 s |
+| noise | 1 | 3 s | 1 s | 1 s |
 
-The configuration of integrator1 alone (DRC, LVS, extraction and settling at slow) ran beside it and took 4 min.
+The configuration of integrator1 alone (DRC, LVS, extraction and settling at slow) ran beside it and took about 6 min, its planted fault included.
 
-The slow conversion is over the aim of 15 CPU-min with integrator1 extracted and stands open in signoff/pending. Nearly 80 % of its time points fall in the 10 ns after each clock edge, and three attempts at looser step control halved the time but moved the result or stopped whole runs with a time step too small. The deck keeps a 5 ns step limit and trtol 7. The same deck with the step held to 1 ns gave code 0 at typical and 0.85 V on the schematic (1683 CPU-s), as the deck with its 5 ns limit did in the previous CI run.
+The slow conversion is over the aim of 15 CPU-min with integrator1 extracted and stands open in signoff/pending. Nearly 80 % of its time points fall in the 10 ns after each clock edge, and three attempts at looser step control halved the time but moved the result or stopped whole runs with a time step too small. The deck keeps a 5 ns step limit and trtol 7. The same deck with the step held to 1 ns gave code 0 at typical and 0.85 V on the schematic (1683 CPU-s), as the deck with its 5 ns limit did in an earlier CI run. The conversion took 1554, 2023 and 1572 CPU-s in the previous CI run, on the same deck with the first array; the rise to 1863, 2342 and 1871 CPU-s in this one has not been broken down.
 
 ### Planted faults
 

@@ -42,10 +42,10 @@ A 1e15 H inductor from the start voltage to each gate, in place of the .ic, was 
 
 Fix: a voltage-controlled switch (1 Ohm on, 1e15 Ohm off) joins each gate to the start voltage through the operating point and opens 2 ns into the run. A switch is part of the circuit, so the transient that replaces the operating point keeps it too. At slow the operating point still falls back to a transient, and both gates now start at the rail (read 3 ns into the run: 0.08 uV and 0.05 uV from 0 V, 3.0 V from the supply).
 
-| corner | from 0 V | from the supply | OTA1 CM at the end | OTA2 CM at the end | run |
-|---|---|---|---|---|---|
-| typical | 7 | 9 | +10.9 mV | -13.4 mV | CI of the .ic deck |
-| slow | 6 | 9 | +5.6 mV | -11.0 mV | switch deck, `signoff sim signoff/artsig.toml cmfb --corner slow --at from_supply=R` |
-| fast | 8 | 10 | +16.7 mV | -17.0 mV | CI of the .ic deck |
+| corner | from 0 V | from the supply | OTA1 CM at the end | OTA2 CM at the end |
+|---|---|---|---|---|
+| typical | 7 | 9 | +10.9 mV | -13.4 mV |
+| slow | 6 | 9 | +5.6 mV | -11.0 mV |
+| fast | 8 | 10 | +16.7 mV | -17.0 mV |
 
-Every figure is on the extracted integrator1. The slow line took 149 s of analysis for one run from 0 V.
+These are from the CI run of `.ci/run` on a clean clone of the switch deck with the reordered array (commit 5451fe0), where both slow runs took the transient fallback and every run started both gates at the rail. Every figure is on the extracted integrator1. The two slow runs took 501 s of analysis in all.

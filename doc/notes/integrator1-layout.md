@@ -47,10 +47,10 @@ A charge model of the same couplings (layout/ratios.py, `make ratios`), read fro
 | attempt | array | a1 error (model) | b1 error (model) | steps, typical / slow / fast | run |
 |---|---|---|---|---|---|
 | 1 | rows I S I I S I S I, P and N alternating row by row | +0.279 % | +0.318 % | 6.11 / 5.54 / 6.79 mV | CI of the first layout |
-| 2 | rows S I I S I I S I, P and N swapped only in rows 4 and 6 (and their partners) | +0.051 % | +0.087 % | 1.20 / 1.05 / 1.42 mV | `signoff sim signoff/artsig.toml steps --corner C`, one clone a corner |
+| 2 | rows S I I S I I S I, P and N swapped only in rows 4 and 6 (and their partners) | +0.051 % | +0.087 % | 1.20 / 1.05 / 1.42 mV | `signoff sim signoff/artsig.toml steps --corner C`, one clone a corner, and the same figures in CI of commit 5451fe0 |
 
 Six row orders and swap patterns were drawn and read with the model, and four of them were run through the steps deck at typical (1.20 to 1.83 mV). Attempt 2 is the order with the lowest step error among them. The bottom-plate wiring was not changed. The constant term of the fit, 0.15 mV of y1 a step, is the systematic offset of the drawn integrator (0.85 mV mean over the 30 mismatch samples of the offset bench, as before the change) and is now the largest part of the step error.
 
-With attempt 2, signoff/integrator1.toml passed DRC, LVS and the settling row (82.1 ns at slow, 85.3 before), and the offset bench gave -3.97 to 6.36 mV over 30 samples (sigma 2.99 mV). These runs were made in a clone of the project, not in CI.
+With attempt 2, signoff/integrator1.toml passed DRC, LVS and the settling row (82.1 ns at slow, 85.3 before), and the offset bench gave -3.97 to 6.36 mV over 30 samples (sigma 2.99 mV). These runs were made in a clone of the project first, and the CI run of commit 5451fe0 gave the same figures.
 
 The largest wiring capacitances at the summing side of attempt 1, from the lean netlist: gn to outp 27.7 fF and gp to outn 27.8 fF, in parallel with Ci1 (100 units, about 1.4 pF); topp to gp 64.3 fF and topn to gn 67.7 fF, across the two halves; gn to gp 57.3 fF; and 7.5 fF from each top plate to p1 and to p2.
