@@ -8,7 +8,8 @@ set array_rows 16
 # Row pairs (r, 15 - r) are sampling (S) or integrating (I) rows. Row r takes the P net on the
 # left unless its swap bit is set. A top plate couples to the bottom plates of the rows above
 # and below, and the charge of those couplings adds to Ci, Cs or Cd when both plates are on one
-# side (P or N) and subtracts when they are on opposite sides. The order and the swaps set how
+# side (P or N) and subtracts when they are on opposite sides (the couplings of an OTA input count
+# only towards the outputs). The order and the swaps set how
 # much each group gets, so that the wiring of every group adds the same fraction of its own
 # capacitance and the ratios hold (the layout note gives the figures).
 set row_kind {S I I S I I S I}
