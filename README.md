@@ -44,7 +44,7 @@ The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/
 
 The ota1 bench holds OTA1 alone, so it stays a schematic. The untrimmed mid-scale error grew from 0 to 14 codes with the layout, which is of the size of the 0.52 mV systematic offset that the first drawn array showed on the offset bench without mismatch (not rerun on the reordered array, whose 30 mismatch samples have a mean of 0.85 mV, as before). It is inside both conversion rows, but over the 0.2 mV that the plan's budget gives the systematic offset of OTA1. The VREF current rose from 1.9 to 4.6 uA with the layout. We have not broken that rise down by net.
 
-The steps row was missed by the first drawn array (6.11, 5.54 and 6.79 mV in the previous CI run): the wiring of the array added less to Ci1 than to Cs1 and Cd1, because most rows had neighbours of the opposite side, whose couplings subtract. A new order of the array's rows and of their P and N halves balances the three groups, and the ratios are now within 0.1 % of their design values by the charge model of `make ratios`. The layout note gives the runs. The model rows, the logic bench and reset test and the flow are not built yet, so the sign-off ends SIGNOFF OPEN.
+The steps row was missed by the first drawn array (6.11, 5.54 and 6.79 mV in the previous CI run): the wiring of the array added less to Ci1 than to Cs1 and Cd1, because couplings to the opposite side's outputs subtract from Ci1, and in part of them the rows of the array had neighbours of the opposite side. A new order of the array's rows and of their P and N halves balances the three groups, and the ratios are now within 0.1 % of their design values by the charge model of `make ratios`. The layout note gives the runs. The model rows, the logic bench and reset test and the flow are not built yet, so the sign-off ends SIGNOFF OPEN.
 
 The operating points of the noise, settling and steps decks are held by a DC path at the CMFB control node of each OTA, which is open in the transient, and by nodesets. On the schematic they converge without stepping. On the extracted integrator1 the noise deck's operating points need ngspice's dynamic gmin stepping, with no fallback to a transient. doc/notes/ compares them with the transient.
 

@@ -35,10 +35,10 @@ Each step was fitted, over the 32 steps of the bench's two runs, as a DAC term, 
 | gn to outp and gp to outn (55.5 fF) | +2.241 % | +2.279 % | 49.1 mV |
 | topp to bp and topn to bnr, bng (16 fF) | +0.240 % | -1.597 % | 14.5 mV |
 | topp to the P DAC plates and topn to the N ones (15.8 fF) | -1.614 % | +0.278 % | 26.8 mV |
-| top plates and OTA inputs to the opposite side's outputs (22.4 fF) | -0.222 % | -0.184 % | 5.21 mV |
+| top plates and OTA inputs to the opposite side's outputs (13.9 fF), and the top plates to their own side's outputs (0.7 fF) | -0.222 % | -0.184 % | 5.21 mV |
 | all wiring at the top plates and the OTA inputs | -0.012 % | +0.003 % | 0.34 mV |
 
-So the wiring of every group adds about 1.9 % of the group's own capacitance, which keeps the ratios, but the couplings from a top plate or an OTA input to the bottom plates of the other side subtract from Ci1 (0.46 %), and those came mostly from the array: the rows alternated P and N top plates from one row to the next, so most vertical neighbours were of opposite sides.
+So the wiring of every group adds about 1.9 % of the group's own capacitance, which keeps the ratios, but the couplings from a top plate or an OTA input to the bottom plates of the other side subtract from Ci1 (0.46 %). Part of those came from the array, whose rows alternated P and N top plates from one row to the next, so most vertical neighbours were of opposite sides: swapping the halves of one row pair moved about 1 fF from topp to outn over to topp to outp. Where the rest of the opposite-side coupling lies (3.6 fF from topp to outn after that swap) was not traced.
 
 A charge model of the same couplings (layout/ratios.py, `make ratios`), read from the lean netlist of `make layout`, reproduces the fitted errors within 0.04 %. In it, a coupling of a top plate (topp, topn) counts for every node that changes between p1 and p2, since the top plates are reset in p1; a coupling of an OTA input (gn, gp) counts only for the outputs, since the DAC and sampling plates return to the same voltage in every p1 and the OTA input keeps the charge of both edges. It gave the next layouts in 30 s each, instead of a 4-minute steps run.
 
