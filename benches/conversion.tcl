@@ -1,10 +1,14 @@
 # Runs benches/conversion.sp at the corner that signoff sets, and prints error_mv and idd_ma.
+# Beside it, block runs at the same corner give the real-number model its parameters, and the
+# model's untrimmed result at the same input gives delta_mv.
 # ARTSIG_VIN sets another input voltage (default 0.85 V, the mid-scale of the binding rows).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root benches lib measure.tcl]
+foreach library {measure fit model} {
+    source [file join $root benches lib $library.tcl]
+}
 
-foreach name {SIGNOFF_DIR SIGNOFF_VDDD} {
+foreach name {SIGNOFF_DIR SIGNOFF_VDDD SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists env($name)]} {
         puts stderr "conversion: $name is not set; run this bench through signoff"
         exit 2
@@ -55,9 +59,18 @@ puts -nonewline $file $deck
 close $file
 
 # RUN
+# The conversion runs in the background while the block runs for the model take their turn, so
+# they do not lengthen the slowest conversion. The shell writes the log, so the pipe stays
+# empty, and closing the pipe waits for ngspice.
 set started [clock milliseconds]
 cd $dir
-set status [catch {exec ngspice -b conversion.cir >& conversion.log < /dev/null} message]
+set conversion [open [list | sh -c {exec ngspice -b conversion.cir > conversion.log 2>&1 < /dev/null}] r]
+if {!$slice} {
+    set fitted [catch {
+        set parameters [fit::block_runs $root $dir fit $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) 0]
+    } fit_message]
+}
+set status [catch {close $conversion} message]
 set file [open [file join $dir conversion.log]]
 set log [read $file]
 close $file
@@ -106,11 +119,28 @@ if {[catch {
     exit 1
 }
 
+# MODEL
+# Untrimmed and without noise, since the transistors are silent in a transient
+if {$fitted} {
+    puts stderr "conversion: block runs for the model: $fit_message"
+    exit 1
+}
+if {[catch {
+    set parameters [dict merge [dict remove $parameters residual1 residual2] {noise_sample 0 noise_conversion 0}]
+    set model_code [dict get [lindex [model::convert $parameters [list $vin] -dir [file join $dir model]] 0] result]
+} message]} {
+    puts stderr "conversion: model: $message"
+    exit 1
+}
+
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-puts [format "input %.4f V, result code %d, ideal code %.2f, ngspice wall time %.0f s" \
-    $vin $code [measure::ideal_code $vin] $seconds]
+puts [format "input %.4f V, result code %d, ideal code %.2f, model code %d, wall time %.0f s" \
+    $vin $code [measure::ideal_code $vin] $model_code $seconds]
+puts [format "model: b1 %.6f a1 %.6f c1 %.6f a2 %.6f leak1 %.3e step1 %.4f mV" \
+    {*}[lmap name {b1 a1 c1 a2 leak1} {dict get $parameters $name}] [expr {1000 * [dict get $parameters step1]}]]
 puts [format "peak y1 %.3f V and %.3f V, peak y2 %.3f V and %.3f V differential" \
     [dict get $values y1_max] [dict get $values y1_min] [dict get $values y2_max] [dict get $values y2_min]]
 puts [format "VREF current %.3f uA" [expr {-1e6 * [dict get $values iref_a]}]]
 puts [format "error_mv = %.4f" [measure::error_mv $code $vin]]
 puts [format "idd_ma = %.4f" [expr {-1e3 * [dict get $values idd_a]}]]
+puts [format "delta_mv = %.4f" [expr {[measure::error_mv $model_code $vin] - [measure::error_mv $code $vin]}]]

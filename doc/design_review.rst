@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by reading and arithmetic, with an ideal model of the modulator equations, and reported only faults that they could show with a failing case. No circuit was simulated in the review. A later review of one change to the plan (the advance output and the idle cycles of the common-mode feedback) added rows 8 and 9, and a second reading of the plan added rows 10 to 12. Rows 13 to 19 come from a review of the first whole circuit, which read every netlist and bench, ran CI on a clean clone and ran conversions at 0.2, 0.85 and 1.5 V at each corner. No requirement was eased for any fix.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by reading and arithmetic, with an ideal model of the modulator equations, and reported only faults that they could show with a failing case. No circuit was simulated in the review. A later review of one change to the plan (the advance output and the idle cycles of the common-mode feedback) added rows 8 and 9, and a second reading of the plan added rows 10 to 12. Rows 13 to 19 come from a review of the first whole circuit, which read every netlist and bench, ran CI on a clean clone and ran conversions at 0.2, 0.85 and 1.5 V at each corner. Rows 20 to 26 come from a review of the project after integrator1 was drawn, made before the model, the trim, the logic bench and the flow were built. It read every netlist, bench and configuration, ran CI on a clean clone, and worked the cases of the remaining work by reading, arithmetic and an ideal model of the equations; nothing was simulated on transistors for it. No requirement was eased for any fix.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,38 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - minor
      - Each pending reason states what the last CI run printed.
      - signoff/pending, printed by CI.
+   * - 20
+     - No model row could catch a circuit slip. The two-point trim removes what a slip does to gain and offset (OTA1's gain cut from 88 to 40 dB moves the untrimmed ends by 8 mV and the trimmed error by 0.1 mV), the agreement row compares a slipped circuit with a model fitted to the same circuit, and a slip in circuits/ota1.sp reaches only the ota1 bench, since every other bench simulates the extracted integrator1.
+     - serious
+     - The model bench prints its untrimmed error at 0.2 V and at 1.5 V, and row model_untrimmed_ends of the project's configuration holds both within 2 mV at typical. The planted slip is in integrator2, which the model bench simulates as written: the last unit of every DAC half left out, so a2 falls from 0.3 to 0.2.
+     - Row model_untrimmed_ends and the planted fault integrator2_dac_short. On a patched copy, `signoff sim signoff/artsig.toml model --corner typical --samples 0` fitted a2 = 0.200 and gave -2.85 and +4.14 mV at 0.2 and 1.5 V, against +0.28 and +0.74 mV unpatched.
+   * - 21
+     - A fault aimed at row model_trimmed_error would rerun 15 model runs after every other check, about 25 minutes of CI.
+     - serious
+     - The model-moving fault is aimed at row model_untrimmed_ends, which is judged at typical without samples and so reruns one model run.
+     - The fault integrator2_dac_short in CI, and CI's wall time against that of the slow conversion.
+   * - 22
+     - The block runs behind delta_mv, run after the slow conversion, would add about 3 CPU-minutes to CI's longest run.
+     - serious
+     - The conversion command starts the conversion in the background, runs the block runs for the model while it goes, waits for both, and prints its own wall time.
+     - The conversion bench's printed wall time and CI's wall time.
+   * - 23
+     - The datasheet's transistor curves (the swing and the VREF current against VIN) need whole conversions at other inputs, which CI cannot afford.
+     - serious
+     - Those curves are to name a recorded make-target run on the landed commit, and the 0.85 V point and the energy come from CI. The datasheet is not built yet.
+     - The datasheet, when it is built.
+   * - 24
+     - With unity trim, 0.0 V and 1.7 V give only about 28 % of the 17-bit range, so an out-of-range case of the logic bench cannot show saturation.
+     - minor
+     - The logic bench is to check monotonic, unwrapped codes out of range, and saturation with extreme trim words. The logic bench is not built yet.
+     - The logic bench, when it is built.
+   * - 25
+     - The README's main command failed on a fresh clone: `make conversion` stopped at once because build/pex/integrator1.spice did not exist, and `make swing` and `make signoff` did the same.
+     - serious
+     - Each of them depends on the targets that build the logic, the model and the layout first.
+     - `make conversion` and `make test` on a fresh clone.
+   * - 26
+     - The model bench has 30 conditions (5 samples at 3 corners, each at the corner and at the trim conditions), so long block runs would make it the costliest bench.
+     - minor
+     - Each condition gets one ngspice session with one transient of 11.5 clock cycles at each input (two idle reset cycles, then the first nine steps of a conversion), the second input set by alterparam and reset, which keeps the mismatch of the sample. A session took 28 s at typical. Where the corner is at the trim conditions (typical) one session serves both. The comparator's threshold (a bisection) and the noise estimate add about 3 s.
+     - The model bench's printed wall time in CI.

@@ -71,3 +71,20 @@ proc measure::error_mv {code vin} {
     variable full_code
     return [expr {($code - [ideal_code $vin]) * $vref / $full_code * 1000.0}]
 }
+
+# The value of largest magnitude, with its sign
+proc measure::largest {values} {
+    if {![llength $values]} {
+        error "no values to compare"
+    }
+    set largest [lindex $values 0]
+    foreach value $values {
+        if {![is_number $value]} {
+            error "not a number: '$value'"
+        }
+        if {abs($value) > abs($largest)} {
+            set largest $value
+        }
+    }
+    return $largest
+}
