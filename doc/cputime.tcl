@@ -1,5 +1,6 @@
 # Prints the README's CPU table from the run folders of a sign-off run: ngspice's own analysis
-# time of every run, summed over the samples and `at` values of a bench at each corner.
+# time of every run, summed over the decks of a run and over the samples and `at` values of a
+# bench at each corner.
 # Usage: tclsh doc/cputime.tcl build/signoff/artsig
 
 set spec [file join [lindex $argv 0] spec]
@@ -26,12 +27,20 @@ foreach benchdir [lsort [glob -nocomplain -type d [file join $spec *]]] {
         if {$corner eq ""} {
             continue
         }
+        # A command bench runs several decks, each with a log of its own, and the stdout of
+        # the command holds none of their times.
         set seconds ""
         foreach log [glob -nocomplain [file join $rundir *.log]] {
+            if {[file tail $log] eq "command.log"} {
+                continue
+            }
             set file [open $log]
             set text [read $file]
             close $file
-            regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds
+            set times [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text]
+            if {[llength $times]} {
+                set seconds [expr {($seconds eq "" ? 0.0 : $seconds) + [lindex $times end]}]
+            }
         }
         if {$seconds eq ""} {
             puts stderr "cputime: no analysis time in $rundir"

@@ -1,6 +1,6 @@
 # Artsig
 
-Artsig is an incremental second-order sigma-delta converter for IHP SG13G2. It converts one housekeeping voltage of 0.2 to 1.5 V in 128 us (256 cycles of a 2 MHz clock) and takes a two-point offset and gain trim at production test. The analog blocks are hand-written SPICE on sg13_hv devices at 3.3 V, and the decimator and sequencer are SystemVerilog on sg13g2_stdcell at 1.2 V.
+Artsig is an incremental second-order sigma-delta converter for IHP SG13G2. It converts one housekeeping voltage of 0.2 to 1.5 V in 128 us (256 cycles of a 2 MHz clock) and takes a two-point offset and gain trim at production test. The analog blocks are hand-written SPICE on sg13_hv devices at 3.3 V, and the decimator and sequencer are SystemVerilog on sg13g2_stdcell at 1.2 V. A real-number SystemVerilog model of the modulator, whose parameters come from transistor runs of the blocks, drives the same logic for the chip's simulations and for the trim.
 
 ```
  VIN --+                    +--------------+      +--------------+     +------------+
@@ -19,13 +19,16 @@ The switched-capacitor CMFB of both OTAs holds its state on capacitors only, so 
 
 ## Results
 
-The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone on 8 cores (commit 5451fe0, 40 min, exit 0, SIGNOFF OPEN with 18 of 25 items of the converter met and every failing one on the pending list, which holds only the model, logic and flow rows). Integrator1 is simulated as its extracted layout (capacitance only) in every bench that holds it: conversion, offset, settling, noise, steps and cmfb. The other blocks are schematics with estimated wire loads. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C. The last column but one gives the previous CI run, in which integrator1 was still a schematic with estimated wire loads.
+The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone on 8 cores (commit 5df426d, 20 min, exit 0, SIGNOFF OPEN with 21 of 26 items of the converter met and every failing one on the pending list, which holds only the logic and flow rows). Integrator1 is simulated as its extracted layout (capacitance only) in every bench that holds it: conversion, model, offset, settling, noise, steps and cmfb. The other blocks are schematics with estimated wire loads. The model rows are the real-number model's, with parameters from block runs of those same netlists at the same corner and sample. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C. The last column but one gives the CI run in which integrator1 was still a schematic with estimated wire loads (commit 9573523). The transistor figures of this run equal those of the previous one (commit 5451fe0), whose circuits are the same.
 
-| bench | figure | typical | slow | fast | schematic, previous CI (typ / slow / fast) | specification |
+| bench | figure | typical | slow | fast | schematic CI (typ / slow / fast) | specification |
 |---|---|---|---|---|---|---|
 | conversion | error of an untrimmed 0.85 V conversion (code) | 0.643 mV (14) | 0.552 mV (12) | 0.735 mV (16) | 0 / 0 / 0.09 mV | within 1 mV at typical, 2 mV at every corner |
 | conversion | mean current from the 3.3 V supply | 0.392 mA | 0.308 mA | 0.530 mA | 0.386 / 0.302 / 0.524 mA | at most 0.9 mA at typical |
 | conversion | mean VREF current | 4.48 uA | 4.68 uA | 4.28 uA | 1.88 / 2.06 / 1.70 uA | reported |
+| conversion | model minus transistors, untrimmed 0.85 V (model code) | -0.092 mV (12) | -0.092 mV (10) | -0.092 mV (14) | not built | within 1 mV at every corner |
+| model | worst error after the two-point trim at 3.3 V and 27 C, 0.2 to 1.5 V every 50 mV, 5 mismatch samples | 0.09 to 0.23 mV | 0.09 to 0.28 mV | 0.18 to 0.46 mV | not built | within 1 mV, 0.5 mV (stretch) |
+| model | untrimmed error at 0.2 V and at 1.5 V | +0.28, +0.74 mV | | | not built | within 2 mV at typical (own row) |
 | offset | integrator1 input-referred, 30 mismatch samples | -3.97 to 6.36 mV (sigma 2.94 mV, mean 0.85 mV) | | | -4.86 to 4.29 mV (sigma 2.48 mV) | within 10 mV |
 | settling | integrator1 to 0.05 % | | 82.1 ns | | 59.4 ns at slow | at most 200 ns at slow, extracted |
 | noise | one conversion, estimated from .noise | 23.8 uV | 21.6 uV | 26.4 uV | 25.3 / 22.8 / 28.3 uV | under 100 uV (stretch) |
@@ -44,9 +47,33 @@ The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/
 
 The ota1 bench holds OTA1 alone, so it stays a schematic. The untrimmed mid-scale error grew from 0 to 14 codes with the layout, which is of the size of the 0.52 mV systematic offset that the first drawn array showed on the offset bench without mismatch (not rerun on the reordered array, whose 30 mismatch samples have a mean of 0.85 mV, as before). It is inside both conversion rows, but over the 0.2 mV that the plan's budget gives the systematic offset of OTA1. The VREF current rose from 1.9 to 4.6 uA with the layout. We have not broken that rise down by net.
 
-The steps row was missed by the first drawn array (6.11, 5.54 and 6.79 mV in the previous CI run): the wiring of the array added less to Ci1 than to Cs1 and Cd1, because couplings to the opposite side's outputs subtract from Ci1, and in part of them the rows of the array had neighbours of the opposite side. A new order of the array's rows and of their P and N halves balances the three groups, and the ratios are now within 0.1 % of their design values by the charge model of `make ratios`. The layout note gives the runs. The model rows, the logic bench and reset test and the flow are not built yet, so the sign-off ends SIGNOFF OPEN.
+The steps row was missed by the first drawn array (6.11, 5.54 and 6.79 mV in CI): the wiring of the array added less to Ci1 than to Cs1 and Cd1, because couplings to the opposite side's outputs subtract from Ci1, and in part of them the rows of the array had neighbours of the opposite side. A new order of the array's rows and of their P and N halves balances the three groups, and the ratios are now within 0.1 % of their design values by the charge model of `make ratios`. The layout note gives the runs. The logic bench and reset test and the flow are not built yet, so the sign-off ends SIGNOFF OPEN.
 
 The operating points of the noise, settling and steps decks are held by a DC path at the CMFB control node of each OTA, which is open in the transient, and by nodesets. On the schematic they converge without stepping. On the extracted integrator1 the noise deck's operating points need ngspice's dynamic gmin stepping, with no fallback to a transient. doc/notes/ compares them with the transient.
+
+### Model
+
+model/artsig_model.sv is a real-number model of the modulator around the project's own artsig_logic, unchanged, for the chip's simulations in Icarus. Its input is a real VIN, and its other ports are those of the logic (clk, rst_n, start, offset, gain, result, done, busy, advance), with y1 and y2 as real outputs for the swing. At every rising CLK edge it reads RST as the clock generator's latch holds it, and either resets both integrators and forces v = +1 or takes the comparator's decision from y2. At every falling edge the logic samples the bit and the integrators update:
+
+    y1 += -leak1 y1 + b1 (VIN + noise - 0.85 V) - a1 VREF v + step1
+    y2 += -leak2 y2 + c1 y1 - a2 VREF v + step2
+
+| parameter | from | typical, no mismatch |
+|---|---|---|
+| B1, A1 | fit of integrator1's steps | 0.300101, 0.300056 |
+| C1, A2 | fit of integrator2's steps | 0.500319, 0.300119 |
+| LEAK1, LEAK2 | the same fits | -1.2e-4, -9.3e-4 |
+| STEP1, STEP2 | the same fits (OTA offset and switch charge) | 0.155 mV, 0.017 mV |
+| RESET1, RESET2 | y1 and y2 after the reset phase | 0 |
+| COMPARATOR_OFFSET | bisection of the comparator's threshold | -0.03 mV |
+| NOISE_SAMPLE, NOISE_CONVERSION | the noise testbench's .noise estimate, white and below 3.9 kHz | 252 uV, 15 uV |
+| SEED | fixed | 1000 + the sample's seed |
+
+The block runs (benches/lib/fit.tcl) take both integrators, the bias cell and the comparator through two idle reset cycles and the first nine steps of a conversion with the known bits of the ideal loop, once at 0.2 V and once at 1.5 V, and fit each step by least squares. The doc/notes/ note on the fit gives its checks. `make model-params` writes the typical parameters to model/typical.params, which `make trim` reads.
+
+The model bench derives the trim words at 3.3 V and 27 C on the same process corner and mismatch sample from 8 model conversions averaged at 0.2 V and at 1.5 V, holds them at the corner's supply and temperature, converts 0.2 to 1.5 V every 50 mV and prints the worst error. It also prints the fitted parameters and the untrimmed error at 0.2, 0.85 and 1.5 V. A run took 34 to 85 s of wall time in CI. The conversion bench runs the same block runs at its own corner beside the conversion, and prints delta_mv, the model's untrimmed 0.85 V result less the transistors'. doc/trim.md gives the trim procedure and the trimmed error budget with its drift term.
+
+Because the two-point trim removes what a circuit slip does to gain and offset, row model_untrimmed_ends of the project's configuration holds the model's untrimmed error at 0.2 V and 1.5 V within 2 mV at typical. The planted fault on it leaves a unit out of every DAC half of integrator2: the fit gives a2 = 0.200, and the ends move to -2.85 and +4.14 mV.
 
 ### Layout
 
@@ -77,25 +104,26 @@ Before the layout, the start of the conversion was run at 0.2, 0.85 and 1.5 V at
 
 ### CPU time
 
-Each run is one ngspice thread. The figures are ngspice's own analysis time in the CI run above (`make cputime` on its build folder), summed over the samples and `at` values of a bench at each corner.
+Each run is one ngspice thread. The figures are ngspice's own analysis time in the CI run above (`make cputime` on its build folder), summed over the decks of a run and over the samples and `at` values of a bench at each corner. The conversion's figure includes its block runs for the model (about 20 s), and the model's includes its block runs at both conditions; the Icarus runs of the model are not counted.
 
 | bench | runs a corner | typical | slow | fast |
 |---|---|---|---|---|
-| conversion | 1 | 1863 s | 2342 s | 1871 s |
-| offset | 30 | 959 s in all | | |
-| cmfb | 2 | 271 s | 501 s | 305 s |
-| settling | 1 | | 232 s | |
-| steps | 1 | 182 s | 208 s | 234 s |
-| clocks | 1 | 44 s | 55 s | 62 s |
-| latch | 1 | 32 s | 29 s | 30 s |
-| startup | 2 | 9 s | 10 s | 8 s |
-| ota1 | 1 | 1 s | 1 s | 1 s |
-| ota2 | 1 | 1 s | 1 s | 1 s |
-| noise | 1 | 3 s | 1 s | 1 s |
+| conversion | 1 | 801 s | 1163 s | 795 s |
+| model | 6, 5, 5 | 135 s | 195 s | 172 s |
+| offset | 30 | 396 s in all | | |
+| cmfb | 2 | 130 s | 188 s | 114 s |
+| settling | 1 | | 94 s | |
+| steps | 1 | 71 s | 86 s | 71 s |
+| clocks | 1 | 19 s | 20 s | 19 s |
+| latch | 1 | 16 s | 16 s | 16 s |
+| startup | 2 | 6 s | 5 s | 5 s |
+| ota1 | 1 | 0 s | 0 s | 0 s |
+| ota2 | 1 | 0 s | 0 s | 0 s |
+| noise | 1 | 0 s | 0 s | 1 s |
 
-The configuration of integrator1 alone (DRC, LVS, extraction and settling at slow) ran beside it and took about 6 min, its planted fault included.
+The configuration of integrator1 alone (DRC, LVS, extraction and settling at slow) ran beside it, its planted fault included. The whole CI run took 20 min, and the slow conversion alone 1142 s of wall time, so CI's length is that of the slow conversion.
 
-The slow conversion is over the aim of 15 CPU-min with integrator1 extracted and stands open in signoff/pending. Nearly 80 % of its time points fall in the 10 ns after each clock edge, and three attempts at looser step control halved the time but moved the result or stopped whole runs with a time step too small. The deck keeps a 5 ns step limit and trtol 7. The same deck with the step held to 1 ns gave code 0 at typical and 0.85 V on the schematic (1683 CPU-s), as the deck with its 5 ns limit did in an earlier CI run. The conversion took 1554, 2023 and 1572 CPU-s in the previous CI run, on the same deck with the first array; the rise to 1863, 2342 and 1871 CPU-s in this one has not been broken down.
+The slow conversion is over the aim of 15 CPU-min with integrator1 extracted and stands open in signoff/pending. Nearly 80 % of its time points fall in the 10 ns after each clock edge, and three attempts at looser step control halved the time but moved the result or stopped whole runs with a time step too small. The deck keeps a 5 ns step limit and trtol 7. The same deck with the step held to 1 ns gave code 0 at typical and 0.85 V on the schematic (1683 CPU-s), as the deck with its 5 ns limit did in an earlier CI run. The previous CI run (commit 5451fe0) took 1863, 2342 and 1871 CPU-s on the same deck. That difference has not been broken down, so CPU figures are compared within one run only.
 
 ### Planted faults
 
@@ -103,8 +131,9 @@ Each planted fault is a patch in tests/faults/ whose first lines say that it is 
 
 | fault | patch | caught by |
 |---|---|---|
-| the compensation capacitors of OTA2 wired to the folded nodes instead of the outputs | ota2_compensation_node.patch | row ota2_phase_margin, bench ota2 (signoff/artsig.toml) |
+| the compensation capacitors of OTA2 wired to the folded nodes instead of the outputs | ota2_compensation_node.patch | row ota2_phase_margin, bench ota2 (signoff/artsig.toml): 43.7 deg at fast in CI |
 | one unit of the 13-unit Cs1 N group on vss wired into the 17-unit group on vref | cs1n_unit_in_neighbour_group.patch | LVS of the drawn integrator1 (signoff/integrator1.toml) |
+| the last unit of every DAC half of integrator2 left out, so a2 is 0.2 | integrator2_dac_short.patch | row model_untrimmed_ends, bench model (signoff/artsig.toml): -2.85 and +4.14 mV in CI |
 
 ## Use
 
@@ -113,11 +142,14 @@ Sign-off needs `signoff`, which is installed on every machine of the project. On
 | command | does |
 |---|---|
 | `make layout` | draws integrator1 (build/gds) and writes its extracted netlist (build/pex) |
-| `make conversion` | runs a typical 0.85 V conversion on transistors and prints its result |
+| `make conversion` | builds the logic, the model and the layout, runs a typical 0.85 V conversion on transistors and prints its result beside the model's |
 | `make swing` | runs conversions at 0.2 and 1.5 V (`CORNER=slow` for the slow corner) |
 | `make ratios` | prints the ratio errors of the first integrator that the extracted wiring causes (layout note) |
 | `make crossings` | runs the shortest bench of each block at the crossings of the ranges (doc/crossings.md) |
 | `make cputime` | tabulates the CPU time of every bench from the folders of `make signoff` |
-| `make test` | runs the tests of the project's measurement scripts |
+| `make model` | compiles the model with the logic in Icarus and lints it with Verilator |
+| `make model-params` | runs the model bench at typical without mismatch and writes its parameters to model/typical.params |
+| `make trim` | derives the trim words from 8 model conversions at 0.2 V and 1.5 V (`PARAMS=FILE` for other parameters), or from a tester's result file (`RESULTS=FILE`) |
+| `make test` | runs the tests of the project's measurement, fit, model and trim scripts |
 
 CI is `.ci/run`.

@@ -45,7 +45,7 @@ The specification holds the trimmed error within 1 mV from 0.2 to 1.5 V at every
 | noise, 3 sigma of one conversion | 0.07 mV | 24 uV rms a conversion at typical from the noise testbench's .noise estimate (252 uV a sample, 15 uV held for a conversion) |
 | noise of the trim words | 0.01 mV | 8 conversions averaged at each point |
 | word rounding | 0.03 mV | half a code of offset, 1/65536 of gain at full scale |
-| offset drift | 0.30 mV | -0.18 to +0.01 mV at slow and -0.01 to +0.27 mV at fast over 6 runs each (5 mismatch samples and the nominal one) |
+| offset drift | 0.30 mV | -0.18 to +0.01 mV at slow and -0.01 to +0.27 mV at fast over the 5 mismatch samples of each corner |
 | gain drift | 0.10 mV | integrator1's leak moves by about 5e-5 from 27 C to either corner, about 1.5 codes at the ends of the range |
 | nonlinearity of the OTAs and settling | 0.20 mV | not in the model, whose integrators are linear; the steps row holds the transistors' step errors |
 | reserve | 0.13 mV | |
@@ -55,11 +55,11 @@ The drift comes from the first integrator. Its constant step (OTA1's offset and 
 
 ## Figures
 
-The figures below come from `signoff sim signoff/artsig.toml model --corner C` with five mismatch samples at each corner, run on the work tree of this landing (integrator1 extracted, the other blocks schematics). They are the model's, with parameters from transistor block runs.
+The figures below are the model's, with parameters from transistor block runs (integrator1 extracted, the other blocks schematics). The five mismatch samples of each corner come from the model bench in the CI run of commit 5df426d. The slow and fast runs without mismatch are not part of CI, and come from `signoff sim signoff/artsig.toml model --corner C` on the same work tree.
 
-| corner | worst trimmed error, 5 samples | nominal sample | offset drift from the trim conditions | trim words, nominal sample |
+| corner | worst trimmed error, 5 samples | without mismatch | offset drift from the trim conditions, 5 samples | trim words without mismatch |
 |---|---|---|---|---|
-| typical | 0.09 to 0.23 mV | 0.14 mV | none (trimmed at the corner) | offset 11, gain 32758 |
+| typical | 0.09 to 0.23 mV | 0.14 mV | none (trimmed at the corner) | offset 11, gain 32757 |
 | slow | 0.09 to 0.28 mV | 0.14 mV | -0.18 to +0.01 mV | offset 10, gain 32760 |
 | fast | 0.18 to 0.46 mV | 0.23 mV | -0.01 to +0.27 mV | offset 13, gain 32753 |
 
