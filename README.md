@@ -45,7 +45,7 @@ The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/
 | latch | highest p1c in cycle 0 | 0.025 V | 0.024 V | 0.026 V | same | at most 0.3 V (own row) |
 | clocks | non-overlap gaps | 3.06, 3.09 ns | 3.60, 3.63 ns | 2.76, 2.80 ns | same | at least 1 ns (own row) |
 
-The ota1 bench holds OTA1 alone, so it stays a schematic. The untrimmed mid-scale error grew from 0 to 14 codes with the layout, which is of the size of the 0.52 mV systematic offset that the first drawn array showed on the offset bench without mismatch (not rerun on the reordered array, whose 30 mismatch samples have a mean of 0.85 mV, as before). It is inside both conversion rows, but over the 0.2 mV that the plan's budget gives the systematic offset of OTA1. The VREF current rose from 1.9 to 4.6 uA with the layout. We have not broken that rise down by net.
+The ota1 bench holds OTA1 alone, so it stays a schematic. The untrimmed mid-scale error grew from 0 to 14 codes with the layout, which is of the size of the 0.52 mV systematic offset that the first drawn array showed on the offset bench without mismatch (the offset bench was not rerun on the reordered array, whose 30 mismatch samples have a mean of 0.85 mV, as before). On the reordered array the model's fit at typical gives 0.52 mV too (step1 / b1). It is inside both conversion rows, but over the 0.2 mV that the plan's budget gives the systematic offset of OTA1. The VREF current rose from 1.9 to 4.6 uA with the layout. We have not broken that rise down by net.
 
 The steps row was missed by the first drawn array (6.11, 5.54 and 6.79 mV in CI): the wiring of the array added less to Ci1 than to Cs1 and Cd1, because couplings to the opposite side's outputs subtract from Ci1, and in part of them the rows of the array had neighbours of the opposite side. A new order of the array's rows and of their P and N halves balances the three groups, and the ratios are now within 0.1 % of their design values by the charge model of `make ratios`. The layout note gives the runs. The logic bench and reset test and the flow are not built yet, so the sign-off ends SIGNOFF OPEN.
 
