@@ -12,7 +12,7 @@ LAYOUT     := layout/integrator1.tcl layout/wiring.tcl layout/capacitors.tcl lay
 RTL     := rtl/artsig_logic.sv
 MODEL   := model/artsig_model.sv model/artsig_model_run.sv
 
-.PHONY: all rtl lint model model-params layout plot ratios test trim conversion swing cputime crossings signoff clean
+.PHONY: all rtl lint model model-params layout plot ratios test trim conversion sweep cputime crossings signoff clean
 
 all: rtl lint model layout
 
@@ -82,16 +82,15 @@ trim: model
 conversion: rtl model layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner typical
 
-# Conversions at the ends of the input range, with the peak integrator swing.
-# CORNER=slow runs them at the slow corner.
+# Whole conversions at several inputs, for the datasheet's curves and the swing table.
+# CORNER, INPUTS and JOBS choose the runs; the table and the printed lines go into doc/.
 CORNER ?= typical
+INPUTS ?= 0.2 0.4 0.6 0.85 1.1 1.3 1.5
+JOBS   ?= 4
+SWEEP  := doc/sweep$(if $(filter typical,$(CORNER)),,_$(CORNER))
 
-swing: rtl model layout
-	mkdir -p $(BUILD)/swing
-	for vin in 0.2 1.5; do \
-	  ARTSIG_VIN=$$vin $(SIGNOFF) sim $(CONFIG) conversion --corner $(CORNER) > $(BUILD)/swing/$(CORNER)_$$vin.txt; \
-	  status=$$?; cat $(BUILD)/swing/$(CORNER)_$$vin.txt; [ $$status -eq 0 ] || exit $$status; \
-	done
+sweep: rtl model layout
+	tclsh tools/sweep.tcl --corner $(CORNER) --inputs "$(INPUTS)" --jobs $(JOBS) --table $(SWEEP).txt --log $(SWEEP).log
 
 # CPU time of every bench at every corner, from the run folders of `make signoff`.
 cputime:

@@ -93,6 +93,8 @@ meas tran y1_max max y1 from=6.5u
 meas tran y1_min min y1 from=6.5u
 meas tran y2_max max y2 from=6.5u
 meas tran y2_min min y2 from=6.5u
+* The extremes above hold edge spikes, so the settled swing is also read 3 ns before every CLK edge.
+@PHASE_ENDS@
 
 * RESULT
 * Each level is measured under its own name, since strings built in a loop lose values.

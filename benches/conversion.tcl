@@ -49,11 +49,24 @@ if {[regexp {\mxota_cmc\M} $cells]} {
     exit 2
 }
 
+# PHASE ENDS
+# CLK rises at 6.5 us + k 500 ns and falls 250 ns later.
+set ends {}
+set phase_ends {}
+if {!$slice} {
+    for {set edge 1} {$edge <= 512} {incr edge} {
+        set time [format %.3fu [expr {6.5 + 0.25 * $edge - 0.003}]]
+        lappend ends y1_end$edge y2_end$edge
+        lappend phase_ends "meas tran y1_end$edge find y1 at=$time" "meas tran y2_end$edge find y2 at=$time"
+    }
+}
+
 # DECK
 set file [open [file join $root benches conversion.sp]]
 set deck [read $file]
 close $file
-set deck [string map [list @PDK_ROOT@ $env(PDK_ROOT) @VIN@ $vin @VVP@ artsig_logic.vvp @TSTOP@ $stop @CMC1@ $cmc1] $deck]
+set deck [string map [list @PDK_ROOT@ $env(PDK_ROOT) @VIN@ $vin @VVP@ artsig_logic.vvp @TSTOP@ $stop @CMC1@ $cmc1 \
+    @PHASE_ENDS@ [join $phase_ends \n]] $deck]
 set file [open [file join $dir conversion.cir] w]
 puts -nonewline $file $deck
 close $file
@@ -105,7 +118,18 @@ for {set index 16} {$index >= 0} {incr index -1} {
     lappend bits r${index}_v
 }
 if {[catch {
-    set values [measure::values $log [list idd_a iref_a y1_max y1_min y2_max y2_min done_v {*}$bits]]
+    set values [measure::values $log [list idd_a iref_a y1_max y1_min y2_max y2_min done_v {*}$bits {*}$ends]]
+    foreach signal {y1 y2} {
+        set settled [lmap name $ends {
+            if {![string match ${signal}_* $name]} continue
+            dict get $values $name
+        }]
+        dict set values ${signal}_end_max [tcl::mathfunc::max {*}$settled]
+        dict set values ${signal}_end_min [tcl::mathfunc::min {*}$settled]
+    }
+    if {![regexp -line {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
+        error "no analysis time in the log"
+    }
     if {[dict get $values done_v] < 0.75 * $vddd} {
         error "done is low when the result is read, so the result is stale"
     }
@@ -140,7 +164,10 @@ puts [format "model: b1 %.6f a1 %.6f c1 %.6f a2 %.6f leak1 %.3e step1 %.4f mV" \
     {*}[lmap name {b1 a1 c1 a2 leak1} {dict get $parameters $name}] [expr {1000 * [dict get $parameters step1]}]]
 puts [format "peak y1 %.3f V and %.3f V, peak y2 %.3f V and %.3f V differential" \
     [dict get $values y1_max] [dict get $values y1_min] [dict get $values y2_max] [dict get $values y2_min]]
+puts [format "settled y1 %.3f V and %.3f V, settled y2 %.3f V and %.3f V differential, at the phase ends" \
+    [dict get $values y1_end_max] [dict get $values y1_end_min] [dict get $values y2_end_max] [dict get $values y2_end_min]]
 puts [format "VREF current %.3f uA" [expr {-1e6 * [dict get $values iref_a]}]]
+puts [format "ngspice analysis time %.0f CPU-s" $cpu]
 puts [format "error_mv = %.4f" [measure::error_mv $code $vin]]
 puts [format "idd_ma = %.4f" [expr {-1e3 * [dict get $values idd_a]}]]
 puts [format "delta_mv = %.4f" [expr {[measure::error_mv $model_code $vin] - [measure::error_mv $code $vin]}]]

@@ -39,6 +39,7 @@ if {[catch {
         dict set $name seed [expr {1000 + $seed}]
     }
     model::write_params [file join $dir parameters.txt] $corner
+    model::write_params [file join $dir trim_parameters.txt] $production
 
     # TRIM
     set zero 0.2
