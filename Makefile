@@ -12,7 +12,7 @@ LAYOUT     := layout/integrator1.tcl layout/wiring.tcl layout/capacitors.tcl lay
 RTL     := rtl/artsig_logic.sv
 MODEL   := model/artsig_model.sv model/artsig_model_run.sv
 
-.PHONY: all rtl lint model model-params layout plot ratios test trim conversion sweep cputime crossings signoff clean
+.PHONY: all rtl lint model model-params layout plot plots ratios test trim conversion logic flow loads sweep cputime crossings signoff clean
 
 all: rtl lint model layout
 
@@ -64,6 +64,11 @@ $(BUILD)/pex/integrator1.spice: $(BUILD)/gds/integrator1.gds layout/extract.tcl 
 plot: $(BUILD)/gds/integrator1.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/integrator1_layout.png
 
+# The datasheet's curves with gnuplot: the model's trimmed error at each corner, and the swing
+# and VREF current from the table of make sweep (doc/sweep.txt).
+plots: model layout
+	tclsh doc/plots/plots.tcl
+
 # ratio errors of the first integrator that the extracted wiring causes, by a charge model
 ratios: $(BUILD)/pex/integrator1.spice
 	python3 layout/ratios.py $<
@@ -81,6 +86,18 @@ trim: model
 # RUNS
 conversion: rtl model layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner typical
+
+# Self-checking bench of the logic around the model, with its reset test, in Icarus.
+logic: rtl model
+	$(SIGNOFF) sim $(CONFIG) logic --corner typical
+
+# The logic through the kit's OpenROAD flow at the slow and fast corners (build/flow).
+flow: rtl
+	$(SIGNOFF) sim $(CONFIG) flow --corner typical
+
+# VREF current by branch and the input's sampling load, for the datasheet (not part of CI).
+loads: layout
+	$(SIGNOFF) sim datasheet/artsig_datasheet.toml loads --corner typical
 
 # Whole conversions at several inputs, for the datasheet's curves and the swing table.
 # CORNER, INPUTS and JOBS choose the runs; the table and the printed lines go into doc/.

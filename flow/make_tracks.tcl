@@ -1,0 +1,8 @@
+# The platform's pitches miss the cell grid (0.48 um sites, rows of 9 x 0.42 um), so Metal1 to
+# Metal5 take both pitches from the cells. With the platform's tracks, pin access alone took 75 s
+# and the router still had 2 violations after 27 iterations, against a clean route in 2 minutes.
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+    make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+}
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
