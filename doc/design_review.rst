@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by reading and arithmetic, with an ideal model of the modulator equations, and reported only faults that they could show with a failing case. No circuit was simulated in the review. A later review of one change to the plan (the advance output and the idle cycles of the common-mode feedback) added rows 8 and 9, and a second reading of the plan added rows 10 to 12. Rows 13 to 19 come from a review of the first whole circuit, which read every netlist and bench, ran CI on a clean clone and ran conversions at 0.2, 0.85 and 1.5 V at each corner. Rows 20 to 26 come from a review of the project after integrator1 was drawn, made before the model, the trim, the logic bench and the flow were built. It read every netlist, bench and configuration, ran CI on a clean clone, and worked the cases of the remaining work by reading, arithmetic and an ideal model of the equations; nothing was simulated on transistors for it. No requirement was eased for any fix.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by reading and arithmetic, with an ideal model of the modulator equations, and reported only faults that they could show with a failing case. No circuit was simulated in the review. A later review of one change to the plan (the advance output and the idle cycles of the common-mode feedback) added rows 8 and 9, and a second reading of the plan added rows 10 to 12. Rows 13 to 19 come from a review of the first whole circuit, which read every netlist and bench, ran CI on a clean clone and ran conversions at 0.2, 0.85 and 1.5 V at each corner. Rows 20 to 26 come from a review of the project after integrator1 was drawn, made before the model, the trim, the logic bench and the flow were built. It read every netlist, bench and configuration, ran CI on a clean clone, and worked the cases of the remaining work by reading, arithmetic and an ideal model of the equations; nothing was simulated on transistors for it. Rows 27 and 28 were raised when the datasheet was planned, after the model and the trim were built. No requirement was eased for any fix.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - With b1 = a1 = 1/3 the first integrator peaks at 1.28 V differential (VREF +- 0.64 V an output) near 0.2 and 1.5 V, beyond the 1.2 V swing budget.
      - serious
      - Ci1 is 100 units, so b1 = a1 = 0.3. Integrator 2 uses Cs2:Cd2:Ci2 = 10:6:20, which keeps a2 = 2 c1 a1. y1 then peaks at 1.15 V and y2 at 0.83 V, and the decimator is unchanged.
-     - Conversions at 0.2 V and 1.5 V at typical (make swing) record the peaks of y1 and y2. Bench steps compares each integrator step with the equations near the extremes.
+     - Whole conversions from 0.2 to 1.5 V at typical and at 0.2 and 1.5 V at slow (`make sweep`) record the settled extremes and the peaks of y1 and y2. Bench steps compares each integrator step with the equations near the extremes.
    * - 4
      - beta f_unity = 7 MHz gives 173 ns of linear settling plus 30 ns of slewing, 203 ns against 200 ns, with nothing left for the second pole or the extracted wiring.
      - minor
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - The VREF current was claimed to be independent of the signal, but the input top plates and the 17-unit group draw 1.72 uA at 0.2 V and 1.41 uA at 1.5 V.
      - minor
      - The claim is dropped. The datasheet reports the VREF current against VIN.
-     - The conversion bench prints the mean VREF current, and make swing prints it at 0.2 V and 1.5 V.
+     - The conversion bench prints the mean VREF current, and `make sweep` gives it from 0.2 to 1.5 V for the datasheet.
    * - 7
      - The offset budget counted OTA1 once, but its offset reaches the input through both Cs1 and Cd1, and capacitor and DAC-half mismatch add about 0.8 mV.
      - minor
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - A hub that ties START high and releases rst_n as CLK starts gets one idle cycle before cycle 0, while the switched-capacitor CMFB of the OTAs may still hold its outputs near a rail. Every early cycle that the first integrator does not transfer costs about 255/32640 of 1.5 V (11.7 mV at 0.85 V).
      - serious
      - After rst_n is released the logic keeps busy low and RST asserted for 12 falling CLK edges, whatever START does. Bench cmfb starts the CMFB of both OTAs from either rail with RST held, and the slowest case (OTA1 from the supply rail at the fast corner, schematic) took 11 cycles, so the count carries one cycle of margin. rst_n must be asserted across any clock stop.
-     - Bench cmfb at every corner from both rails, row cmfb_idle_cycles of the project's configuration. The logic bench, not built yet, is to check the idle count after rst_n with START tied high.
+     - Bench cmfb at every corner from both rails, row cmfb_idle_cycles of the project's configuration. Bench logic checks the 12 idle cycles after rst_n with START tied high, after power-up and after rst_n in mid-conversion (row logic_bench).
    * - 9
      - At the slow corner a cycle of the conversion deck costs about 7.4 CPU-s, so 33 idle cycles would add 240 CPU-s to a run.
      - minor
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - A hub that switches channel on DONE corrupts the next back-to-back conversion. DONE rises with cycle 0 of the next conversion, so a hub on the same clock switches after cycle 0 has sampled the old channel. That sample weighs 255 of 32640, so a 1.3 V step costs 10.2 mV.
      - serious
      - The logic has an output advance that is high for cycle 255, whose input sample has no weight in the result. The input must have settled before CLK falls in cycle 0.
-     - The logic bench, which is not built yet, checks the advance pulse against the cycle count.
+     - Bench logic (row logic_bench) checks ADVANCE at every CLK edge against its own reference, and switches the channel while ADVANCE is high, where every result must land within 1 mV of its own channel.
    * - 11
      - A model bench that trims again at each corner hides the drift of offset and gain after a production trim at 3.3 V and 27 C.
      - serious
@@ -125,13 +125,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 23
      - The datasheet's transistor curves (the swing and the VREF current against VIN) need whole conversions at other inputs, which CI cannot afford.
      - serious
-     - Those curves are to name a recorded make-target run on the landed commit, and the 0.85 V point and the energy come from CI. The datasheet is not built yet.
-     - The datasheet, when it is built.
+     - The datasheet's swing and VREF curves come from `make sweep`, which runs whole conversions side by side and writes a table that names its commit, its CPU time and its log. The 0.85 V point and the energy come from CI.
+     - doc/sweep.txt and doc/sweep_slow.txt with their logs, from `make sweep` on commit 07a9122, and the datasheet's tables, each of which names its run.
    * - 24
      - With unity trim, 0.0 V and 1.7 V give only about 28 % of the 17-bit range, so an out-of-range case of the logic bench cannot show saturation.
      - minor
-     - The logic bench is to check monotonic, unwrapped codes out of range, and saturation with extreme trim words. The logic bench is not built yet.
-     - The logic bench, when it is built.
+     - The logic bench checks monotonic, unwrapped codes from 0.0 to 1.7 V with unity trim (case range), and saturation at both ends of the 17-bit range with trim words at their extremes (case trim_extremes).
+     - Bench logic, row logic_bench of the project's configuration, and the planted fault logic_raw_sum that it catches.
    * - 25
      - The README's main command failed on a fresh clone: `make conversion` stopped at once because build/pex/integrator1.spice did not exist, and `make swing` and `make signoff` did the same.
      - serious
@@ -142,3 +142,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - minor
      - Each condition gets one ngspice session with one transient of 11.5 clock cycles at each input (two idle reset cycles, then the first nine steps of a conversion), the second input set by alterparam and reset, which keeps the mismatch of the sample. A session took 28 s at typical. Where the corner is at the trim conditions (typical) one session serves both. The comparator's threshold (a bisection) and the noise estimate add about 3 s.
      - The model bench's printed wall time in CI.
+   * - 27
+     - A divider or thermistor network on the multiplexed channel sees the 30-unit sampling branch switched at 2 MHz, and nothing gave the load that it makes, the largest source resistance that settles within a phase, or the error that a filter capacitor on the channel causes.
+     - serious
+     - The loads bench measures the pin current from 0.2 to 1.5 V. It fits an equivalent input resistance of 1.16 MOhm, finds that a source of 20 kOhm without a capacitor settles to within 8 uV and one of 30 kOhm leaves 36 uV, and that with 100 kOhm and 10 pF the pin sits 64 mV off at 0.2 V. The datasheet gives the formula of that error, which is linear in VIN, so the trim removes it when the channel at test has the source resistance of the field.
+     - Bench loads of datasheet/artsig_datasheet.toml (`make loads`) on commit 07a9122 at typical, with the extracted integrator1. It is not part of CI.
+   * - 28
+     - The VREF current rose from 1.9 to 4.5 uA when integrator1 was drawn, and the rise was not broken down.
+     - minor
+     - The loads bench gives every element of integrator1 on VREF an ammeter of its own. The DAC halves draw 3.3 uA of the 4.2 uA of integrator1 at 0.85 V, against 1.3 uA by their design charge, because each of their bottom-plate nets carries 0.27 to 0.34 pF of extracted capacitance. The input N group draws 0.9 uA against 0.3 uA through its couplings to the other bottom plates. The datasheet gives the breakdown. No circuit was changed, since the VREF current has no limit.
+     - Bench loads (`make loads`) on commit 07a9122, the VREF row of the conversion in CI, and the VREF curve of `make sweep`.

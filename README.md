@@ -13,6 +13,8 @@ Artsig is an incremental second-order sigma-delta converter for IHP SG13G2. It c
  artsig_logic: sequencer, CoI2 decimator, trim --> RESULT[16:0], DONE, ADVANCE, RST <--------+
 ```
 
+doc/datasheet.md gives the pins, the timing, the trim, the characteristics at each corner with the run behind every figure, the energy of a conversion, the VREF current and the input load, and the main curves.
+
 The 0.85 V mid-scale is made by capacitor ratio (17 units on VREF and 13 on VSS against 30 on VIN), so only VIN, VREF and VSS are switched. VIN must settle before CLK falls in cycle 0. The logic pulses ADVANCE at the rise of cycle 255, whose input sample has no weight, so a channel multiplexer can switch there.
 
 The switched-capacitor CMFB of both OTAs holds its state on capacitors only, so after power-up it may start anywhere between the rails. After rst_n is released the logic therefore holds RST and keeps BUSY low for 12 falling CLK edges, whatever START does, and the integrators are reset in every p1 meanwhile. START may be tied high, in which case the 13th falling edge starts the conversion. The slowest start, from the supply rail at the fast corner, took 11 cycles on the schematic and 10 with the extracted integrator1. rst_n must be asserted across any clock stop.
@@ -44,10 +46,15 @@ The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/
 | latch | lowest bit in p2 of cycle 0, y2 at -0.5, 0, +0.5 V | 3.30 V | 3.00 V | 3.60 V | same | at least 2.7 V (own row) |
 | latch | highest p1c in cycle 0 | 0.025 V | 0.024 V | 0.026 V | same | at most 0.3 V (own row) |
 | clocks | non-overlap gaps | 3.06, 3.09 ns | 3.60, 3.63 ns | 2.76, 2.80 ns | same | at least 1 ns (own row) |
+| logic | failed checks of the logic bench, outputs unknown after reset | 0, 0 | | | not built | 0, 0 |
+| flow | violations after detailed routing | 0 | | | not built | 0 |
+| flow | worst slack at the slow and fast library corners, 5 % derate | 0.332 ns (slow), 0.111 ns (fast) | | | not built | at least 0 |
 
-The ota1 bench holds OTA1 alone, so it stays a schematic. The untrimmed mid-scale error grew from 0 to 14 codes with the layout, which is of the size of the 0.52 mV systematic offset that the first drawn array showed on the offset bench without mismatch (the offset bench was not rerun on the reordered array, whose 30 mismatch samples have a mean of 0.85 mV, as before). On the reordered array the model's fit at typical gives 0.52 mV too (step1 / b1). It is inside both conversion rows, but over the 0.2 mV that the plan's budget gives the systematic offset of OTA1. The VREF current rose from 1.9 to 4.6 uA with the layout. We have not broken that rise down by net.
+The logic and flow rows were not part of that run. They come from `signoff sim signoff/artsig.toml logic` and `flow` on commit 07a9122, whose circuits are those of commit 5df426d. Since that run the conversion bench has gained the measures of the settled swing, which read the same transient, and at 0.85 V and typical it gave code 14 again in `make sweep`. The logic bench runs 51 conversions of the logic around the model in Icarus and checks 130,347 outputs against a reference that it computes from the model's bit stream. Both slacks are hold slacks; the setup slack is 45.3 ns at slow and 48.0 ns at fast. The flow took 195 s of wall time on 2 cores.
 
-The steps row was missed by the first drawn array (6.11, 5.54 and 6.79 mV in CI): the wiring of the array added less to Ci1 than to Cs1 and Cd1, because couplings to the opposite side's outputs subtract from Ci1, and in part of them the rows of the array had neighbours of the opposite side. A new order of the array's rows and of their P and N halves balances the three groups, and the ratios are now within 0.1 % of their design values by the charge model of `make ratios`. The layout note gives the runs. The logic bench and reset test and the flow are not built yet, so the sign-off ends SIGNOFF OPEN.
+The ota1 bench holds OTA1 alone, so it stays a schematic. The untrimmed mid-scale error grew from 0 to 14 codes with the layout, which is of the size of the 0.52 mV systematic offset that the first drawn array showed on the offset bench without mismatch (the offset bench was not rerun on the reordered array, whose 30 mismatch samples have a mean of 0.85 mV, as before). On the reordered array the model's fit at typical gives 0.52 mV too (step1 / b1). It is inside both conversion rows, but over the 0.2 mV that the plan's budget gives the systematic offset of OTA1. The VREF current rose from 1.9 to 4.5 uA with the layout. The datasheet breaks the rise down by net with the loads bench: nearly all of it is the extracted capacitance of the bottom-plate nets that VREF charges every cycle, mostly those of the DAC halves.
+
+The steps row was missed by the first drawn array (6.11, 5.54 and 6.79 mV in CI): the wiring of the array added less to Ci1 than to Cs1 and Cd1, because couplings to the opposite side's outputs subtract from Ci1, and in part of them the rows of the array had neighbours of the opposite side. A new order of the array's rows and of their P and N halves balances the three groups, and the ratios are now within 0.1 % of their design values by the charge model of `make ratios`. The layout note gives the runs. The logic bench and reset test and the flow were not built at that commit, so that run ended SIGNOFF OPEN.
 
 The operating points of the noise, settling and steps decks are held by a DC path at the CMFB control node of each OTA, which is open in the transient, and by nodesets. On the schematic they converge without stepping. On the extracted integrator1 the noise deck's operating points need ngspice's dynamic gmin stepping, with no fallback to a transient. doc/notes/ compares them with the transient.
 
@@ -89,16 +96,17 @@ At slow the operating point of the circuit with the extracted integrator1 falls 
 
 ### Swing
 
-The conversion was run at the ends of the input range with the first drawn array of integrator1 (before its rows were reordered for the steps row; not rerun since), by the commands that `make swing` runs (`ARTSIG_VIN=0.2` and `1.5` with `signoff sim signoff/artsig.toml conversion --corner typical`, and `--corner slow` at 1.5 V), each in its own clone with two to three other runs sharing the machine. The 0.85 V line is the CI run of commit 07ed6a4, on the same array. The peaks are the extremes of the differential outputs over the whole run, edge spikes included, against a budget of 1.2 V.
+The swing table was run again on the reordered array by `make sweep` on commit 07a9122: whole conversions with the extracted integrator1 at seven inputs at typical, four at a time, and at 0.2 V and 1.5 V at slow, two at a time. The tables are doc/sweep.txt and doc/sweep_slow.txt, with the lines that each run printed in doc/sweep.log and doc/sweep_slow.log. The settled figures are the extremes of the differential outputs read 3 ns before every CLK edge, and the peaks are the extremes over the whole run, edge spikes included, against a budget of 1.2 V.
 
-| corner, input | code (ideal) | error | peak y1 | peak y2 | VREF current |
-|---|---|---|---|---|---|
-| typical, 0.2 V | -14122 (-14144) | +1.01 mV | 0.226 / -0.979 V | 0.413 / -0.669 V | 4.73 uA |
-| typical, 0.85 V | 14 (0) | +0.64 mV | 0.511 / -0.451 V | 0.484 / -0.470 V | 4.57 uA |
-| typical, 1.5 V | 14150 (14144) | +0.28 mV | 1.120 / -0.303 V | 0.802 / -0.477 V | 4.42 uA |
-| slow, 1.5 V | 14148 (14144) | +0.18 mV | 1.062 / -0.324 V | 0.679 / -0.478 V | 4.60 uA |
+| corner, input | code (ideal) | error | settled y1 | peak y1 | settled y2 | VREF current | CPU |
+|---|---|---|---|---|---|---|---|
+| typical, 0.2 V | -14122 (-14144) | +1.01 mV | 0.202 / -1.114 V | 0.272 / -1.114 V | 0.415 / -0.761 V | 4.65 uA | 739 s |
+| typical, 0.85 V | 14 (0) | +0.64 mV | 0.498 / -0.450 V | 0.521 / -0.454 V | 0.470 / -0.451 V | 4.48 uA | 736 s |
+| typical, 1.5 V | 14148 (14144) | +0.18 mV | 1.109 / -0.290 V | 1.120 / -0.350 V | 0.773 / -0.451 V | 4.31 uA | 724 s |
+| slow, 0.2 V | -14126 (-14144) | +0.83 mV | 0.285 / -1.125 V | 0.346 / -1.125 V | 0.461 / -0.782 V | 4.86 uA | 1089 s |
+| slow, 1.5 V | 14148 (14144) | +0.18 mV | 1.078 / -0.255 V | 1.086 / -0.324 V | 0.676 / -0.450 V | 4.50 uA | 1104 s |
 
-The slow 1.5 V run started through ngspice's transient fallback of the operating point and converted to the end. Its bench then reported a failure, because the bench took the warnings of that fallback for one. That was mended before the CI run, and the figures above were read from the run's log. On the schematic, with estimated wire loads, the same slow conversions gave code 0 at 0.85 V and 14146 at 1.5 V, with y1 peaking at 1.146 V.
+The datasheet gives the other inputs. With the reordered array the first integrator swings further than with the first drawn one (-0.979 V at 0.2 V and typical), which we take to follow from its ratios, now within 0.1 % of their design values, and it comes within 75 mV of the budget at 0.2 V and slow. The typical runs took 5166 CPU-s of ngspice analysis in all and the slow ones 2193 CPU-s. The error at 0.2 V and typical is over the 1 mV of the conversion_typical row, which is judged at 0.85 V only, and the trim removes it.
 
 Before the layout, the start of the conversion was run at 0.2, 0.85 and 1.5 V at every corner on the schematic (`ARTSIG_CYCLES=1`): the operating point converged by gmin stepping in all nine, with no fallback to a transient.
 
@@ -132,6 +140,7 @@ Each planted fault is a patch in tests/faults/ whose first lines say that it is 
 | fault | patch | caught by |
 |---|---|---|
 | the compensation capacitors of OTA2 wired to the folded nodes instead of the outputs | ota2_compensation_node.patch | row ota2_phase_margin, bench ota2 (signoff/artsig.toml): 43.7 deg at fast in CI |
+| the decimator's last cycle forms raw = S2 + S1 instead of S2 + 2 S1 | logic_raw_sum.patch | row logic_bench, bench logic (signoff/artsig.toml): 18,791 failed checks when the bench ran on a patched copy |
 | one unit of the 13-unit Cs1 N group on vss wired into the 17-unit group on vref | cs1n_unit_in_neighbour_group.patch | LVS of the drawn integrator1 (signoff/integrator1.toml) |
 | the last unit of every DAC half of integrator2 left out, so a2 is 0.2 | integrator2_dac_short.patch | row model_untrimmed_ends, bench model (signoff/artsig.toml): -2.85 and +4.14 mV in CI |
 
@@ -143,7 +152,12 @@ Sign-off needs `signoff`, which is installed on every machine of the project. On
 |---|---|
 | `make layout` | draws integrator1 (build/gds) and writes its extracted netlist (build/pex) |
 | `make conversion` | builds the logic, the model and the layout, runs a typical 0.85 V conversion on transistors and prints its result beside the model's |
-| `make swing` | runs conversions at 0.2 and 1.5 V (`CORNER=slow` for the slow corner) |
+| `make sweep` | runs whole conversions at several inputs side by side (`CORNER`, `INPUTS`, `JOBS`) and writes doc/sweep.txt (doc/sweep_CORNER.txt) with the printed lines beside it |
+| `make logic` | runs the logic bench and its reset test in Icarus |
+| `make flow` | takes the logic through the kit's OpenROAD flow at the slow and fast corners (build/flow) |
+| `make loads` | runs the loads bench of the datasheet: VREF current by branch and the input's sampling load |
+| `make plots` | draws the datasheet's curves with gnuplot (Debian's gnuplot-nox) from the model and doc/sweep.txt |
+| `make plot` | draws the layout plot of integrator1 |
 | `make ratios` | prints the ratio errors of the first integrator that the extracted wiring causes (layout note) |
 | `make crossings` | runs the shortest bench of each block at the crossings of the ranges (doc/crossings.md) |
 | `make cputime` | tabulates the CPU time of every bench from the folders of `make signoff` |

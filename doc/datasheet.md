@@ -1,0 +1,201 @@
+# Artsig datasheet
+
+Artsig is an incremental second-order sigma-delta converter for IHP SG13G2. It converts one housekeeping voltage of 0.2 to 1.5 V in 256 cycles of a 2 MHz clock (128 us), and after a two-point trim at production test the result is within 1 mV of the input over the supply range of 3.0 to 3.6 V and -20 to 85 C. It is meant for the slow, multiplexed sensor channel of a wearable's power-management hub, where a divider or a thermistor network is switched onto the input between conversions.
+
+The modulator is a cascade of two switched-capacitor integrators with a one-bit quantizer, built from sg13_hv devices at 3.3 V. The integrators are reset in the first cycle of every conversion, so a conversion depends only on its own input. Only VIN, VREF and VSS are switched onto the capacitors, and the 0.85 V mid-scale is set by a ratio of 17 to 13 unit capacitors, so no buffer or second reference is needed. The logic (artsig_logic, on sg13g2_stdcell at 1.2 V) holds the sequencer, a cascade-of-two-integrators decimator and the trim.
+
+```
+ VIN --+                    +--------------+      +--------------+     +------------+
+       | 30 u     p1/p2     | integrator1  | y1   | integrator2  | y2  | comparator |--bit--> DAC switches
+ VREF -+-17 u ------------->| OTA1, SC CMFB|----->| OTA2, SC CMFB|---->| StrongARM, |
+ VSS --+-13 u               |              |      |              |     | SR, 1.2 V  |--BIT--+
+                            +--------------+      +--------------+     +------------+       |
+ CLK --> clockgen (level shift, non-overlap, p1r, p1c) --> switches                         |
+ bias (constant gm, start-up) --> OTA1, OTA2                                                 |
+ artsig_logic: sequencer, CoI2 decimator, trim --> RESULT[16:0], DONE, ADVANCE, RST <--------+
+```
+
+The result of an untrimmed conversion is
+
+    raw = S2 + 2 S1,   S1 = sum of v[i] over the 256 cycles,   S2 = sum of (255 - i) v[i] over the first 255
+
+and its ideal value is (VIN - 0.85 V) * 32640 / 1.5 V, so one code is 45.96 uV and 0.85 V is code 0. The trimmed result is (raw - offset) * gain / 32768, rounded to nearest and saturated to 17 bits.
+
+## Pins
+
+| pin | direction | domain | description |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | analog supply |
+| VSS | supply | 0 V | ground of both domains |
+| VDDD | supply | 1.2 V | logic supply, and the comparator's down shifter |
+| VREF | input | 1.5 V | reference; it sets the full scale and the common mode of both integrators |
+| VIN | input | 0.2 to 1.5 V | the voltage to convert, sampled on 30 unit capacitors |
+| CLK | input | VDDD | 2 MHz at 50 % duty cycle, p1 (sampling) while high |
+| RST_N | input | VDDD | asynchronous reset, low active; must be asserted across any clock stop |
+| START | input | VDDD | conversions follow back to back while it is high |
+| OFFSET[16:0] | input | VDDD | offset word in raw codes, two's complement |
+| GAIN[15:0] | input | VDDD | gain word in Q1.15, 0x8000 is 1.0 |
+| RESULT[16:0] | output | VDDD | trimmed result, two's complement, held until the next DONE |
+| DONE | output | VDDD | high for one cycle when RESULT is loaded |
+| BUSY | output | VDDD | high while a conversion runs |
+| ADVANCE | output | VDDD | high in cycle 255, whose input sample has no weight; the channel may switch there |
+
+Inside the IP, the logic's mod_rst drives RST of the clock generator and the comparator's 1.2 V decision (bitl) drives the logic's bit_in. The analog top level (circuits/artsig.sp) also brings out the differential outputs of both integrators for simulation.
+
+## Operation
+
+### Timing
+
+Every CLK cycle k of a conversion is a sampling phase p1 (CLK high) followed by an integrating phase p2 (CLK low). The logic samples the comparator's decision at the falling edge of CLK and changes its outputs at the rising edge.
+
+| event | edge |
+|---|---|
+| START is sampled | every falling edge while the logic is idle and the idle count has run out |
+| cycle 0 begins, integrators reset in its p1 | the rising edge after START was sampled high |
+| VIN must have settled | before CLK falls in cycle 0 |
+| ADVANCE rises | the rising edge of cycle 255 |
+| the last decision is sampled, BUSY follows START | the falling edge of cycle 255 |
+| DONE rises, RESULT is loaded, ADVANCE falls | the rising edge after cycle 255, which is cycle 0 of the next conversion when START is high |
+| DONE falls | one cycle later |
+
+A conversion therefore takes 256 cycles (128 us) from its cycle 0 to DONE, and back-to-back conversions follow with no gap. A hub that switches the channel while ADVANCE is high gives the new input the whole of cycle 255 and p1 of cycle 0 to settle (about 750 ns), and the next result is the new channel's own. A hub that switches on DONE instead corrupts the next conversion, because cycle 0 has already sampled the old channel by then. START dropped in mid-conversion lets that conversion finish. RST_N asserted in mid-conversion clears it, and no DONE follows for it.
+
+### Power-up and idle cycles
+
+The switched-capacitor common-mode feedback of both OTAs holds its state on capacitors only, so after power-up or a clock stop the output common modes may sit anywhere between the rails. After RST_N is released, the logic therefore keeps BUSY low and the integrators in reset for 12 falling CLK edges, whatever START does. START may be tied high, in which case the 13th falling edge starts the first conversion. The slowest start measured (OTA1 from the supply rail at fast) takes 10 cycles with the extracted integrator1, so the count carries 2 cycles of margin.
+
+### Trim
+
+Artsig is trimmed once, at 3.3 V and 27 C. The tester converts 0.2 V and 1.5 V untrimmed (offset 0, gain 0x8000), eight conversions at each point, and `make trim RESULTS=FILE` derives the two words from the mean codes M0 and M1:
+
+    g = (C(1.5 V) - C(0.2 V)) / (M1 - M0),   GAIN = round(32768 g),   OFFSET = round(M0 - C(0.2 V) / g)
+
+where C(V) is the ideal code. The words are held on the pins (fuses or a register of the hub) at every supply and temperature. The trim note gives the procedure step by step, the format of the tester's file, and the trimmed error budget with its drift terms.
+
+## Characteristics
+
+Typical is the tt process at 3.3 V and 27 C with VDDD at 1.2 V, slow is ss at 3.0 V and -20 C with VDDD at 1.08 V and worst-case passives, and fast is ff at 3.6 V and 85 C with VDDD at 1.32 V and best-case passives. Each figure names its run and its netlist. "CI" is `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone of commit 5df426d. The circuits are unchanged since, and the decks have only gained measures. "Extracted" means that integrator1 is its extracted layout (capacitance only) and the other blocks are schematics with estimated wire loads, which is how every bench that holds integrator1 runs. "Model" is the real-number model with parameters from transistor block runs of those same netlists.
+
+### Conversion
+
+| parameter | slow | typical | fast | limit | run, netlist |
+|---|---|---|---|---|---|
+| trimmed error, worst over 0.2 to 1.5 V every 50 mV, min and max over 5 mismatch samples | 0.09 to 0.28 mV | 0.09 to 0.23 mV | 0.18 to 0.46 mV | 1 mV | CI, model |
+| trimmed error, worst over 0.2 to 1.5 V every 1 mV, no mismatch | -0.21 mV | +0.20 mV | +0.29 mV | 1 mV | `make plots` on 07a9122, model |
+| untrimmed error at 0.85 V | 0.552 mV | 0.643 mV | 0.735 mV | 1 mV at typical, 2 mV | CI, extracted |
+| untrimmed error at 0.2 V and 1.5 V | +0.83, +0.18 mV | +1.01, +0.18 mV | | 2 mV (model row, typical) | `make sweep` on 07a9122, extracted |
+| model minus transistors, untrimmed 0.85 V | -0.092 mV | -0.092 mV | -0.092 mV | 1 mV | CI, model and extracted |
+| model minus transistors, untrimmed 0.2 V and 1.5 V | -0.55, +0.37 mV | -0.74, +0.55 mV | | | `make sweep` on 07a9122, model and extracted |
+| input offset of integrator1, 30 mismatch samples (removed by the trim) | | -3.97 to 6.36 mV | | 10 mV | CI, extracted |
+| noise of one conversion, from .noise | 21.6 uV | 23.8 uV | 26.4 uV | 100 uV (stretch) | CI, extracted |
+| settling of integrator1 to 0.05 % | 82.1 ns | | | 200 ns | CI, extracted |
+| idle cycles that the CMFB needs, from 0 V and from the supply | 6, 9 | 7, 9 | 8, 10 | 12 held by the logic | CI, extracted |
+| settling after a supply ramp of 1 us and 100 us | 0.012, 0 us | 0.004, 0 us | 0, 0 us | 20 us | CI, schematic |
+
+The model's gain is about 0.1 % above the transistors' (28 codes over the range at typical), which the trim removes, since the words are derived on each part. The trimmed errors are those of the model, whose integrators are linear. The transistors' nonlinearity is covered by the steps row of the sign-off, which compares every integrator step near the extremes with the equations (worst 1.42 mV of y1 input-referred at fast, against a limit of 2 mV), and by the trim note's budget.
+
+![Trimmed error against input at the three corners](trimmed_error.png)
+
+### Supply, reference and energy
+
+| parameter | slow | typical | fast | limit | run, netlist |
+|---|---|---|---|---|---|
+| mean VDD current during a conversion | 0.308 mA | 0.392 mA | 0.530 mA | 0.9 mA at typical | CI, extracted |
+| mean VREF current during a conversion at 0.85 V | 4.68 uA | 4.48 uA | 4.28 uA | reported | CI, extracted |
+| energy of a conversion from VDD | 118 nJ | 166 nJ | 244 nJ | | the current above times the supply and 128 us |
+| energy of a conversion from VREF | 0.90 nJ | 0.86 nJ | 0.82 nJ | | the same at 1.5 V |
+
+The logic's power has not been simulated with the activity of a conversion. The flow's vectorless estimate at its default activity is 0.21 mW at the slow library corner and 0.32 mW at the fast one, which would add 26 to 41 nJ a conversion. It is likely above the real figure, because the trim's inputs change once a conversion, while the estimate assumes the flow's default switching activity on every input.
+
+### VREF current against the input
+
+The VREF current falls slowly with the input, because the input branch's 17-unit group recharges from VREF after the bottom plates of both input branches are shorted, and that charge shrinks as VIN rises. By design the DAC draws a constant charge every cycle, and with its wiring it rises slightly with VIN. The curve comes from whole transistor conversions with the extracted integrator1 at typical (`make sweep` on commit 07a9122, doc/sweep.txt with its log doc/sweep.log, 4 runs at a time, 5166 CPU-s of ngspice analysis in all).
+
+| input | 0.2 V | 0.4 V | 0.6 V | 0.85 V | 1.1 V | 1.3 V | 1.5 V |
+|---|---|---|---|---|---|---|---|
+| VREF current, typical | 4.65 uA | 4.59 uA | 4.54 uA | 4.48 uA | 4.42 uA | 4.36 uA | 4.31 uA |
+
+At slow the same runs at 0.2 V and 1.5 V gave 4.86 and 4.50 uA (doc/sweep_slow.txt).
+
+![VREF current against input](vref_current.png)
+
+The VREF current rose from 1.9 uA on the schematic to 4.5 uA when integrator1 was drawn. The loads bench (`make loads`, datasheet/artsig_datasheet.toml, typical, extracted integrator1) gives every element of integrator1 on VREF an ammeter of its own, named by the net that it switches, and drives both integrators with the bits of the ideal loop for 40 cycles. Its averages over cycles 8 to 40 with a 1 kOhm source are:
+
+| branch of integrator1 | 0.2 V | 0.85 V | 1.5 V | design current at 0.85 V | extracted capacitance of the net, largest couplings |
+|---|---|---|---|---|---|
+| DAC P half a (dpa) | 1.56 uA | 1.64 uA | 1.73 uA | 0.63 uA | 269 fF, 118 fF of it to dpb |
+| DAC N half a (dna) | 1.52 uA | 1.65 uA | 1.75 uA | 0.63 uA | 342 fF, 116 fF to dnb and 102 fF to dpb |
+| input N group of 17 units (bnr) | 1.28 uA | 0.90 uA | 0.53 uA | 0.31 uA | 334 fF, 128 fF to bp and 114 fF to bng |
+| top plates, CMFB switches and wire couplings | -0.03 uA | -0.03 uA | -0.02 uA | 0 | |
+| all of integrator1 | 4.33 uA | 4.17 uA | 3.99 uA | 1.57 uA | |
+| the whole VREF source | 4.63 uA | 4.46 uA | 4.29 uA | | |
+
+The run was made on commit 07a9122 and took 828 s of wall time for its 13 runs. The design current counts the capacitors alone, at about 14 fF a unit. Each DAC side draws one half's charge of 15 units at 1.5 V every cycle, whichever the bit, and the 17-unit group recharges from the shared bottom-plate voltage of VIN/2 + 0.425 V. The extracted capacitances are those of the lean netlist, which the bench prints.
+
+So the rise sits in the capacitance of the bottom-plate nets that VREF charges. Against the schematic's 1.88 uA in CI (commit 9573523), the whole source rose by 2.6 uA, and the DAC halves draw 2.0 uA more than their design current. Each of their bottom-plate nets carries 0.27 to 0.34 pF of extracted plate and wiring capacitance, against the 0.21 pF of the half itself, and one of the two halves of each side swings by 1.5 V from VREF every cycle. About 0.1 pF of each is coupling between the two halves of a side or across the sides (dpa to dpb 118 fF, dna to dpb 102 fF), which the halves charge in opposite directions. The input N group draws 0.6 uA more than its design current, through its couplings to the P bottom plate (128 fF) and to the 13-unit group on VSS (114 fF), both of which are shorted in p2 and charged again in p1. The top plates and the CMFB switches of OTA1 return about as much as they draw, and the 0.3 uA beyond integrator1 is integrator2's.
+
+### Input load
+
+The sampling branch on VIN is 30 unit capacitors that are charged to VIN in p1 and shorted to the N branch in p2, so the pin draws a current that is linear in VIN. The loads bench (`make loads` on commit 07a9122, typical, extracted integrator1) measured it with a 1 kOhm source and 10 pF on the pin and fitted a line from 0.2 to 1.5 V:
+
+| parameter | typical |
+|---|---|
+| equivalent input resistance, the inverse of the slope | 1.16 MOhm |
+| capacitance switched at 2 MHz that this stands for | 431 fF |
+| input at which the mean current is zero | 0.946 V |
+| mean input current at 0.2 V and at 1.5 V | -642 nA, +478 nA |
+| step at the pin when p1 begins, with 10 pF on it, at 0.2 V and at 1.5 V | +35 mV, -17 mV |
+
+1/(Cs f) with the 30 units of Cs1 (about 14 fF each, 0.42 pF) gives 1.18 MOhm, close to the run, but by our reading of the extracted netlist the agreement is partly chance. The bottom plates return to VIN/2 + 0.425 V in p2 rather than to a fixed voltage, which alone would halve the current, and the 128 fF that couples the P bottom plate to the 17-unit group on VREF swings by the whole of 1.5 V - VIN every cycle and makes up much of the rest.
+
+A source without a capacitor on the pin must recharge the sampling capacitors within p1. The bench read the sample where the top plates open, 241 ns into the cycle, with no capacitor on the pin:
+
+| source resistance | sample less the source at 0.2 V | at 1.5 V |
+|---|---|---|
+| 20 kOhm | +8 uV | +7 uV |
+| 30 kOhm | +36 uV | +5 uV |
+| 50 kOhm | +1.16 mV | -0.55 mV |
+
+So a source of up to 20 kOhm settles to within a fifth of a code, and 30 kOhm leaves almost a code at 0.2 V. A higher source needs a filter capacitor on the pin. With a large capacitor the pin settles to the mean of the charge instead, and the mean current flows through the source. The error is then about Rs (0.946 V - VIN) / (Rs + Req), which is linear in VIN, so the two-point trim removes it when the channel at test has the source resistance of the field. With 100 kOhm and 10 pF the bench found +64.4 mV at 0.2 V and -41.8 mV at 1.5 V, where the formula gives +59 and -44 mV, and the rest is the ripple that 10 pF leaves.
+
+### Swing
+
+The first integrator's differential output must stay within 1.2 V. Its extremes over a run include edge spikes, so the conversion bench reads both outputs 3 ns before every CLK edge, where each phase has settled, as well as their extremes over the whole run (`make sweep` on commit 07a9122, transistors with the extracted integrator1).
+
+| corner, input | code (ideal) | untrimmed error | y1 settled, max and min | y1 peak, max and min | y2 settled, max and min | CPU |
+|---|---|---|---|---|---|---|
+| typical, 0.2 V | -14122 (-14144) | +1.01 mV | 0.202, -1.114 V | 0.272, -1.114 V | 0.415, -0.761 V | 739 s |
+| typical, 0.4 V | -9772 (-9792) | +0.92 mV | 0.421, -0.968 V | 0.463, -0.968 V | 0.489, -0.635 V | 735 s |
+| typical, 0.6 V | -5422 (-5440) | +0.83 mV | 0.469, -0.822 V | 0.500, -0.822 V | 0.469, -0.585 V | 741 s |
+| typical, 0.85 V | 14 (0) | +0.64 mV | 0.498, -0.450 V | 0.521, -0.454 V | 0.470, -0.451 V | 736 s |
+| typical, 1.1 V | 5450 (5440) | +0.46 mV | 0.836, -0.443 V | 0.848, -0.461 V | 0.593, -0.455 V | 754 s |
+| typical, 1.3 V | 9800 (9792) | +0.37 mV | 1.002, -0.315 V | 1.014, -0.359 V | 0.705, -0.451 V | 737 s |
+| typical, 1.5 V | 14148 (14144) | +0.18 mV | 1.109, -0.290 V | 1.120, -0.350 V | 0.773, -0.451 V | 724 s |
+| slow, 0.2 V | -14126 (-14144) | +0.83 mV | 0.285, -1.125 V | 0.346, -1.125 V | 0.461, -0.782 V | 1089 s |
+| slow, 1.5 V | 14148 (14144) | +0.18 mV | 1.078, -0.255 V | 1.086, -0.324 V | 0.676, -0.450 V | 1104 s |
+
+y1 comes closest to the budget at 0.2 V and slow, at -1.125 V, 75 mV inside it. The typical runs took 1500 s of wall time, four at a time, and the slow ones 1110 s, two at a time; the CPU column is ngspice's analysis time of each run. The fast corner was not swept.
+
+![Swing of the integrators against input](swing.png)
+
+### Logic
+
+artsig_logic runs through the kit's stock OpenROAD flow with the 2 MHz clock, the slow and fast library corners and a 5 % derate on cell and net delays (bench flow of the sign-off, `make flow`). Run on commit 07a9122 with `signoff sim signoff/artsig.toml flow --corner typical`:
+
+| parameter | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | limit |
+|---|---|---|---|
+| worst setup slack | 45.258 ns | 48.029 ns | 0 |
+| worst hold slack | 0.332 ns | 0.111 ns | 0 |
+| violations after detailed routing | 0 | | 0 |
+
+The logic takes 28,212 um^2 at 53 % utilization. The logic bench (`make logic`) runs 51 conversions of the logic around the model in Icarus, checks 130,347 outputs against values that it computes from the model's bit stream, and found no failure and no unknown output after reset.
+
+## Layout
+
+Integrator1 is drawn by Magic Tcl scripts from the kit's device generators (`make layout`). The devices stand in one row, and the 320 capacitor units form a 16 by 20 common-centroid array inside a ring of dummy units, with the P and N halves mirrored. The other blocks and the top level are not drawn yet.
+
+![Layout of integrator1](integrator1_layout.png)
+
+## Curves
+
+`make plots` draws the three curves with gnuplot (doc/plots/plots.tcl) and `make plot` the layout plot. For the trimmed error it runs the model bench at each corner without mismatch, trims at 3.3 V and 27 C on the corner's process, holds the words at the corner's supply and temperature, and converts every 1 mV from 0.2 to 1.5 V. The plot above came from `tclsh doc/plots/plots.tcl trimmed_error` on commit 07a9122, which gave trim words of offset 11 and gain 32757 at typical (10 and 32760 at slow, 13 and 32753 at fast) and took 3.2 min. The swing and VREF plots read doc/sweep.txt. Each plot's caption names its data and commit.
