@@ -10,6 +10,9 @@ if {![file isdirectory $spec]} {
 }
 
 set corners {typical slow fast}
+
+# Benches that run Icarus or OpenROAD and no ngspice
+set outside {logic flow}
 set total {}
 set runs {}
 set benches {}
@@ -17,6 +20,9 @@ set benches {}
 # RUNS
 foreach benchdir [lsort [glob -nocomplain -type d [file join $spec *]]] {
     set bench [file tail $benchdir]
+    if {$bench in $outside} {
+        continue
+    }
     foreach rundir [glob -nocomplain -type d [file join $benchdir *]] {
         set corner ""
         foreach name $corners {
@@ -72,3 +78,4 @@ foreach bench $benches {
     }
     puts "| $bench | [lindex [lsort -unique $counts] end] | [join $cells { | }] |"
 }
+puts "The [join $outside { and }] benches run no ngspice and are not counted."

@@ -21,7 +21,7 @@ The switched-capacitor CMFB of both OTAs holds its state on capacitors only, so 
 
 ## Results
 
-The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone on 8 cores (commit 5df426d, 20 min, exit 0, SIGNOFF OPEN with 21 of 26 items of the converter met and every failing one on the pending list, which holds only the logic and flow rows). Integrator1 is simulated as its extracted layout (capacitance only) in every bench that holds it: conversion, model, offset, settling, noise, steps and cmfb. The other blocks are schematics with estimated wire loads. The model rows are the real-number model's, with parameters from block runs of those same netlists at the same corner and sample. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C. The last column but one gives the CI run in which integrator1 was still a schematic with estimated wire loads (commit 9573523). The transistor figures of this run equal those of the previous one (commit 5451fe0), whose circuits are the same.
+The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone on 8 cores (commit cdd7dc6, 22 min, exit 0, SIGNOFF PASS on both configurations, with all 26 items of the converter met and all four planted faults caught). Integrator1 is simulated as its extracted layout (capacitance only) in every bench that holds it: conversion, model, offset, settling, noise, steps and cmfb. The other blocks are schematics with estimated wire loads. The model rows are the real-number model's, with parameters from block runs of those same netlists at the same corner and sample. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C. The last column but one gives the CI run in which integrator1 was still a schematic with estimated wire loads (commit 9573523). The transistor figures of this run equal those of the CI run of commit 5df426d, whose circuits are the same.
 
 | bench | figure | typical | slow | fast | schematic CI (typ / slow / fast) | specification |
 |---|---|---|---|---|---|---|
@@ -50,11 +50,11 @@ The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/
 | flow | violations after detailed routing | 0 | | | not built | 0 |
 | flow | worst slack at the slow and fast library corners, 5 % derate | 0.332 ns (slow), 0.111 ns (fast) | | | not built | at least 0 |
 
-The logic and flow rows were not part of that run. They come from `signoff sim signoff/artsig.toml logic` and `flow` on commit 07a9122, whose circuits are those of commit 5df426d. Since that run the conversion bench has gained the measures of the settled swing, which read the same transient, and at 0.85 V and typical it gave code 14 again in `make sweep`. The logic bench runs 51 conversions of the logic around the model in Icarus and checks 130,347 outputs against a reference that it computes from the model's bit stream. Both slacks are hold slacks; the setup slack is 45.3 ns at slow and 48.0 ns at fast. The flow took 195 s of wall time on 2 cores.
+The logic bench runs 51 conversions of the logic around the model in Icarus and checks 130,347 outputs against a reference that it computes from the model's bit stream. Both slacks are hold slacks; the setup slack is 45.3 ns at slow and 48.0 ns at fast. The flow took 243 s of wall time on 2 cores in CI, beside the other benches.
 
 The ota1 bench holds OTA1 alone, so it stays a schematic. The untrimmed mid-scale error grew from 0 to 14 codes with the layout, which is of the size of the 0.52 mV systematic offset that the first drawn array showed on the offset bench without mismatch (the offset bench was not rerun on the reordered array, whose 30 mismatch samples have a mean of 0.85 mV, as before). On the reordered array the model's fit at typical gives 0.52 mV too (step1 / b1). It is inside both conversion rows, but over the 0.2 mV that the plan's budget gives the systematic offset of OTA1. The VREF current rose from 1.9 to 4.5 uA with the layout. The datasheet breaks the rise down by net with the loads bench: nearly all of it is the extracted capacitance of the bottom-plate nets that VREF charges every cycle, mostly those of the DAC halves.
 
-The steps row was missed by the first drawn array (6.11, 5.54 and 6.79 mV in CI): the wiring of the array added less to Ci1 than to Cs1 and Cd1, because couplings to the opposite side's outputs subtract from Ci1, and in part of them the rows of the array had neighbours of the opposite side. A new order of the array's rows and of their P and N halves balances the three groups, and the ratios are now within 0.1 % of their design values by the charge model of `make ratios`. The layout note gives the runs. The logic bench and reset test and the flow were not built at that commit, so that run ended SIGNOFF OPEN.
+The steps row was missed by the first drawn array (6.11, 5.54 and 6.79 mV in CI): the wiring of the array added less to Ci1 than to Cs1 and Cd1, because couplings to the opposite side's outputs subtract from Ci1, and in part of them the rows of the array had neighbours of the opposite side. A new order of the array's rows and of their P and N halves balances the three groups, and the ratios are now within 0.1 % of their design values by the charge model of `make ratios`. The layout note gives the runs.
 
 The operating points of the noise, settling and steps decks are held by a DC path at the CMFB control node of each OTA, which is open in the transient, and by nodesets. On the schematic they converge without stepping. On the extracted integrator1 the noise deck's operating points need ngspice's dynamic gmin stepping, with no fallback to a transient. doc/notes/ compares them with the transient.
 
@@ -78,7 +78,7 @@ model/artsig_model.sv is a real-number model of the modulator around the project
 
 The block runs (benches/lib/fit.tcl) take both integrators, the bias cell and the comparator through two idle reset cycles and the first nine steps of a conversion with the known bits of the ideal loop, once at 0.2 V and once at 1.5 V, and fit each step by least squares. The doc/notes/ note on the fit gives its checks. `make model-params` writes the typical parameters to model/typical.params, which `make trim` reads.
 
-The model bench derives the trim words at 3.3 V and 27 C on the same process corner and mismatch sample from 8 model conversions averaged at 0.2 V and at 1.5 V, holds them at the corner's supply and temperature, converts 0.2 to 1.5 V every 50 mV and prints the worst error. It also prints the fitted parameters and the untrimmed error at 0.2, 0.85 and 1.5 V. A run took 34 to 85 s of wall time in CI. The conversion bench runs the same block runs at its own corner beside the conversion, and prints delta_mv, the model's untrimmed 0.85 V result less the transistors'. doc/trim.md gives the trim procedure and the trimmed error budget with its drift term.
+The model bench derives the trim words at 3.3 V and 27 C on the same process corner and mismatch sample from 8 model conversions averaged at 0.2 V and at 1.5 V, holds them at the corner's supply and temperature, converts 0.2 to 1.5 V every 50 mV and prints the worst error. It also prints the fitted parameters and the untrimmed error at 0.2, 0.85 and 1.5 V. A run took 34 to 94 s of wall time in CI. The conversion bench runs the same block runs at its own corner beside the conversion, and prints delta_mv, the model's untrimmed 0.85 V result less the transistors'. doc/trim.md gives the trim procedure and the trimmed error budget with its drift term.
 
 Because the two-point trim removes what a circuit slip does to gain and offset, row model_untrimmed_ends of the project's configuration holds the model's untrimmed error at 0.2 V and 1.5 V within 2 mV at typical. The planted fault on it leaves a unit out of every DAC half of integrator2: the fit gives a2 = 0.200, and the ends move to -2.85 and +4.14 mV.
 
@@ -116,20 +116,22 @@ Each run is one ngspice thread. The figures are ngspice's own analysis time in t
 
 | bench | runs a corner | typical | slow | fast |
 |---|---|---|---|---|
-| conversion | 1 | 801 s | 1163 s | 795 s |
-| model | 6, 5, 5 | 135 s | 195 s | 172 s |
-| offset | 30 | 396 s in all | | |
-| cmfb | 2 | 130 s | 188 s | 114 s |
-| settling | 1 | | 94 s | |
-| steps | 1 | 71 s | 86 s | 71 s |
-| clocks | 1 | 19 s | 20 s | 19 s |
-| latch | 1 | 16 s | 16 s | 16 s |
-| startup | 2 | 6 s | 5 s | 5 s |
+| conversion | 1 | 912 s | 1267 s | 898 s |
+| model | 6, 5, 5 | 158 s | 204 s | 176 s |
+| offset | 30 | 392 s in all | | |
+| cmfb | 2 | 135 s | 200 s | 113 s |
+| settling | 1 | | 101 s | |
+| steps | 1 | 88 s | 100 s | 89 s |
+| clocks | 1 | 21 s | 21 s | 21 s |
+| latch | 1 | 18 s | 17 s | 17 s |
+| startup | 2 | 4 s | 5 s | 4 s |
 | ota1 | 1 | 0 s | 0 s | 0 s |
 | ota2 | 1 | 0 s | 0 s | 0 s |
-| noise | 1 | 0 s | 0 s | 1 s |
+| noise | 1 | 1 s | 0 s | 1 s |
 
-The configuration of integrator1 alone (DRC, LVS, extraction and settling at slow) ran beside it, its planted fault included. The whole CI run took 20 min, and the slow conversion alone 1142 s of wall time, so CI's length is that of the slow conversion.
+The logic bench (Icarus, under a second) and the flow (OpenROAD, 243 s of wall time on 2 cores) run no ngspice and are not in the table.
+
+The configuration of integrator1 alone (DRC, LVS, extraction and settling at slow) ran beside it, its planted fault included. The whole CI run took 1299 s, and the slow conversion alone 1244 s of wall time, so CI's length is that of the slow conversion. The CI run of commit 5df426d, on the same circuits without the logic and flow benches, gave 801, 1163 and 795 CPU-s for the conversion.
 
 The slow conversion is over the aim of 15 CPU-min with integrator1 extracted and stands open in signoff/pending. Nearly 80 % of its time points fall in the 10 ns after each clock edge, and three attempts at looser step control halved the time but moved the result or stopped whole runs with a time step too small. The deck keeps a 5 ns step limit and trtol 7. The same deck with the step held to 1 ns gave code 0 at typical and 0.85 V on the schematic (1683 CPU-s), as the deck with its 5 ns limit did in an earlier CI run. The previous CI run (commit 5451fe0) took 1863, 2342 and 1871 CPU-s on the same deck. That difference has not been broken down, so CPU figures are compared within one run only.
 
@@ -140,7 +142,7 @@ Each planted fault is a patch in tests/faults/ whose first lines say that it is 
 | fault | patch | caught by |
 |---|---|---|
 | the compensation capacitors of OTA2 wired to the folded nodes instead of the outputs | ota2_compensation_node.patch | row ota2_phase_margin, bench ota2 (signoff/artsig.toml): 43.7 deg at fast in CI |
-| the decimator's last cycle forms raw = S2 + S1 instead of S2 + 2 S1 | logic_raw_sum.patch | row logic_bench, bench logic (signoff/artsig.toml): 18,791 failed checks when the bench ran on a patched copy |
+| the decimator's last cycle forms raw = S2 + S1 instead of S2 + 2 S1 | logic_raw_sum.patch | row logic_bench, bench logic (signoff/artsig.toml): 18,791 failed checks in CI |
 | one unit of the 13-unit Cs1 N group on vss wired into the 17-unit group on vref | cs1n_unit_in_neighbour_group.patch | LVS of the drawn integrator1 (signoff/integrator1.toml) |
 | the last unit of every DAC half of integrator2 left out, so a2 is 0.2 | integrator2_dac_short.patch | row model_untrimmed_ends, bench model (signoff/artsig.toml): -2.85 and +4.14 mV in CI |
 

@@ -74,7 +74,7 @@ where C(V) is the ideal code. The words are held on the pins (fuses or a registe
 
 ## Characteristics
 
-Typical is the tt process at 3.3 V and 27 C with VDDD at 1.2 V, slow is ss at 3.0 V and -20 C with VDDD at 1.08 V and worst-case passives, and fast is ff at 3.6 V and 85 C with VDDD at 1.32 V and best-case passives. Each figure names its run and its netlist. "CI" is `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone of commit 5df426d. The circuits are unchanged since, and the decks have only gained measures. "Extracted" means that integrator1 is its extracted layout (capacitance only) and the other blocks are schematics with estimated wire loads, which is how every bench that holds integrator1 runs. "Model" is the real-number model with parameters from transistor block runs of those same netlists.
+Typical is the tt process at 3.3 V and 27 C with VDDD at 1.2 V, slow is ss at 3.0 V and -20 C with VDDD at 1.08 V and worst-case passives, and fast is ff at 3.6 V and 85 C with VDDD at 1.32 V and best-case passives. Each figure names its run and its netlist. "CI" is `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone of commit cdd7dc6, which printed the same transistor figures as the CI run of commit 5df426d on the same circuits. "Extracted" means that integrator1 is its extracted layout (capacitance only) and the other blocks are schematics with estimated wire loads, which is how every bench that holds integrator1 runs. "Model" is the real-number model with parameters from transistor block runs of those same netlists.
 
 ### Conversion
 
@@ -180,7 +180,7 @@ y1 comes closest to the budget at 0.2 V and slow, at -1.125 V, 75 mV inside it. 
 
 ### Logic
 
-artsig_logic runs through the kit's stock OpenROAD flow with the 2 MHz clock, the slow and fast library corners and a 5 % derate on cell and net delays (bench flow of the sign-off, `make flow`). Run on commit 07a9122 with `signoff sim signoff/artsig.toml flow --corner typical`:
+artsig_logic runs through the kit's stock OpenROAD flow with the 2 MHz clock, the slow and fast library corners and a 5 % derate on cell and net delays (bench flow of the sign-off, `make flow`). CI printed, as `signoff sim signoff/artsig.toml flow --corner typical` had on commit 07a9122:
 
 | parameter | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | limit |
 |---|---|---|---|
@@ -188,7 +188,7 @@ artsig_logic runs through the kit's stock OpenROAD flow with the 2 MHz clock, th
 | worst hold slack | 0.332 ns | 0.111 ns | 0 |
 | violations after detailed routing | 0 | | 0 |
 
-The logic takes 28,212 um^2 at 53 % utilization. The logic bench (`make logic`) runs 51 conversions of the logic around the model in Icarus, checks 130,347 outputs against values that it computes from the model's bit stream, and found no failure and no unknown output after reset.
+The logic takes 28,212 um^2 at 53 % utilization. The logic bench (`make logic`) runs 51 conversions of the logic around the model in Icarus, checks 130,347 outputs against values that it computes from the model's bit stream, and found no failure and no unknown output after reset, in CI and on commit 07a9122.
 
 ## Layout
 
