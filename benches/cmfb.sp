@@ -39,12 +39,18 @@ xbitl_load bitl 0 cap_cmim w=2.5u l=2.5u  $ adc_bridge input and its wire, about
 * opens 2 ns into the run; everything else is solved around it. A switch, not an .ic, because
 * ngspice drops an .ic where the operating point falls back to a transient, as it does at slow
 * with the extracted integrator1.
-* integrator1 is its extracted netlist, which is flat, so its inner nets read xota_cmc, not xota.cmc.
-* signoff renames such probes one level down only, and integrator1 sits two levels down here.
-vcmc_target cmc_target 0 {from_supply*vdd}
+* The integrators are extracted netlists, which are flat, so their inner nets read xota_cmc, not
+* xota.cmc. signoff renames such probes one level down only, and a name that misses makes a new,
+* unconnected node. The target therefore dips by 0.1 V while the switches are closed, and the
+* charge that each switch carries shows that it holds a real gate.
+.param start_level={from_supply*vdd}
+.param dip={0.1 - 0.2*from_supply}
+vcmc_target cmc_target 0 pwl(0 {start_level} 0.5n {start_level} 1n {start_level + dip} 1.5n {start_level})
 vhold hold 0 pwl(0 1 2n 1 2.1n 0)  $ closes the switches until 2 ns
-shold1 cmc_target xdut.xintegrator1.xota_cmc hold 0 hold_switch
-shold2 cmc_target xdut.xintegrator2.xota.cmc hold 0 hold_switch
+vsense1 cmc_target hold1 0
+vsense2 cmc_target hold2 0
+shold1 hold1 xdut.xintegrator1.xota_cmc hold 0 hold_switch
+shold2 hold2 xdut.xintegrator2.xota.cmc hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
 
 * MEASURE
@@ -53,8 +59,24 @@ shold2 cmc_target xdut.xintegrator2.xota.cmc hold 0 hold_switch
 * has 24 cycles, and a count needs at least 8 settled readings behind it.
 .control
 set num_threads=1
-save y1p y1n y2p y2n vref cmc_target xdut.xintegrator1.xota_cmc xdut.xintegrator2.xota.cmc
+save y1p y1n y2p y2n vref cmc_target vsense1#branch vsense2#branch xdut.xintegrator1.xota_cmc xdut.xintegrator2.xota.cmc
+
+* HOLD CHECK
+* The run stops at 3 ns, after the dip, and goes on only if both switches carried charge.
+stop when time > 3n
 tran 1n 12u 0 5n
+meas tran hold1_charge integ vsense1#branch from=0.5n to=1n
+meas tran hold2_charge integ vsense2#branch from=0.5n to=1n
+let hold1_fc = 1e15*abs(hold1_charge)
+let hold2_fc = 1e15*abs(hold2_charge)
+print hold1_fc hold2_fc
+if hold1_fc < 5 or hold2_fc < 5
+  echo "a hold switch carried no charge, so it holds no CMFB gate"
+  rusage time
+  quit
+end
+delete all
+resume
 
 meas tran start_target find v(cmc_target) at=3n
 meas tran cmc1_start find v(xdut.xintegrator1.xota_cmc) at=3n

@@ -40,12 +40,13 @@ vreset reset_source 0 pwl(0 {vddd} 5n {vddd} 6n 0 100n 0 101n {vddd})
 * a transient (slow, with the extracted integrator1) the .ic is lost, and the idle cycles
 * settle the CMFB from where the fallback leaves it. The clock buffer gets its state by a
 * nodeset, since the operating point fails to find it on its own.
-.ic v(xdut.xclockgen.lq)=0 v(@CMC1@)=0.8 v(xdut.xintegrator2.xota.cmc)=0.8
+.ic v(xdut.xclockgen.lq)=0 v(@CMC1@)=0.8 v(@CMC2@)=0.8
 .nodeset v(clk)={vddd} v(xclk_buffer.net1)=0
 
 * START
-* Start is tied high. The logic holds RST for its twelve idle cycles after rst_n, in which the
-* SC CMFB of both OTAs settles from its start at 0.8 V, and cycle 0 begins at 6.5 us.
+* Start is tied high. The release of rst_n takes two falls through the logic's release stages,
+* and the logic then holds RST for its twelve idle cycles, in which the SC CMFB of both OTAs
+* settles from its start at 0.8 V. Cycle 0 begins at 7.5 us.
 vstart start 0 {vddd}
 
 abridge_in [clk_source reset_source start bit_logic
@@ -85,37 +86,37 @@ save vdd#branch vref_source#branch y1p y1n y2p y2n done
 * Looser step control halved the time but moved the result or stopped whole runs with a
 * time step too small after a CLK rise.
 tran 1n @TSTOP@ 0 5n
-meas tran idd_a avg vdd#branch from=6.5u to=134.5u
-meas tran iref_a avg vref_source#branch from=6.5u to=134.5u
+meas tran idd_a avg vdd#branch from=@START@ to=@END@
+meas tran iref_a avg vref_source#branch from=@START@ to=@END@
 let y1 = v(y1p) - v(y1n)
 let y2 = v(y2p) - v(y2n)
-meas tran y1_max max y1 from=6.5u
-meas tran y1_min min y1 from=6.5u
-meas tran y2_max max y2 from=6.5u
-meas tran y2_min min y2 from=6.5u
+meas tran y1_max max y1 from=@START@
+meas tran y1_min min y1 from=@START@
+meas tran y2_max max y2 from=@START@
+meas tran y2_min min y2 from=@START@
 * The extremes above hold edge spikes, so the settled swing is also read 3 ns before every CLK edge.
 @PHASE_ENDS@
 
 * RESULT
 * Each level is measured under its own name, since strings built in a loop lose values.
-meas tran done_v find v(done) at=134.6u
-meas tran r16_v find v(r16) at=134.6u
-meas tran r15_v find v(r15) at=134.6u
-meas tran r14_v find v(r14) at=134.6u
-meas tran r13_v find v(r13) at=134.6u
-meas tran r12_v find v(r12) at=134.6u
-meas tran r11_v find v(r11) at=134.6u
-meas tran r10_v find v(r10) at=134.6u
-meas tran r9_v find v(r9) at=134.6u
-meas tran r8_v find v(r8) at=134.6u
-meas tran r7_v find v(r7) at=134.6u
-meas tran r6_v find v(r6) at=134.6u
-meas tran r5_v find v(r5) at=134.6u
-meas tran r4_v find v(r4) at=134.6u
-meas tran r3_v find v(r3) at=134.6u
-meas tran r2_v find v(r2) at=134.6u
-meas tran r1_v find v(r1) at=134.6u
-meas tran r0_v find v(r0) at=134.6u
-rusage time
+meas tran done_v find v(done) at=@READ@
+meas tran r16_v find v(r16) at=@READ@
+meas tran r15_v find v(r15) at=@READ@
+meas tran r14_v find v(r14) at=@READ@
+meas tran r13_v find v(r13) at=@READ@
+meas tran r12_v find v(r12) at=@READ@
+meas tran r11_v find v(r11) at=@READ@
+meas tran r10_v find v(r10) at=@READ@
+meas tran r9_v find v(r9) at=@READ@
+meas tran r8_v find v(r8) at=@READ@
+meas tran r7_v find v(r7) at=@READ@
+meas tran r6_v find v(r6) at=@READ@
+meas tran r5_v find v(r5) at=@READ@
+meas tran r4_v find v(r4) at=@READ@
+meas tran r3_v find v(r3) at=@READ@
+meas tran r2_v find v(r2) at=@READ@
+meas tran r1_v find v(r1) at=@READ@
+meas tran r0_v find v(r0) at=@READ@
+rusage time traniter tranpoints
 .endc
 .end

@@ -21,13 +21,15 @@ if {[info exists env(ARTSIG_VIN)]} {
     set vin $env(ARTSIG_VIN)
 }
 
-# The conversion starts at 6.5 us and its result is out at 134.5 us.
+# Cycle 0 starts at 7.5 us and the result is out 128 us later, at the rise after cycle 255.
 # ARTSIG_CYCLES stops the run after that many cycles, to time a slice of the deck.
-set stop 134.65u
+set start_us 7.5
+set end_us [expr {$start_us + 128.0}]
+set stop [format %.3fu [expr {$end_us + 0.15}]]
 set slice 0
 if {[info exists env(ARTSIG_CYCLES)]} {
     set slice $env(ARTSIG_CYCLES)
-    set stop [format %.3fu [expr {6.5 + 0.5 * $slice}]]
+    set stop [format %.3fu [expr {$start_us + 0.5 * $slice}]]
 }
 
 # LOGIC
@@ -35,27 +37,34 @@ if {[info exists env(ARTSIG_CYCLES)]} {
 # where ngspice starts, rather than by a path that may hold capitals.
 exec iverilog -g2012 -o [file join $dir artsig_logic.vvp] [file join $root rtl artsig_logic.sv]
 
-# CMFB NODE OF OTA1
-# An extracted integrator1 is flat, so its inner nets are named xota_cmc rather than xota.cmc.
+# CMFB NODES
+# An extracted integrator is flat, so its inner nets are named xota_cmc rather than xota.cmc.
 set file [open [file join $dir cells.spice]]
 set cells [read $file]
 close $file
-if {[regexp {\mxota_cmc\M} $cells]} {
-    set cmc1 xdut.xintegrator1.xota_cmc
-} elseif {[regexp {(?n)^\.subckt ota1 } $cells]} {
-    set cmc1 xdut.xintegrator1.xota.cmc
-} else {
-    puts stderr "conversion: no cmc node of OTA1 in the netlist of the cells"
-    exit 2
+foreach stage {1 2} {
+    set body ""
+    set first [string first ".subckt integrator$stage " [string tolower $cells]]
+    if {$first >= 0} {
+        set body [string range $cells $first [string first ".ends" [string tolower $cells] $first]]
+    }
+    if {[regexp {\mxota_cmc\M} $body]} {
+        set cmc($stage) xdut.xintegrator$stage.xota_cmc
+    } elseif {[regexp "(?n)^\\.subckt ota$stage " $cells]} {
+        set cmc($stage) xdut.xintegrator$stage.xota.cmc
+    } else {
+        puts stderr "conversion: no cmc node of OTA$stage in the netlist of the cells"
+        exit 2
+    }
 }
 
 # PHASE ENDS
-# CLK rises at 6.5 us + k 500 ns and falls 250 ns later.
+# CLK rises at the start + k 500 ns and falls 250 ns later.
 set ends {}
 set phase_ends {}
 if {!$slice} {
     for {set edge 1} {$edge <= 512} {incr edge} {
-        set time [format %.3fu [expr {6.5 + 0.25 * $edge - 0.003}]]
+        set time [format %.3fu [expr {$start_us + 0.25 * $edge - 0.003}]]
         lappend ends y1_end$edge y2_end$edge
         lappend phase_ends "meas tran y1_end$edge find y1 at=$time" "meas tran y2_end$edge find y2 at=$time"
     }
@@ -65,7 +74,8 @@ if {!$slice} {
 set file [open [file join $root benches conversion.sp]]
 set deck [read $file]
 close $file
-set deck [string map [list @PDK_ROOT@ $env(PDK_ROOT) @VIN@ $vin @VVP@ artsig_logic.vvp @TSTOP@ $stop @CMC1@ $cmc1 \
+set deck [string map [list @PDK_ROOT@ $env(PDK_ROOT) @VIN@ $vin @VVP@ artsig_logic.vvp @TSTOP@ $stop \
+    @START@ ${start_us}u @END@ ${end_us}u @READ@ [format %.3fu [expr {$end_us + 0.1}]] @CMC1@ $cmc(1) @CMC2@ $cmc(2) \
     @PHASE_ENDS@ [join $phase_ends \n]] $deck]
 set file [open [file join $dir conversion.cir] w]
 puts -nonewline $file $deck
@@ -107,8 +117,14 @@ foreach pattern $patterns {
 # SLICE
 # The measures of the whole conversion fail on a slice, so only the run itself is checked.
 if {$slice} {
-    regexp -line {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu
-    puts [format "slice of %d cycles: %.1f CPU-s, %.2f CPU-s per simulated us" $slice $cpu [expr {$cpu / (6.5 + 0.5 * $slice)}]]
+    foreach {name label} {cpu {Total analysis time \(seconds\)} iterations {Transient iterations} points {Transient timepoints}} {
+        if {![regexp -line "$label = (\[0-9.eE+-\]+)" $log -> $name]} {
+            puts stderr "conversion: no '$label' in the log of the slice"
+            exit 1
+        }
+    }
+    puts [format "slice of %d cycles: %.1f CPU-s, %.2f CPU-s per simulated us, %d Newton iterations, %d time points" \
+        $slice $cpu [expr {$cpu / ($start_us + 0.5 * $slice)}] $iterations $points]
     exit 0
 }
 

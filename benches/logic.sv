@@ -8,6 +8,8 @@ module logic_bench;
     localparam real    SWITCH_DELAY     = 100.0;   // ns from the rise of cycle 255 to the channel switch
     localparam integer CYCLES           = 256;
     localparam integer IDLE_CYCLES      = 12;
+    localparam integer RELEASE_STAGES   = 2;       // falls that the release of rst_n takes to arrive
+    localparam real    RELEASE_OFFSET   = 0.05;    // ns between a release and a CLK fall
     localparam integer CYCLE_LIMIT      = 16000;
     localparam integer MAX_CONVERSIONS  = 80;
     localparam real    VMID             = 0.85;
@@ -31,10 +33,12 @@ module logic_bench;
     localparam integer START_DROP           = 5;
     localparam integer RESET_MID_CONVERSION = 6;
     localparam integer ADVANCE              = 7;
-    localparam integer CASES                = 8;
+    localparam integer RESET_RELEASE        = 8;
+    localparam integer CASES                = 9;
 
     string  names[0:CASES-1] = '{"start_tied_high", "back_to_back", "channel_switch", "range",
-                                 "trim_extremes", "start_drop", "reset_mid_conversion", "advance"};
+                                 "trim_extremes", "start_drop", "reset_mid_conversion", "advance",
+                                 "reset_release"};
     integer case_checks[0:CASES-1];
     integer case_failures[0:CASES-1];
     integer current_case = START_TIED_HIGH;
@@ -152,6 +156,7 @@ module logic_bench;
     integer             cycle_now = -1;      // cycle of the clock period under way, -1 while idle
     integer             cycle_next = -1;
     integer             idle_left = 0;
+    integer             release_left = 0;    // falls until the release reaches the sequencer
     bit                 decisions[0:CYCLES-1];
     bit                 pending = 1'b0;      // a raw waits for the next rise
     integer             pending_index = -1;
@@ -239,7 +244,9 @@ module logic_bench;
 
     task automatic reference_fall();
         integer k;
-        if (cycle_now >= 0) begin
+        if (release_left > 0) begin
+            release_left = release_left - 1;
+        end else if (cycle_now >= 0) begin
             decisions[cycle_now] = decision;
             if (cycle_now == 0) begin
                 k = started;
@@ -306,6 +313,7 @@ module logic_bench;
         cycle_now = -1;
         cycle_next = -1;
         idle_left = IDLE_CYCLES;
+        release_left = RELEASE_STAGES;
         pending = 1'b0;
         running = -1;
         captured = -1;
@@ -510,14 +518,14 @@ module logic_bench;
         #(HALF_PERIOD / 2.0 - 1.0);
     endtask
 
-    // Counted from the outputs alone: after rst_n rises, busy stays low for exactly the idle
-    // count of falls, and RST covers every rise until cycle 0. A release in p2 sees one rise
-    // more than a release in p1.
+    // Counted from the outputs alone: after rst_n rises, busy stays low for exactly the release
+    // stages and the idle count of falls, and RST covers every rise until cycle 0. A release in
+    // p2 sees one rise more than a release in p1.
     task automatic measure_idle(input integer which, input integer expected_rises);
         integer low_falls = 0;
         integer rises = 0;
         integer edges = 0;
-        while (busy !== 1'b1 && edges < 4 * IDLE_CYCLES) begin
+        while (busy !== 1'b1 && edges < 4 * (IDLE_CYCLES + RELEASE_STAGES)) begin
             @(clk);
             edges = edges + 1;
             if (clk === 1'b1) begin
@@ -529,8 +537,8 @@ module logic_bench;
                     low_falls = low_falls + 1;
             end
         end
-        check_count(which, "falls with busy low after rst_n rose", IDLE_CYCLES, low_falls);
-        check_count(which, "rises with RST asserted before cycle 0", expected_rises, rises);
+        check_count(which, "falls with busy low after rst_n rose", RELEASE_STAGES + IDLE_CYCLES, low_falls);
+        check_count(which, "rises with RST asserted before cycle 0", RELEASE_STAGES + expected_rises, rises);
     endtask
 
     // JUDGEMENT OF THE FINISHED CONVERSIONS
@@ -713,6 +721,32 @@ module logic_bench;
         mid_p1();
         rst_n = 1'b1;
         measure_idle(RESET_MID_CONVERSION, IDLE_CYCLES);
+        k = started;
+        wait (started > k);
+        wait_cycle(50);
+        start = 1'b0;
+        wait_finished(k);
+        repeat (5) @(posedge clk);
+
+        // RESET RELEASED AT A CLK FALL
+        // Released just before a fall and then just after one, inside the removal window that the
+        // idle counter would have without the release stages. START stays high.
+        current_case = RESET_RELEASE;
+        mid_p2();
+        start = 1'b1;
+        rst_n = 1'b0;
+        @(posedge clk);
+        #(HALF_PERIOD - RELEASE_OFFSET);
+        rst_n = 1'b1;
+        measure_idle(RESET_RELEASE, IDLE_CYCLES);
+        k = started;
+        wait (started > k);
+        wait_cycle(20);
+        rst_n = 1'b0;
+        @(negedge clk);
+        #(RELEASE_OFFSET);
+        rst_n = 1'b1;
+        measure_idle(RESET_RELEASE, IDLE_CYCLES + 1);
         k = started;
         wait (started > k);
         wait_cycle(50);

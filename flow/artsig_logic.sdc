@@ -24,9 +24,9 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max [expr {0.4 * $period}] [get_ports bit_in]
 set_input_delay {*}$outside -min 0 [get_ports bit_in]
 
-# The hub launches start, offset, gain and the release of rst_n at the rise of CLK, and
-# offset and gain stay put during a conversion.
-set hub_inputs [get_ports {rst_n start offset[*] gain[*]}]
+# The hub launches start, offset and gain at the rise of CLK, and offset and gain stay put
+# during a conversion.
+set hub_inputs [get_ports {start offset[*] gain[*]}]
 set_input_delay {*}$outside -max [expr {0.2 * $period}] $hub_inputs
 set_input_delay {*}$outside -min 0 $hub_inputs
 
@@ -37,3 +37,8 @@ set_output_delay {*}$outside -max [expr {0.2 * $period}] $hub_outputs
 set_output_delay {*}$outside -min 0 $hub_outputs
 set_output_delay {*}$outside -max [expr {0.2 * $period}] [get_ports mod_rst]
 set_output_delay {*}$outside -min 0 [get_ports mod_rst]
+
+# RESET
+# rst_n may be released at any time. It reaches only the two release stages, whose second stage
+# releases every other flip-flop just after a CLK fall, so those paths are timed as usual.
+set_false_path -from [get_ports rst_n]

@@ -20,6 +20,22 @@ module artsig_logic (
     localparam int unsigned IDLE_CYCLES = 12;
     localparam int unsigned IDLE_WIDTH = $clog2(IDLE_CYCLES + 1);
 
+    // RESET RELEASE
+    // rst_n is asserted asynchronously and released through two negative-edge stages. A release
+    // inside the removal window of a CLK fall could otherwise leave each bit of the idle count
+    // either way and start a conversion before the CMFB has settled.
+    logic [1:0] release_stages;
+    logic       rst_sync_n;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            release_stages <= 2'b00;
+        else
+            release_stages <= {release_stages[0], 1'b1};
+    end
+
+    assign rst_sync_n = release_stages[1];
+
     // NEGATIVE EDGE: SEQUENCER AND DECIMATOR
     // Sampling at the falling edge reads the decision that the comparator made at the
     // rise of p1, and moves mod_rst only while p2 is high, as the clock generator expects.
@@ -30,13 +46,13 @@ module artsig_logic (
     logic               ready;    // raw holds a finished conversion
     logic signed [9:0]  vote;
     logic               last;
-    logic [IDLE_WIDTH-1:0] idle;  // idle cycles left after rst_n
+    logic [IDLE_WIDTH-1:0] idle;  // idle cycles left after the release
 
     assign vote = bit_in ? 10'sd1 : -10'sd1;
     assign last = (cycle == 8'(CYCLES - 1));
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             cycle   <= '0;
             sum1    <= '0;
             sum2    <= '0;
@@ -93,8 +109,8 @@ module artsig_logic (
                                                rounded[16:0];
 
     // POSITIVE EDGE: OUTPUTS
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             result  <= '0;
             done    <= 1'b0;
             advance <= 1'b0;
