@@ -61,8 +61,13 @@ $(BUILD)/pex/integrator1.spice: $(BUILD)/gds/integrator1.gds layout/extract.tcl 
 	  { tail -20 $(BUILD)/pex/extract.log; echo "layout: integrator1 was not extracted" >&2; exit 1; }
 	tclsh layout/lean.tcl $(BUILD)/pex/integrator1.merged.spice $@
 
-plot: $(BUILD)/gds/integrator1.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/integrator1_layout.png
+# Layout plots with the main nets in colour
+NETS_INTEGRATOR1 := "vdd:vdd" "vss:vss" "vref:vref" "vin:vin" "summing nodes:gp,gn,topp,topn" \
+  "outputs:outp,outn" "input bottom plates:bp,bnr,bng" "DAC bottom plates:dpa,dpb,dna,dnb" \
+  "clock phases:p1,p1b,p1d,p2,p2b,p2d,p1r,p1rb" "bit:bit,bitb"
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/integrator1.gds doc/integrator1_layout.png $(NETS_INTEGRATOR1)
 
 # The datasheet's curves with gnuplot: the model's trimmed error at each corner, and the swing
 # and VREF current from the table of make sweep (doc/sweep.txt).
