@@ -12,7 +12,7 @@ LAYOUT     := layout/integrator1.tcl layout/wiring.tcl layout/capacitors.tcl lay
 RTL     := rtl/artsig_logic.sv
 MODEL   := model/artsig_model.sv model/artsig_model_run.sv
 
-.PHONY: all rtl lint model model-params layout plot plots ratios test trim conversion logic flow loads sweep cputime crossings signoff clean
+.PHONY: all rtl lint model model-params layout plot plots ratios test trim conversion logic flow loads sweep cputime cputime-record crossings signoff clean
 
 all: rtl lint model layout
 
@@ -114,9 +114,14 @@ SWEEP  := doc/sweep$(if $(filter typical,$(CORNER)),,_$(CORNER))
 sweep: rtl model layout
 	tclsh tools/sweep.tcl --corner $(CORNER) --inputs "$(INPUTS)" --jobs $(JOBS) --table $(SWEEP).txt --log $(SWEEP).log
 
-# CPU time of every bench at every corner, from the run folders of `make signoff`.
+# CPU time of every bench at every corner, from the run folders of `make signoff`, beside the
+# figures of the run recorded in doc/cputime.txt. cputime-record writes that file, RUN naming
+# the run.
 cputime:
-	tclsh doc/cputime.tcl $(BUILD)/signoff/artsig
+	tclsh doc/cputime.tcl $(BUILD)/signoff/artsig doc/cputime.txt
+
+cputime-record:
+	tclsh doc/cputime.tcl $(BUILD)/signoff/artsig doc/cputime.txt --record "$(RUN)"
 
 # Shortest bench of each block at the crossings of the supply, temperature and process ranges.
 crossings: layout
