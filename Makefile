@@ -44,7 +44,8 @@ model-params: layout model
 # LAYOUT
 # Magic keeps running after a script error, so the scripts announce their end and the
 # rules check for it. The lean netlist merges fingers and drops shorted dummies.
-layout: $(BUILD)/gds/integrator1.gds $(BUILD)/pex/integrator1.spice
+layout: $(BUILD)/gds/integrator1.gds $(BUILD)/pex/integrator1.spice \
+        $(BUILD)/gds/comparator.gds $(BUILD)/pex/comparator.spice
 
 $(BUILD)/gds/integrator1.gds: $(LAYOUT)
 	mkdir -p $(dir $@)
@@ -53,13 +54,24 @@ $(BUILD)/gds/integrator1.gds: $(LAYOUT)
 	@grep -q "^integrator1: array" $(BUILD)/gds/integrator1.log && test -s $@ || \
 	  { tail -20 $(BUILD)/gds/integrator1.log; echo "layout: integrator1.gds was not written" >&2; exit 1; }
 
-$(BUILD)/pex/integrator1.spice: $(BUILD)/gds/integrator1.gds layout/extract.tcl layout/lean.tcl
+$(BUILD)/gds/comparator.gds: layout/comparator.tcl layout/wiring.tcl
 	mkdir -p $(dir $@)
-	rm -f $@ $(BUILD)/pex/integrator1.merged.spice
-	cd $(BUILD)/pex && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl < /dev/null > extract.log 2>&1
-	@grep -q "^integrator1: extracted" $(BUILD)/pex/extract.log || \
-	  { tail -20 $(BUILD)/pex/extract.log; echo "layout: integrator1 was not extracted" >&2; exit 1; }
-	tclsh layout/lean.tcl $(BUILD)/pex/integrator1.merged.spice $@
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl < /dev/null > $(BUILD)/gds/comparator.log 2>&1
+	@grep -q "^comparator: " $(BUILD)/gds/comparator.log && test -s $@ || \
+	  { tail -20 $(BUILD)/gds/comparator.log; echo "layout: comparator.gds was not written" >&2; exit 1; }
+
+# Each cell is extracted in a folder of its own, since Magic writes an .ext file for every
+# device cell and two cells may hold device cells of one name.
+$(BUILD)/pex/%.spice: $(BUILD)/gds/%.gds layout/extract.tcl layout/lean.tcl
+	mkdir -p $(BUILD)/pex/$*
+	rm -f $@ $(BUILD)/pex/$*/$*.merged.spice
+	cd $(BUILD)/pex/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl < /dev/null > extract.log 2>&1
+	@grep -q "^$*: extracted" $(BUILD)/pex/$*/extract.log || \
+	  { tail -20 $(BUILD)/pex/$*/extract.log; echo "layout: $* was not extracted" >&2; exit 1; }
+	tclsh layout/lean.tcl $(BUILD)/pex/$*/$*.merged.spice $@ $(LEAN_OPTIONS)
+
+$(BUILD)/pex/comparator.spice: LEAN_OPTIONS = -model-junctions
 
 plot: $(BUILD)/gds/integrator1.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/integrator1_layout.png

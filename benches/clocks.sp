@@ -42,6 +42,8 @@ xcinn inn 0 cap_cmim w=3u l=3u m=20
 xcmp vddcmp 0 vddd inp inn p1c p1r bit bitb bitl comparator
 xcbit bit 0 cap_cmim w=3u l=3u m=7
 xcbitb bitb 0 cap_cmim w=3u l=3u m=7
+cwbit bit 0 20f  $ route to both integrators
+cwbitb bitb 0 20f
 
 * MEASURE
 .control

@@ -47,6 +47,8 @@ xcp1r p1r 0 cap_cmim w=3u l=3u m=7
 xcp1rb p1rb 0 cap_cmim w=3u l=3u m=7
 xcbit bit 0 cap_cmim w=3u l=3u m=7
 xcbitb bitb 0 cap_cmim w=3u l=3u m=7
+cwbit bit 0 20f  $ route to both integrators
+cwbitb bitb 0 20f
 xcbitl bitl 0 cap_cmim w=2.5u l=2.5u  $ adc_bridge input and its wire, about 10 fF
 
 * MEASURE

@@ -1,12 +1,10 @@
 Artsig comparator threshold for the model, by bisection
 
-* OPTIONS
-.include @HEADER@
-.include @CELLS@
-
 * PARAMETERS
 .param level=0
 .csparam vdd_level={vdd}
+.csparam half_range=0.04  $ of the bisection, in V
+.csparam bisection_steps=12
 
 * FORCE
 vsupply vdd 0 {vdd}
@@ -30,6 +28,8 @@ xcp1c p1c 0 cap_cmim w=3u l=3u m=2  $ p1c wire
 xcmp vdd 0 vddd inp inn p1c p1r bit bitb bitl comparator
 xcbit bit 0 cap_cmim w=3u l=3u m=7  $ DAC gating of both integrators
 xcbitb bitb 0 cap_cmim w=3u l=3u m=7
+cwbit bit 0 20f  $ route to both integrators
+cwbitb bitb 0 20f
 
 * MEASURE
 * Each step of the bisection is one run from the operating point, in which the StrongARM is in
@@ -37,11 +37,11 @@ xcbitb bitb 0 cap_cmim w=3u l=3u m=7
 .control
 set num_threads=1
 save bit
-let low = -@RANGE@
-let high = @RANGE@
+let low = -half_range
+let high = half_range
 let half = vdd_level/2
 let step = 0
-while step < @STEPS@
+while step < bisection_steps
   let middle = (low + high)/2
   alterparam level=$&middle
   reset

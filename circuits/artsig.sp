@@ -21,8 +21,8 @@ cw_p2db p2db vss 30f
 cw_p1r p1r vss 30f
 cw_p1rb p1rb vss 30f
 cw_p1c p1c vss 10f
-cw_bit bit vss 30f
-cw_bitb bitb vss 30f
+cw_bit bit vss 50f  $ with 20 fF from the comparator to both integrators
+cw_bitb bitb vss 50f
 cw_y1p y1p vss 10f
 cw_y1n y1n vss 10f
 cw_y2p y2p vss 10f

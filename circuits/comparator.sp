@@ -36,10 +36,4 @@ xm25 bitb bit bitbb vdd sg13_hv_pmos w=6u l=0.4u  $ as xm23
 xm26 bitl bitb vss vss sg13_hv_nmos w=0.5u l=0.45u  $ drives one bridge input
 xm27 bitl bitb vddd vddd sg13_hv_pmos w=1u l=0.4u  $ thick oxide takes the 3.3 V gate
 
-* WIRING
-cwom om vss 5f  $ latch outputs to the inverters
-cwon on vss 5f
-cwbit bit vss 20f  $ route to both integrators
-cwbitb bitb vss 20f
-
 .ends comparator

@@ -1,5 +1,6 @@
-# tclsh layout/lean.tcl MERGED LEAN
-lassign $argv source target
+# tclsh layout/lean.tcl MERGED LEAN ?-model-junctions?
+lassign $argv source target option
+set model_junctions [expr {$option eq "-model-junctions"}]
 set input [open $source]
 set text [read $input]
 close $input
@@ -21,6 +22,12 @@ foreach line [split $text "\n"] {
         foreach word [lrange $words 6 end] {
             lassign [split $word =] key value
             if {[string tolower $key] eq "m"} { set count $value } else { dict set parameters $key $value }
+        }
+        # Magic puts the diffusion of a whole node on one of its devices, and on a merged
+        # device that sum counts once for every gate. The kit's model finds the junctions of
+        # a device from w and ng when as is 0, as in the schematic.
+        if {$model_junctions} {
+            set parameters [dict remove $parameters ad as pd ps]
         }
         if {$count > 1} {
             foreach key {w ad as pd ps} {
