@@ -9,11 +9,11 @@ set ports {vdd vss vddd inp inn p1c p1r bit bitb bitl}
 # the middle of each group outward with p and n exchanged), and the wires that cross the
 # track of one cross its partner's at mirrored places: a clock track between xp and xn gave
 # 0.5 fF more from p1c to xp and moved the threshold by 9 mV. The latch outputs lie nearest
-# the upper row, 1.5 um from set and reset and 2 um from each other.
+# the upper row.
 set channel_order {
     tail 0 inp 1.0 xp 1.0 vddd 1.0 xn 1.0 inn 1.0 vss 1.0 p1c 1.0 vdd 1.0
     p1r 1.0 bit 1.0 bitb 1.0 bita 1.0 bitba 1.0 bitbb 1.0 bitl 1.0
-    set 1.0 om 1.5 on 2.0 reset 1.5
+    set 1.0 om 1.0 on 1.0 reset 1.0
 }
 
 # metal4 from (x, y) down to the track of net, or down to reach_down($net) if that is lower
