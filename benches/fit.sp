@@ -3,6 +3,7 @@ Artsig integrator steps for the parameters of the model
 * OPTIONS
 .include @HEADER@
 .include @CELLS@
+.include @PDK_ROOT@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * PARAMETERS
 .param vin_level=@VIN@
@@ -10,6 +11,7 @@ Artsig integrator steps for the parameters of the model
 
 * FORCE
 vsupply vdd 0 {vdd}
+vddd vddd 0 {vddd}
 vground vss 0 0
 vrefsrc vrefs 0 1.5
 rref vrefs vref 10
@@ -19,29 +21,16 @@ rin vins vin 1k
 cin vin vss 10p
 xbias vdd vss ibias1 ibias2 bias
 
-* Clock phases as in the steps testbench, 500 ns period with 6 ns gaps
-vp1 p1s 0 pulse({vdd} 0 242n 2n 2n 260n 500n)
-vp1b p1bs 0 pulse(0 {vdd} 242n 2n 2n 260n 500n)
-vp1d p1ds 0 pulse({vdd} 0 246n 2n 2n 256n 500n)
-vp1db p1dbs 0 pulse(0 {vdd} 246n 2n 2n 256n 500n)
-vp2 p2s 0 pulse(0 {vdd} 254n 2n 2n 236n 500n)
-vp2b p2bs 0 pulse({vdd} 0 254n 2n 2n 236n 500n)
-vp2d p2ds 0 pulse(0 {vdd} 254n 2n 2n 240n 500n)
-vp2db p2dbs 0 pulse({vdd} 0 254n 2n 2n 240n 500n)
-rp1 p1s p1 100
-rp1b p1bs p1b 100
-rp1d p1ds p1d 100
-rp1db p1dbs p1db 100
-rp2 p2s p2 100
-rp2b p2bs p2b 100
-rp2d p2ds p2d 100
-rp2db p2dbs p2db 100
-
-* Reset in every p1 up to the first cycle of the conversion
-vp1r p1rs 0 pwl(@P1R@)
-vp1rb p1rbs 0 pwl(@P1RB@)
-rp1r p1rs p1r 100
-rp1rb p1rbs p1rb 100
+* CLOCK
+* CLK and RST reach the transistor clock generator through kit buffers, as in the conversion
+* testbench, so that the integrators see its phases with their skewed complements. CLK is high
+* first, so that the operating point is taken in p1 with the integrators in reset, and RST falls
+* at the CLK fall of the first cycle of the conversion, as the logic releases it.
+vclk clk_source 0 pulse({vddd} 0 250n 1n 1n 249n 500n)
+xclk_buffer clk clk_source vddd 0 sg13g2_buf_4
+vreset reset_source 0 pwl(@RST@)
+xrst_buffer rst reset_source vddd 0 sg13g2_buf_1
+xclockgen vdd vss vddd clk rst p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb p1c clockgen
 
 * Known bits, changing 20 ns into p1 as after the comparator
 vbit bits 0 pwl(@BIT@)
@@ -49,25 +38,42 @@ vbitb bitbs 0 pwl(@BITB@)
 rbit bits bit 100
 rbitb bitbs bitb 100
 
-* y1 route to integrator2, as in the top level
-cw_y1p y1p vss 10f
-cw_y1n y1n vss 10f
-
 * DUT
+* The blocks as in the top level, with the comparator clocked by the clock generator. Its own
+* decisions go nowhere, and the integrators take the known bits.
 xint1 vdd vss vref vin ibias1 y1p y1n p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb bit bitb integrator1
 xint2 vdd vss vref y1p y1n ibias2 y2p y2n p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb bit bitb integrator2
+xcmp vdd vss vddd y2p y2n p1c p1r cbit cbitb cbitl comparator
 
-* Comparator input as the load of integrator2, held in precharge
+* ESTIMATED WIRE LOADS
+* Those of the top level
+cw_p1 p1 vss 30f
+cw_p1b p1b vss 30f
+cw_p1d p1d vss 30f
+cw_p1db p1db vss 30f
+cw_p2 p2 vss 30f
+cw_p2b p2b vss 30f
+cw_p2d p2d vss 30f
+cw_p2db p2db vss 30f
+cw_p1r p1r vss 30f
+cw_p1rb p1rb vss 30f
+cw_p1c p1c vss 10f
+cw_bit bit vss 30f
+cw_bitb bitb vss 30f
+cw_y1p y1p vss 10f
+cw_y1n y1n vss 10f
 cw_y2p y2p vss 10f
 cw_y2n y2n vss 10f
-xcmp vdd vss vddd y2p y2n p1c p1r cbit cbitb cbitl comparator
-vddd vddd 0 {vddd}
-vp1c p1cs 0 0
-rp1c p1cs p1c 100
+cw_ibias1 ibias1 vss 10f
+cw_ibias2 ibias2 vss 10f
 
 * OPERATING POINT
 * As in the steps testbench: a DC path at each CMFB control node, opened by the 1e15 H inductor
-* in the transient, and nodesets at the values of late p1 in the reset cycles.
+* in the transient, and nodesets at the values of late p1 in the reset cycles. The RST latch is
+* opaque in p1, so the operating point holds it in the reset state, and the clock buffer gets
+* its state by a nodeset, as in the conversion testbench.
+.ic v(xclockgen.lq)=0
+.nodeset v(clk)={vddd} v(xclk_buffer.net1)=0
 ecmfb1 cmset1 0 vol='v(@OTA1@vbn)+(v(y1p)+v(y1n))/2-v(vref)'
 lcmfb1 cmset1 @OTA1@cmc 1e15  $ open above DC and in the transient
 ecmfb2 cmset2 0 vol='v(xint2.xota.vbn)+(v(y2p)+v(y2n))/2-v(vref)'

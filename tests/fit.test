@@ -70,6 +70,8 @@ test residual-worst-either-order {the worst residual is found wherever it stands
 
 # DECK
 set template [fit::text [file join $directory .. benches fit.sp]]
+set kit [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
+set env(PDK_ROOT) /kit
 set deck [fit::deck $template head.spice cells.spice xint1.xota_ xint1.xota_xcmfb_ 5]
 
 test deck-placeholders {every placeholder is filled} -body {
@@ -86,10 +88,25 @@ test deck-read-times {the last reading is late in p1 of cycle 9 of the conversio
     set time
 } -result 5730n
 
-test deck-reset {p1r pulses in the three cycles up to the conversion and then stays low} -body {
-    regexp -line {^vp1r p1rs 0 pwl\((.*)\)$} $deck -> points
-    lrange $points end-3 end
-} -result {1242n vdd 1244n 0}
+test deck-reset {RST is released at the CLK fall of the first cycle of the conversion} -body {
+    regexp -line {^vreset reset_source 0 pwl\((.*)\)$} $deck -> points
+    set points
+} -result {0n {vddd} 1251n {vddd} 1252n 0}
+
+test deck-clock {the integrators take every phase from the clock generator, driven through kit buffers} -body {
+    list [regexp -all -line {^v\S+ \S+ 0 pulse\(} $deck] \
+        [regexp -line {^xclk_buffer clk clk_source vddd 0 sg13g2_buf_4$} $deck] \
+        [regexp -line {^xrst_buffer rst reset_source vddd 0 sg13g2_buf_1$} $deck] \
+        [regexp -line {^xclockgen vdd vss vddd clk rst p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb p1c clockgen$} $deck] \
+        [regexp -line {^\.include /kit/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice$} $deck]
+} -result {1 1 1 1 1}
+
+test deck-no-kit {a deck without PDK_ROOT fails, since the kit buffers need the kit} -body {
+    unset env(PDK_ROOT)
+    fit::deck $template head.spice cells.spice xint1.xota_ xint1.xota_xcmfb_ 5
+} -cleanup {
+    set env(PDK_ROOT) /kit
+} -returnCodes error -result {fit: PDK_ROOT is not set, so the kit's standard cells cannot be found}
 
 test deck-ota1-names {the inner nets of OTA1 take the netlist's prefix} -body {
     list [regexp {lcmfb1 cmset1 xint1.xota_cmc } $deck] [regexp {v\(xint1.xota_xcmfb_ybp\)} $deck]
@@ -106,6 +123,12 @@ test prefixes-schematic {a schematic integrator1 has the OTA below it} -body {
 test prefixes-missing {a netlist without OTA1 fails} -body {
     fit::ota1_prefixes ".subckt bias a b\n.ends\n" xint1
 } -returnCodes error -result {fit: no cmc node of OTA1 in the netlist of the cells}
+
+if {$kit eq ""} {
+    unset env(PDK_ROOT)
+} else {
+    set env(PDK_ROOT) $kit
+}
 
 # TRIM CONDITIONS
 set header "* slow sample 3\n.lib models.lib mos_ss_mismatch\n.option seed=3 reltol=1e-4\n.temp -20\n.param vdd=3.0\n.param vddd=1.08"

@@ -24,22 +24,17 @@ proc fit::pwl {points} {
     return [join $words " "]
 }
 
-# p1r follows p1 in every cycle up to and including the first cycle of the conversion.
-proc fit::reset_points {high low} {
+# RST is high through the reset cycles and falls at the CLK fall of the first cycle of the
+# conversion, so the clock generator resets the integrators in every p1 up to and including it.
+proc fit::reset_points {} {
     variable period_ns
     variable reset_cycles
-    set points [list 0 $high]
-    for {set cycle 0} {$cycle <= $reset_cycles} {incr cycle} {
-        set start [expr {$cycle * $period_ns}]
-        if {$cycle > 0} {
-            lappend points [expr {$start + 4}] $low [expr {$start + 6}] $high
-        }
-        lappend points [expr {$start + 242}] $high [expr {$start + 244}] $low
-    }
-    return $points
+    set fall [expr {$reset_cycles * $period_ns + $period_ns / 2 + 1}]
+    return [list 0 "{vddd}" $fall "{vddd}" [expr {$fall + 1}] 0]
 }
 
-# The bit holds +1 through the reset cycles, then takes b0, b1 ... 20 ns into p1 of each cycle.
+# The bit holds +1 through the reset cycles, then takes b0, b1 ... 20 ns after the CLK rise of
+# each cycle, early in p1.
 proc fit::bit_points {count invert} {
     variable period_ns
     variable reset_cycles
@@ -97,9 +92,16 @@ proc fit::deck {template header cells ota1 cmfb1 max_step_ns} {
     return [string map [list \
         @HEADER@ $header @CELLS@ $cells @VIN@ [lindex $runs 0 0] \
         @BITPARAMS@ ".param [join $parameters { }]" \
-        @P1R@ [pwl [reset_points {{vdd}} 0]] @P1RB@ [pwl [reset_points 0 {{vdd}}]] \
+        @PDK_ROOT@ [pdk_root] @RST@ [pwl [reset_points]] \
         @BIT@ [pwl [bit_points $count 0]] @BITB@ [pwl [bit_points $count 1]] \
         @OTA1@ $ota1 @CMFB1@ $cmfb1 @RUNS@ [join $control \n]] $template]
+}
+
+proc fit::pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "fit: PDK_ROOT is not set, so the kit's standard cells cannot be found"
+    }
+    return $::env(PDK_ROOT)
 }
 
 proc fit::iota {count} {
