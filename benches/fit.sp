@@ -32,7 +32,7 @@ vreset reset_source 0 pwl(@RST@)
 xrst_buffer rst reset_source vddd 0 sg13g2_buf_1
 xclockgen vdd vss vddd clk rst p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb p1c clockgen
 
-* Known bits, changing 20 ns into p1 as after the comparator
+* Known bits, changing 20 ns after the CLK rise, early in p1 as after the comparator
 vbit bits 0 pwl(@BIT@)
 vbitb bitbs 0 pwl(@BITB@)
 rbit bits bit 100
