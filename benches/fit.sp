@@ -71,9 +71,13 @@ cw_ibias2 ibias2 vss 10f
 * As in the steps testbench: a DC path at each CMFB control node, opened by the 1e15 H inductor
 * in the transient, and nodesets at the values of late p1 in the reset cycles. The RST latch is
 * opaque in p1, so the operating point holds it in the reset state, and the clock buffer gets
-* its state by a nodeset, as in the conversion testbench.
+* its state by a nodeset, as in the conversion testbench. At slow the operating point fails
+* without the nodesets of the clock generator, and its fallback to a transient drops the .ic.
 .ic v(xclockgen.lq)=0
 .nodeset v(clk)={vddd} v(xclk_buffer.net1)=0
+.nodeset v(p1)={vdd} v(p1b)=0 v(p1d)={vdd} v(p1db)=0 v(p2)=0 v(p2b)={vdd} v(p2d)=0 v(p2db)={vdd}
+.nodeset v(p1r)={vdd} v(p1rb)=0 v(p1c)=0 v(xclockgen.rp)={vdd}
+.nodeset v(xclockgen.clkh)={vdd} v(xclockgen.clkhn)=0 v(xclockgen.rsth)={vdd} v(xclockgen.rsthn)=0
 ecmfb1 cmset1 0 vol='v(@OTA1@vbn)+(v(y1p)+v(y1n))/2-v(vref)'
 lcmfb1 cmset1 @OTA1@cmc 1e15  $ open above DC and in the transient
 ecmfb2 cmset2 0 vol='v(xint2.xota.vbn)+(v(y2p)+v(y2n))/2-v(vref)'

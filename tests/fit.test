@@ -150,6 +150,14 @@ test samples-garbled {a reading that is not a number fails} -body {
     fit::samples [regsub -line {^y1_0_4 = .*$} [synthetic_log $known] {y1_0_4 = nan}]
 } -returnCodes error -match glob -result {value of y1_0_4 is not a number*}
 
+test operating-point-fallback {a transient in place of the operating point fails the run} -body {
+    fit::check_operating_point fit_steps "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully"
+} -returnCodes error -result {fit_steps: the operating point fell back to a transient}
+
+test operating-point-gmin {an operating point found by gmin stepping passes} -body {
+    fit::check_operating_point fit_steps "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed"
+} -result {}
+
 test solve-singular {equations that do not fix every unknown fail} -body {
     fit::solve {{1 2} {2 4} {3 6}} {1 2 3}
 } -returnCodes error -match glob -result {fit: the equations do not determine unknown *}

@@ -280,6 +280,14 @@ proc fit::ngspice {dir name text} {
     return $log
 }
 
+# A transient in place of a failed operating point drops the .ic of the RST latch, so the first
+# steps would start outside reset and the fit would take them in.
+proc fit::check_operating_point {name log} {
+    if {[regexp -line {(?i)^\s*note: transient op started} $log]} {
+        error "$name: the operating point fell back to a transient"
+    }
+}
+
 # Prefixes of the inner nets of OTA1 and its CMFB below an integrator1 instance. The extracted
 # netlist is flat, so its nets read xota_cmc where the schematic has xota.cmc.
 proc fit::ota1_prefixes {cells instance} {
@@ -325,6 +333,7 @@ proc fit::block_runs {root dir name header cells {noise 1}} {
     lassign [ota1_prefixes [text $cells] xint1] ota1 cmfb1
     set template [text [file join $root benches fit.sp]]
     set log [ngspice $dir ${name}_steps [deck $template $header $cells $ota1 $cmfb1 5]]
+    check_operating_point ${name}_steps $log
     set parameters [parameters [samples $log]]
 
     set template [text [file join $root benches threshold.sp]]
