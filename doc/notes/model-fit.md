@@ -53,6 +53,16 @@ The first version of the deck drove the integrators with ideal phases whose comp
 
 The transistors gave -14122, 14 and 14148. The third row shows that the skew at OTA1's CMFB accounts for nearly all of the difference. The fix drives the fit deck through the clock generator, so the integrators see exactly the phases of the conversion.
 
+## Fault met: operating point at slow
+
+At slow the first deck on the clock generator's phases found no operating point by gmin or source stepping, and ngspice fell back to a transient. The fallback drops the .ic of the RST latch, and it left the latch out of reset and y1p at 2.43 V. The first step of each run then came out about 100 uV off in y1, while the two reset cycles set the integrators right for the later ones. Nodesets at the clock generator's state in p1 (the phases, p1r, p1c and the outputs of both level shifters) fixed it. The operating point was then found by gmin stepping at typical, slow and fast, and at 3.3 V and 27 C on the slow and fast models. It was also found with mismatch seeds 1 to 5 at slow and fast and at both of their 3.3 V, 27 C conditions. At typical the nodesets moved none of the 13 nodes that we compared (phases, latch, clock, RST and the four outputs) by more than 1 nV. The block runs now fail if the operating point falls back to a transient.
+
+| fit deck at slow | operating point | worst y1 residual | first y1 step, 0.2 V and 1.5 V | step1 |
+|---|---|---|---|---|
+| ideal phases (first deck) | gmin stepping | 38 uV | +30 and +38 uV off | 0.129 mV |
+| clock generator, no nodesets on it | transient fallback, RST latch out of reset | 114 uV | -114 and -82 uV off | 0.134 mV |
+| clock generator with its nodesets | gmin stepping | 42 uV | +42 and +32 uV off | 0.162 mV |
+
 ## Negative leak of integrator2
 
 leak2 comes out near -2e-3 on the clock generator's phases, and it stays there when fitted from a whole transistor conversion (the checks above). It is caused by the switch edges of OTA2's SC CMFB, and mostly by the rise of p2b 0.7 ns before the fall of p2. We found this by realigning or holding those switches, in the fit deck and in a run of integrator2 alone. Each run of the fit deck below changes only the phases that OTA2's CMFB receives, from behavioural sources or fixed levels inside integrator2's netlist, and every other block keeps the clock generator's phases.
