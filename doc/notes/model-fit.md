@@ -25,6 +25,8 @@ The comparator's threshold comes from a 12-step bisection on the comparator alon
 
 The parameters were b1 0.300003, a1 0.299997, c1 0.500025, a2 0.300472, leak1 +3.24e-4, leak2 -2.01e-3, step1 0.189 mV and step2 0.042 mV, and step1 / b1 gives an offset of 0.629 mV.
 
+At slow, the parameters of `signoff sim signoff/artsig.toml model --corner slow --samples 0` gave -14124 and 14148 at 0.2 and 1.5 V, against the transistors' -14126 and 14148 (doc/sweep_slow.txt), so the model is 0.092 mV and 0 mV off there.
+
 ## Checks made while building it
 
 All at typical with integrator1 extracted, with ngspice run on the decks that the bench writes.
