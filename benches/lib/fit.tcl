@@ -24,22 +24,17 @@ proc fit::pwl {points} {
     return [join $words " "]
 }
 
-# p1r follows p1 in every cycle up to and including the first cycle of the conversion.
-proc fit::reset_points {high low} {
+# RST is high through the reset cycles and falls at the CLK fall of the first cycle of the
+# conversion, so the clock generator resets the integrators in every p1 up to and including it.
+proc fit::reset_points {} {
     variable period_ns
     variable reset_cycles
-    set points [list 0 $high]
-    for {set cycle 0} {$cycle <= $reset_cycles} {incr cycle} {
-        set start [expr {$cycle * $period_ns}]
-        if {$cycle > 0} {
-            lappend points [expr {$start + 4}] $low [expr {$start + 6}] $high
-        }
-        lappend points [expr {$start + 242}] $high [expr {$start + 244}] $low
-    }
-    return $points
+    set fall [expr {$reset_cycles * $period_ns + $period_ns / 2 + 1}]
+    return [list 0 "{vddd}" $fall "{vddd}" [expr {$fall + 1}] 0]
 }
 
-# The bit holds +1 through the reset cycles, then takes b0, b1 ... 20 ns into p1 of each cycle.
+# The bit holds +1 through the reset cycles, then takes b0, b1 ... 20 ns after the CLK rise of
+# each cycle, early in p1.
 proc fit::bit_points {count invert} {
     variable period_ns
     variable reset_cycles
@@ -97,9 +92,16 @@ proc fit::deck {template header cells ota1 cmfb1 max_step_ns} {
     return [string map [list \
         @HEADER@ $header @CELLS@ $cells @VIN@ [lindex $runs 0 0] \
         @BITPARAMS@ ".param [join $parameters { }]" \
-        @P1R@ [pwl [reset_points {{vdd}} 0]] @P1RB@ [pwl [reset_points 0 {{vdd}}]] \
+        @PDK_ROOT@ [pdk_root] @RST@ [pwl [reset_points]] \
         @BIT@ [pwl [bit_points $count 0]] @BITB@ [pwl [bit_points $count 1]] \
         @OTA1@ $ota1 @CMFB1@ $cmfb1 @RUNS@ [join $control \n]] $template]
+}
+
+proc fit::pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "fit: PDK_ROOT is not set, so the kit's standard cells cannot be found"
+    }
+    return $::env(PDK_ROOT)
 }
 
 proc fit::iota {count} {
@@ -278,6 +280,14 @@ proc fit::ngspice {dir name text} {
     return $log
 }
 
+# A transient in place of a failed operating point drops the .ic of the RST latch, so the first
+# steps would start outside reset and the fit would take them in.
+proc fit::check_operating_point {name log} {
+    if {[regexp -line {(?i)^\s*note: transient op started} $log]} {
+        error "$name: the operating point fell back to a transient"
+    }
+}
+
 # Prefixes of the inner nets of OTA1 and its CMFB below an integrator1 instance. The extracted
 # netlist is flat, so its nets read xota_cmc where the schematic has xota.cmc.
 proc fit::ota1_prefixes {cells instance} {
@@ -317,17 +327,25 @@ proc fit::text {path} {
     return $text
 }
 
+# A plain signoff deck with the header and the cells included below its title line, and its
+# probe names mapped by map.
+proc fit::plain_deck {path header cells {map {}}} {
+    set deck [text $path]
+    set title [string range $deck 0 [string first \n $deck]]
+    set body [string map $map [string range $deck [string first \n $deck] end]]
+    return "$title.include $header\n.include $cells\n$body"
+}
+
 # The model's parameters at one condition: the integrator steps, the comparator's threshold and,
 # with noise, the input-referred noise of the noise testbench's .noise estimate.
 proc fit::block_runs {root dir name header cells {noise 1}} {
     lassign [ota1_prefixes [text $cells] xint1] ota1 cmfb1
     set template [text [file join $root benches fit.sp]]
     set log [ngspice $dir ${name}_steps [deck $template $header $cells $ota1 $cmfb1 5]]
+    check_operating_point ${name}_steps $log
     set parameters [parameters [samples $log]]
 
-    set template [text [file join $root benches threshold.sp]]
-    set log [ngspice $dir ${name}_threshold \
-        [string map [list @HEADER@ $header @CELLS@ $cells @RANGE@ 0.04 @STEPS@ 12] $template]]
+    set log [ngspice $dir ${name}_threshold [plain_deck [file join $root benches threshold.sp] $header $cells]]
     set threshold [dict get [measure::values $log threshold_mv] threshold_mv]
     if {abs($threshold) > 39.9} {
         error "$name: the comparator threshold lies outside the bisection's 40 mV"
@@ -336,11 +354,9 @@ proc fit::block_runs {root dir name header cells {noise 1}} {
 
     if {$noise} {
         lassign [ota1_prefixes [text $cells] xdut] ota1 cmfb1
-        set deck [text [file join $root benches noise.sp]]
-        set title [string range $deck 0 [string first \n $deck]]
-        set body [string range $deck [string first \n $deck] end]
-        set body [string map [list xdut.xota.xcmfb. $cmfb1 xdut.xota. $ota1] $body]
-        set log [ngspice $dir ${name}_noise "$title.include $header\n.include $cells\n$body"]
+        set deck [plain_deck [file join $root benches noise.sp] $header $cells \
+            [list xdut.xota.xcmfb. $cmfb1 xdut.xota. $ota1]]
+        set log [ngspice $dir ${name}_noise $deck]
         set values [measure::values $log {sample_uv offset_band_uv}]
         dict set parameters noise_sample [expr {[dict get $values sample_uv] * 1e-6}]
         dict set parameters noise_conversion [expr {[dict get $values offset_band_uv] * 1e-6}]
