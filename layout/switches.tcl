@@ -1,23 +1,7 @@
-proc switch_devices {} {
-    # SAMPLING
-    device xm1 nmos 4 0.45 1 bp p1d vin vss
-    device xm2 nmos 2 0.45 1 bnr p1d vref vss
-    device xm3 nmos 2 0.45 1 bng p1d vss vss
-
-    # BOTTOM-PLATE SHORT
-    device xm4 nmos 4 0.45 1 bp p2d bnr vss
-    device xm5 nmos 4 0.45 1 bp p2d bng vss
-
-    # TOP PLATE
-    # 0.13 fF from p2d to one top plate alone gave 1 mV of offset, so this group stands
-    # apart and mirrored.
-    space 12
-    device xm6 nmos 4 0.45 1 topp p1 vref vss
-    device xm8 nmos 4 0.45 1 topp p2 gn vss
-    device xm9 nmos 4 0.45 1 topn p2 gp vss
-    device xm7 nmos 4 0.45 1 topn p1 vref vss
-    space 12
-
+# The P side stands left of the axis and the N side right of it. The top-plate and reset
+# switches sit at the centre under the gutter of the array, set apart from the others, since
+# 0.13 fF from p2d to one top plate alone gave 1 mV of offset.
+proc integrator1_switches {} {
     # DAC P SIDE
     device xm10 nmos 2 0.45 1 dpa p1d vref vss
     device xm11 nmos 2 0.45 1 dpa bit vref vss
@@ -25,18 +9,32 @@ proc switch_devices {} {
     device xm12 nmos 2 0.45 1 dpb p1d vss vss
     device xm13 nmos 2 0.45 1 dpb bitb vss vss
 
-    # DAC N SIDE
-    device xm15 nmos 2 0.45 1 dna p1d vref vss
-    device xm16 nmos 2 0.45 1 dna bitb vref vss
-    device xm19 nmos 2 0.45 1 dna p2d dnb vss
-    device xm17 nmos 2 0.45 1 dnb p1d vss vss
-    device xm18 nmos 2 0.45 1 dnb bit vss vss
+    # SAMPLING P AND BOTTOM-PLATE SHORT
+    space 4.2
+    device xm1 nmos 4 0.45 1 bp p1d vin vss
+    device xm4 nmos 4 0.45 1 bp p2d bnr vss
 
-    # RESET
-    space 12
+    # RESET AND TOP PLATE
+    space 6
     device xm20 nmos 2 0.45 1 gn p1r outp vss
     device xm21 pmos 4 0.45 1 gn p1rb outp vdd
+    device xm6 nmos 4 0.45 1 topp p1 vref vss
+    device xm8 nmos 4 0.45 1 topp p2 gn vss
+    device xm9 nmos 4 0.45 1 topn p2 gp vss
+    device xm7 nmos 4 0.45 1 topn p1 vref vss
     device xm23 pmos 4 0.45 1 gp p1rb outn vdd
     device xm22 nmos 2 0.45 1 gp p1r outn vss
-    space 12
+    space 6
+
+    # BOTTOM-PLATE SHORT AND SAMPLING N
+    device xm5 nmos 4 0.45 1 bp p2d bng vss
+    device xm2 nmos 2 0.45 1 bnr p1d vref vss
+    device xm3 nmos 2 0.45 1 bng p1d vss vss
+
+    # DAC N SIDE
+    device xm18 nmos 2 0.45 1 dnb bit vss vss
+    device xm17 nmos 2 0.45 1 dnb p1d vss vss
+    device xm19 nmos 2 0.45 1 dna p2d dnb vss
+    device xm16 nmos 2 0.45 1 dna bitb vref vss
+    device xm15 nmos 2 0.45 1 dna p1d vref vss
 }

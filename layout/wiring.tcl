@@ -57,39 +57,51 @@ proc stair {x y from to direction} {
     return $y
 }
 
-# CHANNEL
-# One metal3 track a net. Devices below the channel rise to it on metal4 and capacitors
-# above it drop to it on metal2, so wires cross only where the layers differ. Every
-# connection records its net and x, and the tracks are drawn once all are known.
+# CHANNELS
+# A channel is a band of metal3 tracks between a row above it, which drops to its tracks on
+# metal2, and a row below it, which rises to them on metal4, so wires cross only where the
+# layers differ. A slot holds one net, or a P net left of the axis and its N partner right of
+# it at the same height. A track runs only between the points that touch it; nets that serve
+# several channels join them on metal5 spines outside the rows.
 array set track_y {}
 array set track_span {}
+array set reach {}
+set channel ""
 
-proc channel_tracks {base nets} {
+proc channel {name base slots} {
     set k 0
-    foreach net $nets {
-        set ::track_y($net) [expr {$base + $k * $::track_pitch}]
+    foreach slot $slots {
+        foreach net $slot { set ::track_y($name,$net) [expr {$base + $k * $::track_pitch}] }
         incr k
     }
+    set ::channel $name
     return [expr {$base + $k * $::track_pitch}]
 }
 
+proc use_channel {name} { set ::channel $name }
+
+proc track {net} {
+    set key $::channel,$net
+    if {![info exists ::track_y($key)]} { error "no track for net $net in channel $::channel" }
+    return $::track_y($key)
+}
+
 proc touch {net x} {
-    if {![info exists ::track_y($net)]} { error "no channel track for net $net" }
-    if {[info exists ::track_span($net)]} {
-        lassign $::track_span($net) low high
-        set ::track_span($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    track $net
+    set key $::channel,$net
+    if {[info exists ::track_span($key)]} {
+        lassign $::track_span($key) low high
+        set ::track_span($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
     } else {
-        set ::track_span($net) [list $x $x]
+        set ::track_span($key) [list $x $x]
     }
 }
 
-# metal4 from (x, y) up to the track of net, or up to reach($net) if that is higher
-array set reach {}
-
+# metal4 from (x, y) up to the track of net, or up to its reach if that is higher
 proc rise {net x y} {
-    set top $::track_y($net)
+    set top [track $net]
     set end $top
-    if {[info exists ::reach($net)]} { set end [expr {max($top, $::reach($net))}] }
+    if {[info exists ::reach($::channel,$net)]} { set end [expr {max($top, $::reach($::channel,$net))}] }
     vertical metal4 $x [expr {$y - 0.2}] [expr {$end + 0.2}] 0.2
     via 3 $x $top
     touch $net $x
@@ -97,22 +109,60 @@ proc rise {net x y} {
 
 # metal2 from (x, y) down to the track of net
 proc drop {net x y} {
-    set bottom $::track_y($net)
+    set bottom [track $net]
     vertical metal2 $x [expr {$bottom - 0.2}] [expr {$y + 0.2}] 0.2
     via 2 $x $bottom
     touch $net $x
 }
 
-proc draw_tracks {} {
-    foreach net [array names ::track_span] {
-        lassign $::track_span($net) low high
-        horizontal metal3 $::track_y($net) [expr {$low - 0.25}] [expr {$high + 0.25}] $::track_width
+# Both nets of a pair span the same length of track, and the lower one rises as high as the
+# other, so that the wires beside them couple to both alike.
+proc balance {pairs} {
+    foreach {p n} $pairs {
+        set keys [list $::channel,$p $::channel,$n]
+        if {![info exists ::track_y([lindex $keys 0])] || ![info exists ::track_y([lindex $keys 1])]} continue
+        set high [expr {max($::track_y([lindex $keys 0]), $::track_y([lindex $keys 1]))}]
+        set ::reach([lindex $keys 0]) $high
+        set ::reach([lindex $keys 1]) $high
     }
 }
 
+# A pair that shares a slot gets mirrored spans instead.
+proc equal_spans {pairs} {
+    foreach {p n} $pairs {
+        if {![info exists ::track_y($::channel,$p)] || ![info exists ::track_y($::channel,$n)]} continue
+        set shared [expr {$::track_y($::channel,$p) == $::track_y($::channel,$n)}]
+        foreach net [list $p $n] partner [list $n $p] {
+            if {![info exists ::track_span($::channel,$net)]} continue
+            foreach x $::track_span($::channel,$net) {
+                touch $partner [expr {$shared ? -$x : $x}]
+                if {!$shared} { touch $net $x }
+            }
+        }
+    }
+}
+
+proc draw_tracks {} {
+    array set used {}
+    foreach key [lsort [array names ::track_span]] {
+        lassign $::track_span($key) low high
+        set y $::track_y($key)
+        set slot [lindex [split $key ,] 0],$y
+        if {[info exists used($slot)]} {
+            foreach span $used($slot) {
+                lassign $span a b
+                if {$low < $b + 1.0 && $high > $a - 1.0} { error "tracks overlap in slot $slot at $key" }
+            }
+        }
+        lappend used($slot) [list $low $high]
+        horizontal metal3 $y [expr {$low - 0.25}] [expr {$high + 0.25}] $::track_width
+    }
+}
+
+# label on the left end of the track of net in the current channel
 proc label_track {net name} {
-    lassign $::track_span($net) low high
-    set y $::track_y($net)
+    lassign $::track_span($::channel,$net) low high
+    set y [track $net]
     box [um [expr {$low - 0.25}]] [um [expr {$y - 0.15}]] [um [expr {$low + 0.25}]] [um [expr {$y + 0.15}]]
     label $name FreeSans 0.1 0 0 0 c metal3
 }
@@ -120,6 +170,26 @@ proc label_track {net name} {
 proc port_on_track {net index} {
     label_track $net $net
     port make $index
+}
+
+# Metal5 at x joining the tracks of net in every channel that holds it. Each track steps
+# up through a short metal4 stub, so x must be clear of the rises.
+proc spine {net x} {
+    set low ""
+    set high ""
+    set saved $::channel
+    foreach key [array names ::track_y "*,$net"] {
+        set ::channel [lindex [split $key ,] 0]
+        set y $::track_y($key)
+        touch $net $x
+        via 3 $x $y
+        vertical metal4 $x [expr {$y - 0.2}] [expr {$y + 0.8}] 0.3
+        via 4 $x [expr {$y + 0.6}]
+        if {$low eq "" || $y < $low} { set low $y }
+        if {$high eq "" || $y > $high} { set high $y }
+    }
+    set ::channel $saved
+    vertical metal5 $x [expr {$low + 0.4}] [expr {$high + 0.8}] 0.3
 }
 
 # DEVICES
@@ -154,9 +224,10 @@ proc mos {name type w l nf x y} {
     return [lindex [bounds $name] 2]
 }
 
-# Each source and drain strip and each gate contact rises to its net from the top of
-# the device, and the guard ring from its left side.
-proc wire_mos {name drain gate source bulk} {
+# A device below its channel rises to it from its top on metal4; one above the channel drops
+# to it from its bottom on metal2 (facing down). Every source and drain strip and every gate
+# contact is wired, and the guard ring from its left side.
+proc wire_mos {name drain gate source bulk facing} {
     lassign $::device($name) type w l nf
     lassign [bounds $name] left bottom right top
 
@@ -173,11 +244,22 @@ proc wire_mos {name drain gate source bulk} {
         }
     }
     set strip_top [expr {$sy + $w / 2.0}]
+    set strip_bottom [expr {$sy - $w / 2.0}]
     set i 0
     foreach sx $strips {
         set net [expr {$i % 2 ? $source : $drain}]
-        set y [stair $sx [expr {$strip_top - 0.2}] 2 4 1]
-        rise $net $sx $y
+        if {$facing eq "up"} {
+            set y [stair $sx [expr {$strip_top - 0.2}] 2 4 1]
+            rise $net $sx $y
+        } else {
+            # metal3 past the gate pads at the lower end, whose metal2 lies 0.2 um from the strip
+            set y [expr {$strip_bottom + 0.2}]
+            set below [expr {$bottom - 0.6}]
+            via 2 $sx $y
+            vertical metal3 $sx [expr {$below - 0.2}] [expr {$y + 0.2}] 0.2
+            via 2 $sx $below
+            drop $net $sx $below
+        }
         incr i
     }
 
@@ -189,18 +271,28 @@ proc wire_mos {name drain gate source bulk} {
         rect metal2 [expr {$gx - 0.2}] $gy [expr {$gx + 0.2}] [expr {$gy + 0.45}]
         set gb [expr {2 * $sy - $gy}]
         rect metal2 [expr {$gx - 0.2}] [expr {$gb - 0.45}] [expr {$gx + 0.2}] $gb
-        set y [stair $gx [expr {$gy + 0.1}] 2 4 1]
-        rise $gate $gx $y
+        if {$facing eq "up"} {
+            set y [stair $gx [expr {$gy + 0.1}] 2 4 1]
+            rise $gate $gx $y
+        } else {
+            drop $gate $gx [expr {$gb - 0.1}]
+        }
     }
 
     set ring [expr {$type eq "pmos" ? 0.77 : 0.42}]
     set rx [expr {$left + $ring}]
-    set ry [expr {$top - $ring - 0.6}]
-    via 1 $rx $ry
-    set y [expr {$top + 0.3}]
-    vertical metal2 $rx [expr {$ry - 0.2}] [expr {$y + 0.2}] 0.2
-    set y [stair $rx $y 2 4 1]
-    rise $bulk $rx $y
+    if {$facing eq "up"} {
+        set ry [expr {$top - $ring - 0.6}]
+        via 1 $rx $ry
+        set y [expr {$top + 0.3}]
+        vertical metal2 $rx [expr {$ry - 0.2}] [expr {$y + 0.2}] 0.2
+        set y [stair $rx $y 2 4 1]
+        rise $bulk $rx $y
+    } else {
+        set ry [expr {$bottom + $ring + 0.6}]
+        via 1 $rx $ry
+        drop $bulk $rx [expr {$ry + 0.2}]
+    }
 }
 
 # CAPACITORS
@@ -213,8 +305,29 @@ proc cap {name w l x y} {
     return [lindex [bounds $name] 2]
 }
 
-# Devices are listed first and placed in one row, left to right, so that the channel can be
-# set above the tallest one before anything is wired.
+# The bottom plate leaves through a via4 in the plate margin, left of the centre, and the top
+# plate goes up to TopMetal2 and back down below the plate, so that no TopMetal1 crosses the
+# edge of the MIM. Both drop to the channel below.
+proc wire_cap {name top_net bottom_net} {
+    lassign [bounds $name] left bottom right top
+    set cx [expr {($left + $right) / 2.0}]
+    set cy [expr {($bottom + $top) / 2.0}]
+
+    set bx [expr {$cx - ($right - $left) / 4.0}]
+    via 4 $bx [expr {$bottom + 0.3}]
+    vertical metal4 $bx [expr {$bottom - 1.2}] [expr {$bottom + 0.5}] 0.2
+    set y [stair $bx [expr {$bottom - 1.0}] 4 2 -1]
+    drop $bottom_net $bx $y
+
+    via 6 $cx $cy
+    set y [expr {$bottom - 3.0}]
+    vertical metal7 $cx [expr {$y - 1.05}] [expr {$cy + 1.05}] 2.0
+    set y [stair $cx $y 7 2 -1]
+    drop $top_net $cx $y
+}
+
+# ROWS
+# A row lists its devices first, so that it can be centred on the axis before it is wired.
 set row {}
 
 # name type w l nf drain gate source bulk; w is the width of one finger
@@ -237,48 +350,37 @@ proc pair {prefix type w l nf pattern a b dummy} {
     if {$dummy ne ""} { device ${prefix}_dummy_right $type $w $l 1 $dummy $dummy $dummy $dummy }
 }
 
-# extra room in the row, to keep clock gates away from the top plates
+# extra room in the row
 proc space {width} {
     lappend ::row [list space $width]
 }
 
-proc place_row {x y gap} {
+# Places the listed devices as row name with its lower edge at y, centred on x = 0, and
+# returns {left right top}.
+proc place_row {name y gap} {
+    set ::rows($name) $::row
+    set ::row {}
+    set x 0.0
+    set placed {}
+    foreach entry $::rows($name) {
+        lassign $entry device type w l nf
+        if {$device eq "space"} { set x [expr {$x + $type}]; continue }
+        lappend placed $device $x
+        set x [expr {[mos $device $type $w $l $nf $x $y] + $gap}]
+    }
+    set shift [expr {-($x - $gap) / 2.0}]
     set top $y
-    foreach entry $::row {
-        lassign $entry name type w l nf
-        if {$name eq "space"} { set x [expr {$x + $type}]; continue }
-        set x [expr {[mos $name $type $w $l $nf $x $y] + $gap}]
-        set top [expr {max($top, [lindex [bounds $name] 3])}]
+    foreach {device x} $placed {
+        place $device [expr {$x + $shift}] $y
+        set top [expr {max($top, [lindex [bounds $device] 3])}]
     }
-    return [list $x $top]
+    return [list $shift [expr {-$shift}] $top]
 }
 
-proc wire_row {} {
-    foreach entry $::row {
-        lassign $entry name type w l nf drain gate source bulk
-        if {$name eq "space"} continue
-        wire_mos $name $drain $gate $source $bulk
+proc wire_row {name facing} {
+    foreach entry $::rows($name) {
+        lassign $entry device type w l nf drain gate source bulk
+        if {$device eq "space"} continue
+        wire_mos $device $drain $gate $source $bulk $facing
     }
-}
-
-# STANDALONE CAPACITORS
-# The bottom plate leaves through a via4 in the plate margin, left of the centre. The top
-# plate goes up to TopMetal2 and back down beside the plate, so that no TopMetal1 crosses
-# the edge of the MIM.
-proc wire_cap {name top_net bottom_net} {
-    lassign [bounds $name] left bottom right top
-    set cx [expr {($left + $right) / 2.0}]
-    set cy [expr {($bottom + $top) / 2.0}]
-
-    set bx [expr {$cx - ($right - $left) / 4.0}]
-    via 4 $bx [expr {$bottom + 0.3}]
-    vertical metal4 $bx [expr {$bottom - 1.2}] [expr {$bottom + 0.5}] 0.2
-    set y [stair $bx [expr {$bottom - 1.0}] 4 2 -1]
-    drop $bottom_net $bx $y
-
-    via 6 $cx $cy
-    set y [expr {$bottom - 3.0}]
-    vertical metal7 $cx [expr {$y - 1.05}] [expr {$cy + 1.05}] 2.0
-    set y [stair $cx $y 7 2 -1]
-    drop $top_net $cx $y
 }
