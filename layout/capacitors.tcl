@@ -205,7 +205,8 @@ proc wire_array {} {
     }
 
     # BOTTOM PLATES OF CS AND CD
-    # metal4 tracks under each column, at most four, left of the Ci contacts
+    # metal4 tracks under each column, at most four, spread over the plate left of the Ci
+    # contacts so that the nets beside each other in a column couple little
     for {set c 0} {$c < 2 * $half_columns} {incr c} {
         set present {}
         foreach net $bottom_order {
@@ -215,8 +216,9 @@ proc wire_array {} {
         }
         if {[llength $present] > 4} { error "column $c needs [llength $present] bottom tracks" }
         set slot 0
+        set pitch [expr {[llength $present] > 1 ? min(2.6 / ([llength $present] - 1), 2.6) : 0.0}]
         foreach net $present {
-            set x [expr {[column_x $c] - 1.75 + 0.8 * $slot}]
+            set x [expr {[column_x $c] - 1.75 + $pitch * $slot}]
             set highest $bottom_edge
             for {set r 0} {$r < $array_rows} {incr r} {
                 if {$bottom_net($r,$c) ne $net} continue

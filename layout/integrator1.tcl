@@ -35,8 +35,8 @@ set ota_capacitors $ota1_capacitors
 # CHANNELS
 # Each net of a differential pair lies between quiet nets where it can, and the top plates
 # and OTA inputs lie farthest from the clocks.
-set slots(S) {p1d p2d p1r p1rb p1 p2 bit bitb vin bnr bp bng dpa dpb dna dnb vss
-              outp outn vdd topp topn vref gn gp}
+set slots(S) {p1d p2d p1r p1rb p1 p2 bit bitb vin {} bnr {} bp {} bng {} dpa {} dpb {} dna {} dnb
+              vss outp outn vdd topp topn vref gn gp}
 set slots(O) {vdd ibias1 fa vbcp fb outp vbn outn vbcn nr sa cmc sb tail gn vss gp}
 set slots(C) {vss p1 p1b p2 p2b p1db p2db vdd vref {xap xan} {yap yan} {xbp xbn} {ybp ybn}
               vbn cmc {outp outn}}
