@@ -4,7 +4,7 @@
 # array_rows, half_columns, row_tops, sample_plates, sample_mirrors and splits (below).
 set unit_pitch 5.0
 set unit_size 3
-set inner_ring 19.5
+set inner_ring 18.5
 array set mirror {topp topn topn topp gn gp gp gn dpa dna dpb dnb dna dpa dnb dpb outp outn outn outp}
 array set other {dpa dpb dpb dpa dna dnb dnb dna bnr bng bng bnr}
 array set bottom_of {gn outp gp outn}
@@ -103,22 +103,15 @@ proc place_array {y} {
 }
 
 # The gutter holds, from the axis outwards on the left, the TopMetal1 buses of bus_nets for the
-# left half rows and then the metal2 buses of outp and outn; the right side is its mirror.
+# left half rows; the right side is its mirror.
 proc bus_x {side net} {
     set k [lsearch $::bus_nets $net]
     if {$side eq "R"} { set k [lsearch $::bus_nets $::mirror($net)] }
     set x [expr {2.0 + 4.0 * $k}]
     return [expr {$side eq "L" ? -$x : $x}]
 }
-proc ci_bus_x {side net} {
-    set k [expr {$net eq "outp" ? 0 : 1}]
-    if {$side eq "R"} { set k [expr {1 - $k}] }
-    set x [expr {2.0 + 4.0 * ([llength $::bus_nets] - 1) + 3.0 + 0.6 * $k}]
-    return [expr {$side eq "L" ? -$x : $x}]
-}
-
 proc wire_array {} {
-    global array_rows half_columns top_net bottom_net bus_nets bottom_order
+    global array_rows half_columns top_net bottom_net bus_nets
     set last_i [expr {$half_columns + 1}]
     set last_j [expr {$array_rows + 1}]
     set bottom_edge [expr {[grid_y 0] - 2.1}]
@@ -147,7 +140,7 @@ proc wire_array {} {
     # TOP PLATES
     # Each half row shares one top plate on a TopMetal2 strip, which runs into the gutter to
     # its net's TopMetal1 bus on the same side.
-    foreach side {L R} { foreach net $bus_nets { set bus_top($side,$net) $bottom_edge } }
+    foreach side {L R} { foreach net $bus_nets { set bus_top($side,$net) "" } }
     for {set r 0} {$r < $array_rows} {incr r} {
         set y [grid_y [expr {$r + 1}]]
         foreach side {L R} {
@@ -163,12 +156,13 @@ proc wire_array {} {
             rect metal7 $x1 [expr {$y - 1.3}] $x2 [expr {$y + 1.3}]
             for {set i 1} {$i <= $half_columns} {incr i} { via 6 [grid_x $side $i] $y }
             via 6 $bus $y
-            set bus_top($side,$net) [expr {max($bus_top($side,$net), $y + 1.0)}]
+            set bus_top($side,$net) [expr {$y + 1.0}]
         }
     }
     set y_stack [expr {$bottom_edge - 2.0}]
     foreach side {L R} {
         foreach net $bus_nets {
+            if {$bus_top($side,$net) eq ""} continue
             set x [bus_x $side $net]
             vertical metal6 $x [expr {$y_stack - 0.75}] $bus_top($side,$net) 2.0
             set y [stair $x $y_stack 6 2 -1]
@@ -176,61 +170,68 @@ proc wire_array {} {
         }
     }
 
-    # BOTTOM PLATES OF CI
-    # Each Ci half row joins its bottom plates on a metal3 strip under the row, which ends on
-    # a metal2 bus in the gutter on the same side.
-    foreach side {L R} { foreach net {outp outn} { set ci_top($side,$net) $bottom_edge } }
+    # BOTTOM PLATES
+    # Neighbouring units of one bottom net share a metal5 slab, and each slab leaves the array
+    # once: a metal4 track from its lowest unit nearest the axis runs down its column. The
+    # slabs shield the top plates from the tracks below them.
+    set columns [expr {2 * $half_columns}]
     for {set r 0} {$r < $array_rows} {incr r} {
-        set y [grid_y [expr {$r + 1}]]
-        foreach side {L R} {
-            set net $top_net($r,$side)
-            if {![info exists ::bottom_of($net)]} continue
-            set net $::bottom_of($net)
-            for {set i 1} {$i <= $half_columns} {incr i} {
-                set x [expr {[grid_x $side $i] + 1.5}]
-                via 4 $x [expr {$y + 0.3}]
-                vertical metal4 $x [expr {$y - 0.5}] [expr {$y + 0.5}] 0.2
-                via 3 $x [expr {$y - 0.3}]
+        for {set c 0} {$c < $columns} {incr c} {
+            set net $bottom_net($r,$c)
+            set x [column_x $c]
+            set y [grid_y [expr {$r + 1}]]
+            set right [expr {$c + 1 < $columns && $c + 1 != $half_columns && $bottom_net($r,[expr {$c + 1}]) eq $net}]
+            set up [expr {$r + 1 < $array_rows && $bottom_net([expr {$r + 1}],$c) eq $net}]
+            if {$right} { rect metal5 [expr {$x - 2.1}] [expr {$y - 2.1}] [expr {[column_x [expr {$c + 1}]] + 2.1}] [expr {$y + 2.1}] }
+            if {$up} { rect metal5 [expr {$x - 2.1}] [expr {$y - 2.1}] [expr {$x + 2.1}] [expr {[grid_y [expr {$r + 2}]] + 2.1}] }
+            if {$right && $up && $bottom_net([expr {$r + 1}],[expr {$c + 1}]) eq $net} {
+                rect metal5 [expr {$x - 2.1}] [expr {$y - 2.1}] [expr {[column_x [expr {$c + 1}]] + 2.1}] [expr {[grid_y [expr {$r + 2}]] + 2.1}]
             }
-            set bus [ci_bus_x $side $net]
-            set x1 [expr {$side eq "L" ? [grid_x L 1] + 1.5 : $bus}]
-            set x2 [expr {$side eq "L" ? $bus : [grid_x R $half_columns] + 1.5}]
-            horizontal metal3 [expr {$y - 0.3}] [expr {$x1 - 0.25}] [expr {$x2 + 0.25}] 0.3
-            via 2 $bus [expr {$y - 0.3}]
-            set ci_top($side,$net) [expr {max($ci_top($side,$net), $y - 0.3)}]
         }
-    }
-    foreach side {L R} {
-        foreach net {outp outn} { drop $net [ci_bus_x $side $net] $ci_top($side,$net) }
     }
 
-    # BOTTOM PLATES OF CS AND CD
-    # metal4 tracks under each column, at most four, spread over the plate left of the Ci
-    # contacts so that the nets beside each other in a column couple little
-    for {set c 0} {$c < 2 * $half_columns} {incr c} {
-        set present {}
-        foreach net $bottom_order {
-            for {set r 0} {$r < $array_rows} {incr r} {
-                if {[info exists bottom_net($r,$c)] && $bottom_net($r,$c) eq $net} { lappend present $net; break }
+    # slabs by flood fill, in order of rows from the bottom and of columns from the axis
+    set order {}
+    for {set r 0} {$r < $array_rows} {incr r} {
+        for {set k 0} {$k < $half_columns} {incr k} {
+            lappend order [list $r [expr {$half_columns - 1 - $k}]] [list $r [expr {$half_columns + $k}]]
+        }
+    }
+    array set slab {}
+    set exits {}
+    foreach unit $order {
+        if {[info exists slab($unit)]} continue
+        lassign $unit r c
+        set net $bottom_net($r,$c)
+        set queue [list $unit]
+        set slab($unit) 1
+        while {[llength $queue]} {
+            set queue [lassign $queue current]
+            lassign $current r1 c1
+            foreach {dr dc} {1 0 -1 0 0 1 0 -1} {
+                set r2 [expr {$r1 + $dr}]
+                set c2 [expr {$c1 + $dc}]
+                if {$r2 < 0 || $r2 >= $array_rows || $c2 < 0 || $c2 >= $columns} continue
+                if {($c1 < $half_columns) != ($c2 < $half_columns)} continue
+                if {[info exists slab([list $r2 $c2])] || $bottom_net($r2,$c2) ne $net} continue
+                set slab([list $r2 $c2]) 1
+                lappend queue [list $r2 $c2]
             }
         }
-        if {[llength $present] > 4} { error "column $c needs [llength $present] bottom tracks" }
-        set slot 0
-        set pitch [expr {[llength $present] > 1 ? min(2.6 / ([llength $present] - 1), 2.6) : 0.0}]
-        foreach net $present {
-            set x [expr {[column_x $c] - 1.75 + $pitch * $slot}]
-            set highest $bottom_edge
-            for {set r 0} {$r < $array_rows} {incr r} {
-                if {$bottom_net($r,$c) ne $net} continue
-                set y [grid_y [expr {$r + 1}]]
-                via 4 $x $y
-                set highest [expr {max($highest, $y)}]
-            }
-            vertical metal4 $x [expr {$bottom_edge - 1.2}] [expr {$highest + 0.2}] 0.2
-            set y [stair $x [expr {$bottom_edge - 1.0}] 4 2 -1]
-            drop $net $x $y
-            incr slot
-        }
+        lappend exits $r $c $net
+        lappend tracks($c) [list $r $net]
+    }
+
+    foreach {r c net} $exits {
+        set count [llength $tracks($c)]
+        set slot [lsearch -exact $tracks($c) [list $r $net]]
+        set pitch [expr {$count > 1 ? 3.5 / ($count - 1) : 0.0}]
+        set x [expr {[column_x $c] - 1.75 + $pitch * $slot}]
+        set y [grid_y [expr {$r + 1}]]
+        via 4 $x $y
+        vertical metal4 $x [expr {$bottom_edge - 1.2}] [expr {$y + 0.2}] 0.2
+        set y [stair $x [expr {$bottom_edge - 1.0}] 4 2 -1]
+        drop $net $x $y
     }
 }
 

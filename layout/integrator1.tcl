@@ -6,24 +6,23 @@ source $here/ota1.tcl
 source $here/floorplan.tcl
 
 # ARRAY
-# 320 units in 16 rows of 10 on each side. Sampling (topp) and integrating (gn) half rows
-# alternate as in the first drawing; its layout note gives the ratio errors of each order.
+# 320 units in 16 rows of 10 on each side: on the left, Ci P in the lower five rows, Cs1 and Cd1
+# P above them, then their N mirrors and Ci N on top; the right side is the point image.
 set array_rows 16
 set half_columns 10
-set row_tops {topp gn gn topp gp gn topn gn}
-set bus_nets {topp topn gn gp}
-set bottom_order {bp bnr bng dpa dpb dna dnb}
+set row_tops {gn gn gn gn gn topp topp topp}
+set bus_nets {gp topn topp gn}
 set sample_plates {
-    {bp dpa bp dpb bp dpa bp dpb bp dpa}
-    {bp dpa bp dpb bp dpa bp dpb bp dpa}
-    {bp dpa bp dpb bp dpa bp dpb bp dpb}
+    {bp bp bp bp bp dpa dpa dpa dpa dpb}
+    {bp bp bp bp bp dpa dpa dpa dpa dpb}
+    {bp bp bp bp bp dpb dpb dpb dpb dpb}
 }
 set sample_mirrors {
-    {bnr - bng - bnr - bng - bnr -}
-    {bnr - bng - bnr - bng - bnr -}
-    {bnr - bng - bnr - bng - bng -}
+    {bnr bnr bnr bng bng - - - - -}
+    {bnr bnr bnr bng bng - - - - -}
+    {bnr bnr bnr bng bng - - - - -}
 }
-set splits {{P 0 9} {N 2 8}}
+set splits {{P 1 8} {N 2 2}}
 
 # DEVICES
 set switches integrator1_switches
