@@ -5,6 +5,9 @@
 set unit_pitch 5.0
 set unit_size 3
 set inner_ring 18.5
+set strap_top 1.5
+set sample_strap_top -2.1
+set sample_strap_right 0.75
 array set mirror {topp topn topn topp gn gp gp gn dpa dna dpb dnb dna dpa dnb dpb outp outn outn outp}
 array set other {dpa dpb dpb dpa dna dnb dnb dna bnr bng bng bnr}
 array set bottom_of {gn outp gp outn}
@@ -182,11 +185,10 @@ proc wire_array {} {
             set y [grid_y [expr {$r + 1}]]
             set right [expr {$c + 1 < $columns && $c + 1 != $half_columns && $bottom_net($r,[expr {$c + 1}]) eq $net}]
             set up [expr {$r + 1 < $array_rows && $bottom_net([expr {$r + 1}],$c) eq $net}]
-            if {$right} { rect metal5 [expr {$x - 2.1}] [expr {$y - 2.1}] [expr {[column_x [expr {$c + 1}]] + 2.1}] [expr {$y + 2.1}] }
-            if {$up} { rect metal5 [expr {$x - 2.1}] [expr {$y - 2.1}] [expr {$x + 2.1}] [expr {[grid_y [expr {$r + 2}]] + 2.1}] }
-            if {$right && $up && $bottom_net([expr {$r + 1}],[expr {$c + 1}]) eq $net} {
-                rect metal5 [expr {$x - 2.1}] [expr {$y - 2.1}] [expr {[column_x [expr {$c + 1}]] + 2.1}] [expr {[grid_y [expr {$r + 2}]] + 2.1}]
-            }
+            set strap [expr {$net in {outp outn} ? $::strap_top : $::sample_strap_top}]
+            if {$right} { rect metal5 [expr {$x - 2.1}] [expr {$y - 2.1}] [expr {[column_x [expr {$c + 1}]] + 2.1}] [expr {$y - $strap}] }
+            set strap [expr {$net in {outp outn} ? $::strap_top : $::sample_strap_right}]
+            if {$up} { rect metal5 [expr {$x - 2.1}] [expr {$y - 2.1}] [expr {$x - $strap}] [expr {[grid_y [expr {$r + 2}]] + 2.1}] }
         }
     }
 
