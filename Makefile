@@ -7,7 +7,7 @@ BUILD   := build
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT     := layout/integrator1.tcl layout/floorplan.tcl layout/wiring.tcl layout/capacitors.tcl layout/switches.tcl layout/ota1.tcl
+LAYOUT     := layout/floorplan.tcl layout/wiring.tcl layout/capacitors.tcl layout/switches.tcl layout/cmfb.tcl
 
 RTL     := rtl/artsig_logic.sv
 MODEL   := model/artsig_model.sv model/artsig_model_run.sv
@@ -44,25 +44,33 @@ model-params: layout model
 # LAYOUT
 # Magic keeps running after a script error, so the scripts announce their end and the
 # rules check for it. The lean netlist merges fingers and drops shorted dummies.
-layout: $(BUILD)/gds/integrator1.gds $(BUILD)/pex/integrator1.spice
+DRAWN := integrator1 integrator2
 
-$(BUILD)/gds/integrator1.gds: $(LAYOUT)
+layout: $(foreach cell,$(DRAWN),$(BUILD)/gds/$(cell).gds $(BUILD)/pex/$(cell).spice)
+
+.PRECIOUS: $(BUILD)/gds/%.gds $(BUILD)/pex/%.spice
+
+$(BUILD)/gds/integrator1.gds: layout/integrator1.tcl layout/ota1.tcl
+$(BUILD)/gds/integrator2.gds: layout/integrator2.tcl layout/ota2.tcl
+
+$(BUILD)/gds/%.gds: $(LAYOUT)
 	mkdir -p $(dir $@)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl < /dev/null > $(BUILD)/gds/integrator1.log 2>&1
-	@grep -q "^integrator1: array" $(BUILD)/gds/integrator1.log && test -s $@ || \
-	  { tail -20 $(BUILD)/gds/integrator1.log; echo "layout: integrator1.gds was not written" >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > $(BUILD)/gds/$*.log 2>&1
+	@grep -q "^$*: bounding box" $(BUILD)/gds/$*.log && test -s $@ || \
+	  { tail -20 $(BUILD)/gds/$*.log; echo "layout: $*.gds was not written" >&2; exit 1; }
 
-$(BUILD)/pex/integrator1.spice: $(BUILD)/gds/integrator1.gds layout/extract.tcl layout/lean.tcl
-	mkdir -p $(dir $@)
-	rm -f $@ $(BUILD)/pex/integrator1.merged.spice
-	cd $(BUILD)/pex && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl < /dev/null > extract.log 2>&1
-	@grep -q "^integrator1: extracted" $(BUILD)/pex/extract.log || \
-	  { tail -20 $(BUILD)/pex/extract.log; echo "layout: integrator1 was not extracted" >&2; exit 1; }
-	tclsh layout/lean.tcl $(BUILD)/pex/integrator1.merged.spice $@
+$(BUILD)/pex/%.spice: $(BUILD)/gds/%.gds layout/extract.tcl layout/lean.tcl
+	mkdir -p $(dir $@)/$*
+	rm -f $@ $(BUILD)/pex/$*/$*.merged.spice
+	cd $(BUILD)/pex/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl < /dev/null > extract.log 2>&1
+	@grep -q "^$*: extracted" $(BUILD)/pex/$*/extract.log || \
+	  { tail -20 $(BUILD)/pex/$*/extract.log; echo "layout: $* was not extracted" >&2; exit 1; }
+	tclsh layout/lean.tcl $(BUILD)/pex/$*/$*.merged.spice $@
 
-plot: $(BUILD)/gds/integrator1.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/integrator1_layout.png
+plot: $(BUILD)/gds/integrator1.gds $(BUILD)/gds/integrator2.gds
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/integrator1.gds doc/integrator1_layout.png
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/integrator2.gds doc/integrator2_layout.png
 
 # The datasheet's curves with gnuplot: the model's trimmed error at each corner, and the swing
 # and VREF current from the table of make sweep (doc/sweep.txt).

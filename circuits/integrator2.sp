@@ -127,15 +127,4 @@ xm22 gn p1rb outp vdd sg13_hv_pmos w=2u l=0.45u
 xm23 gp p1r outn vss sg13_hv_nmos w=1u l=0.45u
 xm24 gp p1rb outn vdd sg13_hv_pmos w=2u l=0.45u
 
-* ESTIMATED WIRE LOADS
-* Short runs inside a 72-unit array.
-cw_topp topp vss 10f
-cw_topn topn vss 10f
-cw_gp gp vss 5f
-cw_gn gn vss 5f
-cw_outp outp vss 10f
-cw_outn outn vss 10f
-cw_bp bp vss 5f
-cw_bn bn vss 5f
-
 .ends integrator2

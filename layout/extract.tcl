@@ -1,9 +1,10 @@
 crashbackups stop
 drc off
 gds readonly true
-# Magic writes its .ext files in the working directory, so this runs from build/pex.
-gds read ../gds/integrator1.gds
-load integrator1
+# Magic writes its .ext files in the working directory, so this runs from build/pex/CELL.
+set cell $env(CELL)
+gds read ../../gds/$cell.gds
+load $cell
 select top cell
 expand
 
@@ -18,6 +19,6 @@ ext2spice subcircuit top on
 # Parallel fingers are merged here and split back into gates by lean.tcl.
 ext2spice merge aggressive
 ext2spice cthresh 0.1
-ext2spice -o integrator1.merged.spice
-puts "integrator1: extracted"
+ext2spice -o $cell.merged.spice
+puts "$cell: extracted"
 quit -noprompt

@@ -15,7 +15,8 @@ proc draw_integrator {cell} {
 
     # CMFB ROW AND CHANNEL C
     $::cmfb
-    lassign [place_row cmfb 0.0 1.5] - - top
+    lassign [place_row cmfb 0.0 1.5] left right top
+    set widest $right
     set top [channel C [expr {$top + 2.5}] $slots(C)]
 
     # OTA CAPACITORS
@@ -28,17 +29,21 @@ proc draw_integrator {cell} {
         set x [expr {[cap $name $size $size $x $cap_base] + 3.0}]
         set top [expr {max($top, [lindex [bounds $name] 3])}]
     }
+    set widest [expr {max($widest, $x - 3.0)}]
 
     # PMOS ROW AND CHANNEL O
     $::pmos
-    lassign [place_row pmos [expr {$top + 3.0}] 2.0] - - top
+    lassign [place_row pmos [expr {$top + 3.0}] 2.0] left right top
+    set widest [expr {max($widest, $right)}]
     set top [channel O [expr {$top + 2.5}] $slots(O)]
     $::nmos
-    lassign [place_row nmos [expr {$top + 2.5}] 1.5] - - top
+    lassign [place_row nmos [expr {$top + 2.5}] 1.5] left right top
+    set widest [expr {max($widest, $right)}]
 
     # SWITCH ROW AND CHANNEL S
     $::switches
-    lassign [place_row switches [expr {$top + 3.0}] 1.5] - - top
+    lassign [place_row switches [expr {$top + 3.0}] 1.5] left right top
+    set widest [expr {max($widest, $right)}]
     set top [channel S [expr {$top + 2.5}] $slots(S)]
 
     # ARRAY
@@ -60,9 +65,14 @@ proc draw_integrator {cell} {
     wire_array
     foreach {net x} $spines { spine $net $x }
 
-    # p1db and p2db reach no device; they keep a short labelled track.
-    use_channel C
-    foreach net {p1db p2db} { touch $net 0.0 }
+    # A port that reaches no device keeps a short labelled track.
+    foreach net $ports {
+        if {[catch {first_channel $net}]} {
+            foreach name {S O C} {
+                if {[info exists ::track_y($name,$net)]} { use_channel $name; touch $net 0.0; break }
+            }
+        }
+    }
     foreach name {S O C} {
         use_channel $name
         equal_spans $pairs
@@ -84,6 +94,7 @@ proc draw_integrator {cell} {
     }
 
     puts "$cell: array [array_census]"
+    puts "$cell: rows reach x = +-$widest um"
     select top cell
     lassign [box values] left bottom right top
     puts "$cell: bounding box [expr {$right - $left}] x [expr {$top - $bottom}] um"

@@ -3,6 +3,7 @@ source $here/wiring.tcl
 source $here/capacitors.tcl
 source $here/switches.tcl
 source $here/ota1.tcl
+source $here/cmfb.tcl
 source $here/floorplan.tcl
 
 # ARRAY
@@ -28,7 +29,7 @@ set splits {{P 1 8} {N 2 2}}
 set switches integrator1_switches
 set nmos ota1_nmos
 set pmos ota1_pmos
-set cmfb ota1_cmfb
+set cmfb cmfb_switches
 set ota_capacitors $ota1_capacitors
 
 # CHANNELS

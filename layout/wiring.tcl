@@ -248,6 +248,12 @@ proc wire_mos {name drain gate source bulk facing} {
     set i 0
     foreach sx $strips {
         set net [expr {$i % 2 ? $source : $drain}]
+        # A strip shorter than 0.75 um is widened outwards to the minimum metal2 area; the gate
+        # pads lie 0.2 um from it on the inner side.
+        if {$w < 0.75 && $nf == 1} {
+            set outer [expr {$i ? $sx + 0.36 : $sx - 0.36}]
+            rect metal2 $outer $strip_bottom $sx $strip_top
+        }
         if {$facing eq "up"} {
             set y [stair $sx [expr {$strip_top - 0.2}] 2 4 1]
             rise $net $sx $y
@@ -289,9 +295,11 @@ proc wire_mos {name drain gate source bulk facing} {
         set y [stair $rx $y 2 4 1]
         rise $bulk $rx $y
     } else {
-        set ry [expr {$bottom + $ring + 0.6}]
+        # The ring's metal1 runs on below the device to its via1, clear of the strips.
+        set ry [expr {$bottom - 0.45}]
+        rect metal1 [expr {$rx - 0.15}] [expr {$ry - 0.2}] [expr {$rx + 0.15}] [expr {$bottom + $ring}]
         via 1 $rx $ry
-        drop $bulk $rx [expr {$ry + 0.2}]
+        drop $bulk $rx $ry
     }
 }
 

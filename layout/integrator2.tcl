@@ -1,0 +1,46 @@
+set here [file dirname [info script]]
+source $here/wiring.tcl
+source $here/capacitors.tcl
+source $here/switches.tcl
+source $here/ota2.tcl
+source $here/cmfb.tcl
+source $here/floorplan.tcl
+
+# ARRAY
+# 72 units in 18 rows of 2 on each side, in the order of integrator1's array: Ci2 P in the
+# lower five rows on the left, Cs2 and Cd2 P above them, then their N mirrors and Ci2 N.
+set array_rows 18
+set half_columns 2
+set row_tops {gn gn gn gn gn topp topp topp topp}
+set bus_nets {gp topn topp gn}
+set sample_plates {{bp bp} {bp bp} {bp dpb} {dpa dpa}}
+set sample_mirrors {{bn bn} {bn bn} {bn -} {- -}}
+set splits {{P 3 1}}
+
+# DEVICES
+set switches integrator2_switches
+set nmos ota2_nmos
+set pmos ota2_pmos
+set cmfb cmfb_switches
+set ota_capacitors $ota2_capacitors
+
+# CHANNELS
+set slots(S) {p1d p1db p2d p2db p1r p1rb p1 p2 bit bitb {inp inn} {} bp {} bn {} dpa {} dpb {} dna {} dnb
+              vss outp outn vdd topp topn vref gn gp}
+set slots(O) {vdd ibias2 fa vbcp fb outp vbn outn vbcn nr sa cmc sb tail gn vss gp}
+set slots(C) {vss p1 p1b p2 p2b vdd vref {xap xan} {yap yan} {xbp xbn} {ybp ybn} vbn cmc {outp outn}}
+set spines {outp -60.0 vss -61.2 gn -62.4 vref -63.6 p1 -64.8 vbn -66.0 vref 63.6
+            outn 60.0 vdd 61.2 gp 62.4 p2 64.8 cmc 66.0}
+set pairs {topp topn gn gp fa fb sa sb outp outn yap yan ybp ybn dpa dna dpb dnb
+           xap xan xbp xbn bit bitb inp inn}
+
+set ports {vdd vss vref inp inn ibias2 outp outn p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb bit bitb}
+set labels {gp gp gn gn topp topp topn topn bp bp bn bn dpa dpa dpb dpb dna dna dnb dnb
+            vbn xota_vbn cmc xota_cmc
+            vbcn xota_xcore_vbcn nr xota_xcore_nr vbcp xota_xcore_vbcp tail xota_xcore_tail
+            fa xota_xcore_fa fb xota_xcore_fb sa xota_xcore_sa sb xota_xcore_sb
+            xap xota_xcmfb_xap xan xota_xcmfb_xan yap xota_xcmfb_yap yan xota_xcmfb_yan
+            xbp xota_xcmfb_xbp xbn xota_xcmfb_xbn ybp xota_xcmfb_ybp ybn xota_xcmfb_ybn}
+
+draw_integrator integrator2
+quit -noprompt
