@@ -76,6 +76,7 @@ proc draw_integrator {cell} {
     foreach name {S O C} {
         use_channel $name
         equal_spans $pairs
+        symmetric_spans $pairs
     }
     draw_tracks
 

@@ -34,10 +34,11 @@ set ota_capacitors $ota1_capacitors
 
 # CHANNELS
 # Each net of a differential pair lies between quiet nets where it can, and the top plates
-# and OTA inputs lie farthest from the clocks.
-set slots(S) {p1d p2d p1r p1rb p1 p2 bit bitb vin {} bnr {} bp {} bng {} dpa {} dpb {} dna {} dnb
-              vss outp outn vdd topp topn vref gn gp}
-set slots(O) {vdd ibias1 fa vbcp fb outp vbn outn vbcn nr sa cmc sb tail gn vss gp}
+# and OTA inputs lie farthest from the clocks, each with an empty slot on either side and a
+# quiet net beyond it, so that both nets of a pair see the same capacitance to ground.
+set slots(S) {p1d p2d p1r p1rb p1 p2 bit bitb {} bnr {} bp {} bng {} dpa {} dpb {} dna {} dnb
+              outp outn vss {} topp {} topn {} vin vref {} gn {} gp {} vdd}
+set slots(O) {vdd ibias1 fa vbcp fb outp vbn outn tail sa cmc sb nr vbcn {} gn {} gp {} vss}
 set slots(C) {vss p1 p1b p2 p2b p1db p2db vdd vref {xap xan} {yap yan} {xbp xbn} {ybp ybn}
               vbn cmc {outp outn}}
 set spines {outp -68.0 vss -69.2 gn -70.4 vref -71.6 p1 -72.8 vbn -74.0 vref 71.6

@@ -142,6 +142,18 @@ proc equal_spans {pairs} {
     }
 }
 
+# Every other net spans the mirror image of its own span too, so that the wires of one side
+# cross it where those of the other side do.
+proc symmetric_spans {pairs} {
+    foreach key [array names ::track_span "$::channel,*"] {
+        set net [lindex [split $key ,] 1]
+        if {$net in $pairs} continue
+        lassign $::track_span($key) low high
+        touch $net [expr {-$low}]
+        touch $net [expr {-$high}]
+    }
+}
+
 proc draw_tracks {} {
     array set used {}
     foreach key [lsort [array names ::track_span]] {
@@ -226,8 +238,8 @@ proc mos {name type w l nf x y} {
 
 # A device below its channel rises to it from its top on metal4; one above the channel drops
 # to it from its bottom on metal2 (facing down). Every source and drain strip and every gate
-# contact is wired, and the guard ring from its left side.
-proc wire_mos {name drain gate source bulk facing} {
+# contact is wired, and the guard ring from the side given.
+proc wire_mos {name drain gate source bulk facing {ring_side left}} {
     lassign $::device($name) type w l nf
     lassign [bounds $name] left bottom right top
 
@@ -286,7 +298,7 @@ proc wire_mos {name drain gate source bulk facing} {
     }
 
     set ring [expr {$type eq "pmos" ? 0.77 : 0.42}]
-    set rx [expr {$left + $ring}]
+    set rx [expr {$ring_side eq "left" ? $left + $ring : $right - $ring}]
     if {$facing eq "up"} {
         set ry [expr {$top - $ring - 0.6}]
         via 1 $rx $ry
@@ -385,10 +397,19 @@ proc place_row {name y gap} {
     return [list $shift [expr {-$shift}] $top]
 }
 
+# A device right of the axis takes its drain and source on swapped strips and its ring contact
+# on the right, so that it is the mirror image of its partner on the left: 0.1 fF more from p2
+# to one side's top plate and OTA input than to the other's gave 0.3 mV of offset.
 proc wire_row {name facing} {
     foreach entry $::rows($name) {
         lassign $entry device type w l nf drain gate source bulk
         if {$device eq "space"} continue
-        wire_mos $device $drain $gate $source $bulk $facing
+        lassign [bounds $device] left - right
+        set side left
+        if {$left + $right > 0} {
+            lassign [list $source $drain] drain source
+            set side right
+        }
+        wire_mos $device $drain $gate $source $bulk $facing $side
     }
 }
