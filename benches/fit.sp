@@ -70,12 +70,12 @@ rp1c p1cs p1c 100
 * in the transient, and nodesets at the values of late p1 in the reset cycles.
 ecmfb1 cmset1 0 vol='v(@OTA1@vbn)+(v(y1p)+v(y1n))/2-v(vref)'
 lcmfb1 cmset1 @OTA1@cmc 1e15  $ open above DC and in the transient
-ecmfb2 cmset2 0 vol='v(xint2.xota.vbn)+(v(y2p)+v(y2n))/2-v(vref)'
-lcmfb2 cmset2 xint2.xota.cmc 1e15  $ open above DC and in the transient
+ecmfb2 cmset2 0 vol='v(@OTA2@vbn)+(v(y2p)+v(y2n))/2-v(vref)'
+lcmfb2 cmset2 @OTA2@cmc 1e15  $ open above DC and in the transient
 .nodeset v(y1p)=1.508 v(y1n)=1.508 v(xint1.gn)=1.508 v(xint1.gp)=1.508 v(@OTA1@cmc)=0.857
 .nodeset v(@CMFB1@ybp)=0.857 v(@CMFB1@ybn)=0.857
-.nodeset v(y2p)=1.487 v(y2n)=1.487 v(xint2.gn)=1.487 v(xint2.gp)=1.487 v(xint2.xota.cmc)=0.850
-.nodeset v(xint2.xota.xcmfb.ybp)=0.850 v(xint2.xota.xcmfb.ybn)=0.850
+.nodeset v(y2p)=1.487 v(y2n)=1.487 v(xint2.gn)=1.487 v(xint2.gp)=1.487 v(@OTA2@cmc)=0.850
+.nodeset v(@CMFB2@ybp)=0.850 v(@CMFB2@ybn)=0.850
 
 * MEASURE
 * y1 and y2 are read late in p1 of every cycle of the conversion, 230 ns into the cycle.

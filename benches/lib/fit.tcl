@@ -59,9 +59,9 @@ proc fit::read_time {k} {
     return [expr {($reset_cycles + $k) * $period_ns + $read_ns}]
 }
 
-# Deck of both runs. ota1 and cmfb1 are the prefixes of the inner nets of OTA1 and its CMFB,
-# which differ between the schematic and the flat extracted netlist.
-proc fit::deck {template header cells ota1 cmfb1 max_step_ns} {
+# Deck of both runs. ota1 and cmfb1 (ota2 and cmfb2) are the prefixes of the inner nets of
+# OTA1 (OTA2) and its CMFB, which differ between the schematic and the flat extracted netlist.
+proc fit::deck {template header cells ota1 cmfb1 max_step_ns {ota2 xint2.xota.} {cmfb2 xint2.xota.xcmfb.}} {
     variable runs
     variable reset_cycles
     variable period_ns
@@ -99,7 +99,7 @@ proc fit::deck {template header cells ota1 cmfb1 max_step_ns} {
         @BITPARAMS@ ".param [join $parameters { }]" \
         @P1R@ [pwl [reset_points {{vdd}} 0]] @P1RB@ [pwl [reset_points 0 {{vdd}}]] \
         @BIT@ [pwl [bit_points $count 0]] @BITB@ [pwl [bit_points $count 1]] \
-        @OTA1@ $ota1 @CMFB1@ $cmfb1 @RUNS@ [join $control \n]] $template]
+        @OTA1@ $ota1 @CMFB1@ $cmfb1 @OTA2@ $ota2 @CMFB2@ $cmfb2 @RUNS@ [join $control \n]] $template]
 }
 
 proc fit::iota {count} {
@@ -278,16 +278,20 @@ proc fit::ngspice {dir name text} {
     return $log
 }
 
-# Prefixes of the inner nets of OTA1 and its CMFB below an integrator1 instance. The extracted
-# netlist is flat, so its nets read xota_cmc where the schematic has xota.cmc.
-proc fit::ota1_prefixes {cells instance} {
-    if {[regexp {\mxota_cmc\M} $cells]} {
+# Prefixes of the inner nets of the OTA and its CMFB below an instance of an integrator. An
+# extracted netlist is flat, so its nets read xota_cmc where the schematic has xota.cmc.
+proc fit::ota_prefixes {cells instance block ota} {
+    if {[regexp "(?w)^\\.subckt $block .*?^\\.ends" $cells body] && [regexp {\mxota_cmc\M} $body]} {
         return [list $instance.xota_ $instance.xota_xcmfb_]
     }
-    if {[regexp {(?n)^\.subckt ota1 } $cells]} {
+    if {[regexp "(?n)^\\.subckt $ota " $cells]} {
         return [list $instance.xota. $instance.xota.xcmfb.]
     }
-    error "fit: no cmc node of OTA1 in the netlist of the cells"
+    error "fit: no cmc node of [string toupper $ota] in the netlist of the cells"
+}
+
+proc fit::ota1_prefixes {cells instance} {
+    return [ota_prefixes $cells $instance integrator1 ota1]
 }
 
 # The corner's header at 3.3 V and 27 C, with the same models, mismatch libraries and seed,
@@ -321,8 +325,9 @@ proc fit::text {path} {
 # with noise, the input-referred noise of the noise testbench's .noise estimate.
 proc fit::block_runs {root dir name header cells {noise 1}} {
     lassign [ota1_prefixes [text $cells] xint1] ota1 cmfb1
+    lassign [ota_prefixes [text $cells] xint2 integrator2 ota2] ota2 cmfb2
     set template [text [file join $root benches fit.sp]]
-    set log [ngspice $dir ${name}_steps [deck $template $header $cells $ota1 $cmfb1 5]]
+    set log [ngspice $dir ${name}_steps [deck $template $header $cells $ota1 $cmfb1 5 $ota2 $cmfb2]]
     set parameters [parameters [samples $log]]
 
     set template [text [file join $root benches threshold.sp]]
