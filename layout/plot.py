@@ -1,4 +1,4 @@
-# Draws build/gds/integrator1.gds to doc/integrator1_layout.png with the kit's layer colours.
+# Draws a layout (build/gds/integrator1.gds by default) to a PNG with the kit's layer colours.
 # Run through `make plot` with KLayout's Python ($PYTHON_EXE).
 import os
 import sys
@@ -20,5 +20,7 @@ if os.path.exists(colours):
     view.load_layer_props(colours)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1600, 900)
+box = view.active_cellview().layout().top_cell().dbbox()
+height = 900
+view.save_image(png, max(300, int(height * box.width() / box.height())), height)
 print(f"plot: wrote {png}")

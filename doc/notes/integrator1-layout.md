@@ -1,56 +1,79 @@
 # Layout of integrator1
 
-Integrator1 is drawn by the Magic Tcl scripts in layout/ (`make layout`), from the kit's generators only. All devices stand in one row, each in its own guard ring. A channel of metal3 tracks, one a net, runs above the row, and the capacitors sit above the channel, left of the device row. Every source, drain and gate contact rises to its track on metal4, and every capacitor terminal drops to its track on metal2, so no wire bends except at a via. The ports are labelled on their tracks.
+Integrator1 is drawn by the Magic Tcl scripts in layout/ (`make layout`), from the kit's generators only. Integrator2 is drawn by the same floorplan code with its own device and array lists (layout/integrator2.tcl), and the integrator2 layout note covers what is particular to it.
 
-- The input pair, the PMOS load, both cascode pairs and the NMOS sinks are split in two units a device and placed A B B A. The input pair, the PMOS load and the sinks have a shorted dummy finger at each end.
-- The 320 array units sit in 16 rows of 20, inside a ring of 76 dummy units whose plates are all on vss. Each half row shares one top plate on a TopMetal2 strip that leaves sideways to a TopMetal1 bus. A unit and its point reflection through the centre are in the same group, and the mirror image of a unit about the vertical axis is in the opposite half (P or N). Every top-plate group therefore has its centroid at the centre. The odd groups (Cs1 N on vref and vss, and the DAC halves) are split in one pair.
-- The bottom plates of Ci1 are joined on a metal3 strip under each half row. The other bottom plates leave on metal4 tracks under each column.
-- Both nets of each differential pair (top plates, OTA inputs, folded nodes, outputs, DAC halves and CMFB nodes) span the same length of channel, and each lies between quiet nets. The TopMetal1 buses on the right of the array take the mirror order of those on the left.
+## Floorplan
+
+Everything is mirrored about a vertical axis, with the P side on the left. From the bottom up the block holds:
+
+| band | contents | wiring |
+|---|---|---|
+| CMFB row | the 24 switches of the SC CMFB, bank b inside bank a, P side left | rise on metal4 to channel C |
+| channel C | metal3 tracks of the CMFB, its capacitors and the phases | |
+| capacitor row | OTA1's compensation, CMFB sensing and bank capacitors | drop on metal2 to channel C |
+| PMOS row | loads (A B B A with dummies) at the centre, cascodes and bias | rise to channel O |
+| channel O | tracks of OTA1's core | |
+| NMOS row | input pair (A B B A with dummies) at the centre, tail in two halves beside it, sinks left, cascodes and bias right | drop on metal2 to channel O |
+| switch row | top-plate and reset switches at the centre, sampling and DAC switches outside them | rise to channel S |
+| channel S | tracks of the switches and the array | |
+| array | two halves of 16 rows of 10 units, each in its own ring of dummy units, with a gutter of top-plate buses between them | drop to channel S |
+
+A track runs only between the points that touch it. The nets that serve two channels (outputs, OTA inputs, supplies, VREF, p1, p2, vbn, cmc) join their tracks on metal5 spines beside the rows, and the two nets of each differential pair have spines at mirrored places. Devices right of the axis take their drain and source on swapped strips and their ring contact on the right, so that each is the mirror image of its partner. Every track of a net that has no partner spans the mirror image of its own span too.
+
+### Array
+
+On the left half, the lower five rows hold Ci1 P (top plate gn, bottom plate outp), the next three Cs1 and Cd1 P (topp), the next three their N mirrors (topn) and the upper five Ci1 N. The right half is the point image of the left, so every group has its centroid at the centre, and the mirror image of every unit about the axis belongs to the opposite side. Cs1 P fills the outer five columns of the sampling rows, and its mirror holds Cs1 N (17 units on vref, 13 on vss). The DAC halves fill the inner five. The odd groups (the 15-unit DAC halves and the 17:13 split) are each point symmetric but for one unit.
+
+Each half row shares one top plate on a TopMetal2 strip, which runs into the gutter to its net's TopMetal1 bus on the same side. The buses of the left side stand, from the axis outwards, for gp, topn, topp and gn, and the right side takes their mirrors, so that no strip crosses another net's bus. Neighbouring units of one bottom net share a metal5 slab, and each slab leaves the array once, on a metal4 track down its column from its lowest unit nearest the axis. The slabs shield the top plates from the tracks below them.
+
+## Ratios
+
+`make ratios` reads the lean netlist of `make layout` with the charge model of layout/ratios.py, which on the first drawing reproduced a fit of the steps deck within 0.04 %. A metal5 slab adds capacitance between a unit's top plate and its own bottom net where it fills the gaps under the TopMetal2 strip, and a Ci1 unit has only units of its own net around it, while the sampling units border other groups. The straps that join the slabs are therefore narrow in the Ci1 rows (0.6 um at the lower and left edge of each unit) and wider in the sampling rows (the whole height of the unit between columns, 1.35 um of width between rows).
+
+| attempt | bottom plates | a1 error | b1 error |
+|---|---|---|---|
+| 1 | metal4 tracks under every unit of each column, at most four a column, spread over the plate | -0.538 % | -0.575 % |
+| 2 | metal5 slabs with full straps, one exit a slab | -1.134 % | -0.982 % |
+| 3 | as 2, horizontal straps 0.6 um high | -0.993 % | -0.866 % |
+| 4 | as 3, the gn spine moved 2.4 um from the outp spine | -0.740 % | -0.607 % |
+| 5 | as 4, vertical straps 0.6 um wide | -0.449 % | -0.492 % |
+| 6 | as 5, straps of the sampling rows as wide as above | -0.024 % | +0.001 % |
+| 7 | as 6, with the symmetry changes below (the commit under sign-off) | -0.004 % | +0.022 % |
+
+Per unit of each group the wiring then adds 0.351 fF to Ci1 and 0.348 to 0.375 fF to the sampling and DAC groups (attempt 6).
+
+## Systematic offset
+
+The offset deck without mismatch measures the systematic offset in 13 s: ngspice run directly on the deck that `signoff sim signoff/artsig.toml offset --corner typical --samples 2` writes, with the kit's mismatch libraries replaced by the plain ones and the extracted integrator1 swapped in. The same deck with every wiring capacitance of the extracted netlist removed gives 0.041 mV.
+
+| attempt | change | offset |
+|---|---|---|
+| 1 | first slab array (ratios attempt 6) | 0.411 mV |
+| 2 | the top plates and OTA inputs between empty slots and quiet nets in channels S and O | 0.334 mV |
+| 3 | mirror-image devices right of the axis | 0.515 mV |
+| 4 | every track without a partner spans the mirror image of its span | 0.010 mV |
+
+Taking out groups of couplings located the cause. Without the couplings between the top plates or OTA inputs and the phases the offset fell to 0.001 mV, and without those to p2 alone to 0.017 mV. In attempts 1 to 3, p2 coupled 4.44 fF to topp and gn together and 4.55 fF to topn and gp, because the p2 track ran to its spine on the right and so crossed only the N side's rises beyond the switches. 0.11 fF of difference gave 0.3 mV. After attempt 4 the four nets couple 2.245, 2.245, 2.292 and 2.294 fF to p2, and 2.011 fF to p1 (top plates only).
+
+## VREF current
+
+Nearly all the rise of the VREF current with the first drawing came from the bottom-plate nets that VREF charges every cycle. There, up to six metal4 tracks ran at 0.5 um pitch under every column, and dpa coupled 118 fF to dpb. With one exit a slab the DAC halves carry 60 to 70 fF of wiring each and bnr 47 fF.
+
+| layout | wiring of dpa, dpb, dna, dnb, bnr | VREF current, typical 0.85 V conversion | code (error) |
+|---|---|---|---|
+| first drawing (CI of commit cdd7dc6) | 269, 335, 342, 264, 334 fF | 4.48 uA | 14 (0.643 mV) |
+| ratios attempt 1 | 118, 125, 125, 125, 111 fF | 2.755 uA | 14 (0.643 mV) |
+| offset attempt 1 | 60, 68, 61, 70, 47 fF | 2.286 uA | 6 (0.276 mV) |
 
 ## Problems met
 
 | problem | cause | fix |
 |---|---|---|
-| pSD.i and pSD.j errors at the end of every gate | gate contacts on one side only (`topc 0`) make the MOS generator draw pSD too close to the gate | keep the generator's contacts on both sides and wire the top ones |
-| M2.d and V2.c1 errors on gate pads | the pads of a 0.45 um gate are 0.23 x 0.29 um, too small for a via2 and for the minimum area | extend every gate pad by 0.45 um away from the diffusion, at both ends |
-| V1.c, V1.c1 and M1.b errors at the guard ring contact | a 0.2 um via1 on the 0.16 um ring metal1 lacks enclosure, and the first position was 0.17 um from the ring's corner | 0.3 um via1, 0.6 um lower on the ring's side |
-| contacts missing from the GDS | Magic replaces a contact by another painted over it, so stacked vias vanished | offset the vias along the wire (a staircase) |
-| M4.c1 errors at the array edge | the metal4 column tracks ended flush with their last via3 | run them 0.1 um past the via |
-| extracted settling 107 ns at slow (59.4 ns on the schematic) | the outp and outn column tracks ran side by side over the full array height in every column, 456 fF between the outputs | Ci bottom plates moved to metal3 strips under their rows and a metal2 bus beside the array; quiet nets (vss, vref, vdd, bias) placed between the outputs, the OTA inputs and the folded nodes in the channel, at a 1 um pitch. The coupling fell to 56 fF and settling to 78.5 ns |
-| extracted offset 3.3 mV at typical (0.05 mV on the schematic) | the top plates are the most sensitive nodes: 17.6 fF more to vss on topp, because its bus alone lay next to the dummy ring, and 0.13 fF from p2d to topp alone, where a metal2 drop of topp ran above a metal4 rise of a p2d gate, gave about 1 mV each | mirrored bus order, paired tracks of equal span, the top-plate and reset switches set 12 um apart from the others, and the capacitors moved left of the device row so that no drop runs above a rise. The offset fell to 0.52 mV |
-| 151 MOSFETs in the extracted netlist against 66 in the schematic | Magic extracts every finger as a device of its own | fewer, wider fingers (95 MOSFETs, of which 6 are dummies), then our own extraction (`make layout`), in which Magic merges the fingers and the shorted dummies are dropped: 66 MOSFETs, as in the schematic |
-| the settling bench failed in the block's own configuration | it holds the bias cell and integrator2, which that configuration does not list | both schematics are included through `spice.include` |
+| M2.b errors beside the drain and source strips of the row that drops to its channel | a metal2 drop from the lower end of a strip passed the gate pad 0.2 um away | the strip steps up to metal3 past the gate pads and back to metal2 below the device |
+| M3.c1 errors at those steps | the metal3 ended flush with the via2 | 0.1 um of end cap |
+| M2.d errors on the strips of a 0.5 um wide device (OTA2) | the strip's metal2 is below the minimum area | strips shorter than 0.75 um widened outwards, and the ring contact of a row that drops moved below the device on metal1 |
+| tracks of a shared slot overlapping | a pair's spans were made equal, not mirrored | a pair in one slot gets mirrored spans |
 
-## The steps row on the extracted layout
+## The first drawing
 
-The first drawn array missed the integrator_steps row (2 mV): 6.11, 5.54 and 6.79 mV at typical, slow and fast in CI, against 0.67, 0.39 and 1.31 mV on the schematic. This section records the cause and the two attempts.
-
-### Cause
-
-Each step was fitted, over the 32 steps of the bench's two runs, as a DAC term, an input term and a constant. The step error was a ratio error: a1 and b1 both 0.24 % and 0.28 % high, which is Ci1 0.25 % low against Cs1 and Cd1. The fit was made on copies of the steps deck at typical (ngspice run directly on the deck that signoff wrote), each with one set of wiring capacitors taken out of the extracted integrator1:
-
-| capacitors taken out | a1 error | b1 error | step error |
-|---|---|---|---|
-| none | +0.240 % | +0.278 % | 6.11 mV |
-| gn to outp and gp to outn (55.5 fF) | +2.241 % | +2.279 % | 49.1 mV |
-| topp to bp and topn to bnr, bng (16 fF) | +0.240 % | -1.597 % | 14.5 mV |
-| topp to the P DAC plates and topn to the N ones (15.8 fF) | -1.614 % | +0.278 % | 26.8 mV |
-| top plates and OTA inputs to the opposite side's outputs (13.9 fF), and the top plates to their own side's outputs (0.7 fF) | -0.222 % | -0.184 % | 5.21 mV |
-| all wiring at the top plates and the OTA inputs | -0.012 % | +0.003 % | 0.34 mV |
-
-So the wiring of every group adds about 1.9 % of the group's own capacitance, which keeps the ratios, but the couplings from a top plate or an OTA input to the bottom plates of the other side subtract from Ci1 (0.46 %). Part of those came from the array, whose rows alternated P and N top plates from one row to the next, so most vertical neighbours were of opposite sides: swapping the halves of one row pair moved about 1 fF from topp to outn over to topp to outp. Where the rest of the opposite-side coupling lies (3.6 fF from topp to outn after that swap) was not traced.
-
-A charge model of the same couplings (layout/ratios.py, `make ratios`), read from the lean netlist of `make layout`, reproduces the fitted errors within 0.04 %. In it, a coupling of a top plate (topp, topn) counts for every node that changes between p1 and p2, since the top plates are reset in p1; a coupling of an OTA input (gn, gp) counts only for the outputs, since the DAC and sampling plates return to the same voltage in every p1 and the OTA input keeps the charge of both edges. It gave the next layouts in 30 s each, instead of a 4-minute steps run.
-
-### Attempts
-
-| attempt | array | a1 error (model) | b1 error (model) | steps, typical / slow / fast | run |
-|---|---|---|---|---|---|
-| 1 | rows I S I I S I S I, P and N alternating row by row | +0.279 % | +0.318 % | 6.11 / 5.54 / 6.79 mV | CI of the first layout |
-| 2 | rows S I I S I I S I, P and N swapped only in rows 4 and 6 (and their partners) | +0.051 % | +0.087 % | 1.20 / 1.05 / 1.42 mV | `signoff sim signoff/artsig.toml steps --corner C`, one clone a corner, and the same figures in CI of commit 5451fe0 |
-
-Six row orders and swap patterns were drawn and read with the model, and four of them were run through the steps deck at typical (1.20 to 1.83 mV). Attempt 2 is the order with the lowest step error among them. The bottom-plate wiring was not changed. The constant term of the fit, 0.15 mV of y1 a step, is the systematic offset of the drawn integrator (0.85 mV mean over the 30 mismatch samples of the offset bench, as before the change) and is now the largest part of the step error.
-
-With attempt 2, signoff/integrator1.toml passed DRC, LVS and the settling row (82.1 ns at slow, 85.3 before), and the offset bench gave -3.97 to 6.36 mV over 30 samples (sigma 2.99 mV). These runs were made in a clone of the project first, and the CI run of commit 5451fe0 gave the same figures.
-
-The largest wiring capacitances at the summing side of attempt 1, from the lean netlist: gn to outp 27.7 fF and gp to outn 27.8 fF, in parallel with Ci1 (100 units, about 1.4 pF); topp to gp 64.3 fF and topn to gn 67.7 fF, across the two halves; gn to gp 57.3 fF; and 7.5 fF from each top plate to p1 and to p2.
+The first drawing stood every device in one row under a channel of full-length tracks, with the array off to one side: 153,290 um^2 of bounding box and 4.73 pF of wiring. Its steps row was missed at first (6.11 mV at typical in CI) and then met by reordering the array's rows (1.20, 1.05 and 1.42 mV at typical, slow and fast). Its notes are in the history of this file. The problems met there (pSD at the gate ends, gate pads too small for a via2, the via1 on the guard ring, stacked vias lost in Magic, the end of metal4 at the array edge, the outputs' column tracks coupling 456 fF, the top plates' bus next to the dummy ring, 151 extracted MOSFETs) shaped the primitives that the new floorplan keeps.
