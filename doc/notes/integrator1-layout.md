@@ -26,6 +26,27 @@ On the left half, the lower five rows hold Ci1 P (top plate gn, bottom plate out
 
 Each half row shares one top plate on a TopMetal2 strip, which runs into the gutter to its net's TopMetal1 bus on the same side. The buses of the left side stand, from the axis outwards, for gp, topn, topp and gn, and the right side takes their mirrors, so that no strip crosses another net's bus. Neighbouring units of one bottom net share a metal5 slab, and each slab leaves the array once, on a metal4 track down its column from its lowest unit nearest the axis. The slabs shield the top plates from the tracks below them.
 
+## Results
+
+The runs below hold the layout of commit bdb999e. The conversion and steps runs were made in clones of the branch, one bench a clone; the sign-off run in the working copy. "Integrator2 extracted" adds a layout key for integrator2 to the project's configuration, which the branch does not commit.
+
+| figure | first drawing | compact floorplan | run |
+|---|---|---|---|
+| bounding box | 153,290 um^2 | 45,309 um^2 (151.2 x 299.7 um) | `signoff run signoff/integrator1.toml` (SIGNOFF PASS, both goals and the planted fault) |
+| wiring capacitance | 4.73 pF | 2.04 pF | the same run (integrator1.wiring_fF) |
+| settling to 0.05 % at slow | 82.1 ns | 65.8 ns | the same run |
+| untrimmed 0.85 V conversion at typical | 0.643 mV (code 14) | 0.092 mV (code 2, model code 0) | `signoff sim signoff/artsig.toml conversion --corner typical` |
+| VREF current of that conversion | 4.48 uA | 2.29 uA | the same run |
+| supply current of that conversion | 0.392 mA | 0.388 mA | the same run (739 s of ngspice analysis) |
+| the same conversion, integrator2 extracted too | | 0.092 mV (code 2), 2.73 uA of VREF, 0.390 mA | the same command |
+| worst integrator1 step, typical | 1.20 mV | 0.665 mV | `signoff sim signoff/artsig.toml steps --corner typical` |
+| worst integrator1 step, fast | 1.42 mV | 1.198 mV | the same at `--corner fast` |
+| the same at typical, integrator2 extracted too | | 0.670 mV | the same command |
+| ratio errors of a1 and b1 | +0.051 %, +0.087 % | -0.004 %, +0.022 % | `make ratios` |
+| systematic offset, offset deck without mismatch | | 0.010 mV | below |
+
+Not run on the new layout: the steps bench at slow, the offset bench with its 30 mismatch samples, the noise, cmfb and model benches, the conversion at slow and fast, and CI.
+
 ## Ratios
 
 `make ratios` reads the lean netlist of `make layout` with the charge model of layout/ratios.py, which on the first drawing reproduced a fit of the steps deck within 0.04 %. A metal5 slab adds capacitance between a unit's top plate and its own bottom net where it fills the gaps under the TopMetal2 strip, and a Ci1 unit has only units of its own net around it, while the sampling units border other groups. The straps that join the slabs are therefore narrow in the Ci1 rows (0.6 um at the lower and left edge of each unit) and wider in the sampling rows (the whole height of the unit between columns, 1.35 um of width between rows).
