@@ -7,7 +7,7 @@ BUILD   := build
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT     := layout/floorplan.tcl layout/wiring.tcl layout/capacitors.tcl layout/switches.tcl layout/cmfb.tcl
+LAYOUT     := layout/floorplan.tcl layout/ota.tcl layout/wiring.tcl layout/capacitors.tcl layout/switches.tcl layout/cmfb.tcl
 
 RTL     := rtl/artsig_logic.sv
 MODEL   := model/artsig_model.sv model/artsig_model_run.sv

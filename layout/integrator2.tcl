@@ -2,6 +2,7 @@ set here [file dirname [info script]]
 source $here/wiring.tcl
 source $here/capacitors.tcl
 source $here/switches.tcl
+source $here/ota.tcl
 source $here/ota2.tcl
 source $here/cmfb.tcl
 source $here/floorplan.tcl
@@ -36,12 +37,7 @@ set pairs {topp topn gn gp fa fb sa sb outp outn yap yan ybp ybn dpa dna dpb dnb
            xap xan xbp xbn bit bitb inp inn}
 
 set ports {vdd vss vref inp inn ibias2 outp outn p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb bit bitb}
-set labels {gp gp gn gn topp topp topn topn bp bp bn bn dpa dpa dpb dpb dna dna dnb dnb
-            vbn xota_vbn cmc xota_cmc
-            vbcn xota_xcore_vbcn nr xota_xcore_nr vbcp xota_xcore_vbcp tail xota_xcore_tail
-            fa xota_xcore_fa fb xota_xcore_fb sa xota_xcore_sa sb xota_xcore_sb
-            xap xota_xcmfb_xap xan xota_xcmfb_xan yap xota_xcmfb_yap yan xota_xcmfb_yan
-            xbp xota_xcmfb_xbp xbn xota_xcmfb_xbn ybp xota_xcmfb_ybp ybn xota_xcmfb_ybn}
+set labels [concat {gp gp gn gn topp topp topn topn bp bp bn bn dpa dpa dpb dpb dna dna dnb dnb} $ota_labels]
 
 draw_integrator integrator2
 quit -noprompt

@@ -1,38 +1,11 @@
-# Matched pairs are split in two units each, placed A B B A, and the input pair and the
-# mirrors sit between shorted dummy fingers. Each row is centred on the axis, and the groups
-# beside the centre one are balanced by width.
-proc ota1_nmos {} {
-    # SINKS AND TAIL, LEFT
-    pair xmn nmos 30 4 1 ABBA {sa cmc vss} {sb cmc vss} vss
-    device xmt_l nmos 30 2 1 tail vbn vss vss
-
-    # INPUT PAIR
-    pair xmi nmos 25 1 2 ABBA {fa gp tail} {fb gn tail} vss
-
-    # TAIL AND CASCODES, RIGHT
-    device xmt_r nmos 30 2 1 tail vbn vss vss
-    pair xmnc nmos 12 1 1 ABBA {outn vbcn sa} {outp vbcn sb} ""
-
-    # BIAS
-    device xmnr nmos 2.4 1 1 vbn vbcn nr vss
-    device xmnrb nmos 12 4 1 nr vbn vss vss
-    device xmncb nmos 1 3 1 vbcn vbcn vss vss
-    device xmnr3 nmos 6 2 1 vbcp vbn vss vss
+# w l nf of each device of OTA1, with w the width of one finger
+set ota1_sizes {
+    sink {30 4 1} tail {30 2 1} input {25 1 2} cascode_n {12 1 1}
+    mnr {2.4 1 1} mnrb {12 4 1} mncb {1 3 1} mnr3 {6 2 1}
+    mpcb {2 2 1} cascode_p {30 1 1} load {30 3 3} mpr1 {18 3 1} mpb {18 3 1} mpr2 {18 3 1}
 }
-
-proc ota1_pmos {} {
-    # CASCODES AND BIAS, LEFT
-    device xmpcb pmos 2 2 1 vbcp vbcp vdd vdd
-    pair xmpc pmos 30 1 1 ABBA {outn vbcp fa} {outp vbcp fb} ""
-
-    # LOADS
-    pair xmp pmos 30 3 3 ABBA {fa ibias1 vdd} {fb ibias1 vdd} vdd
-
-    # BIAS, RIGHT
-    device xmpr1 pmos 18 3 1 vbn ibias1 vdd vdd
-    device xmpb pmos 18 3 1 ibias1 ibias1 vdd vdd
-    device xmpr2 pmos 18 3 1 vbcn ibias1 vdd vdd
-}
+proc ota1_nmos {} { ota_nmos $::ota1_sizes }
+proc ota1_pmos {} { ota_pmos $::ota1_sizes ibias1 }
 
 # name w top bottom, left to right
 set ota1_capacitors {

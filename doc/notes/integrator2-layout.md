@@ -16,6 +16,12 @@ signoff/integrator2.toml signs the block off on its own: DRC in the kit's KLayou
 | wiring capacitance | 1.42 pF | the same run (integrator2.wiring_fF) |
 | settling to 0.05 % at slow | 62.0 ns (61.9 ns before the channel order of integrator1) | `signoff run signoff/integrator2.toml` (SIGNOFF PASS) |
 
+## Problems met
+
+| problem | cause | fix |
+|---|---|---|
+| the model's block runs stopped with integrator2 extracted (singular matrix at xint2.xota.vbn in the fit deck) | the fit deck named OTA2's inner nets hierarchically (xint2.xota.cmc), which the flat extracted netlist lacks | the fit deck takes OTA2's prefixes as it takes OTA1's, from the netlist of the cells |
+
 ## Ratios
 
 The wiring adds 3.41 % to Ci2 but 2.35 % to Cs2 and 2.16 % to Cd2, by the charge model of layout/ratios.py applied to integrator2's groups. So c1 is 1.02 % and a2 1.20 % below their design values. The straps of the sampling rows were widened to the limit (2.35 % for Cs2 with every strap full, the same as with the straps of integrator1), narrower straps in the Ci2 rows and moving the gn spine 2.4 um further from the outp spine changed nothing, so the excess of Ci2 lies outside the array; the reset switches, whose gn and outp rises run side by side up to channel S, are the likely place. It was not traced further.
