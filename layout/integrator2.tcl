@@ -27,8 +27,8 @@ set ota_capacitors $ota2_capacitors
 
 # CHANNELS
 # in the order of integrator1's channels
-set slots(S) {p1d p1db p2d p2db p1r p1rb p1 p2 bit bitb {} {inp inn} {} bp {} bn {} dpa {} dpb {} dna {} dnb
-              outp outn vss {} topp {} topn {} vref {} gn {} gp {} vdd}
+set slots(S) {outp outn p1d p1db p2d p2db p1r p1rb p1 p2 bit bitb {} {inp inn} {} bp {} bn {} dpa {} dpb {} dna {} dnb
+              vss {} topp {} topn {} vref {} gn {} gp {} vdd}
 set slots(O) {vdd ibias2 fa vbcp fb outp vbn outn tail sa cmc sb nr vbcn {} gn {} gp {} vss}
 set slots(C) {vss p1 p1b p2 p2b vdd vref {xap xan} {yap yan} {xbp xbn} {ybp ybn} vbn cmc {outp outn}}
 set spines {outp -60.0 vss -61.2 gn -62.4 vref -63.6 p1 -64.8 vbn -66.0 vref 63.6
