@@ -77,9 +77,10 @@ plot: $(BUILD)/gds/integrator1.gds $(BUILD)/gds/integrator2.gds
 plots: model layout
 	tclsh doc/plots/plots.tcl
 
-# ratio errors of the first integrator that the extracted wiring causes, by a charge model
-ratios: $(BUILD)/pex/integrator1.spice
-	python3 layout/ratios.py $<
+# ratio errors of both integrators that the extracted wiring causes, by a charge model
+ratios: $(BUILD)/pex/integrator1.spice $(BUILD)/pex/integrator2.spice
+	python3 layout/ratios.py $(BUILD)/pex/integrator1.spice
+	python3 layout/ratios.py $(BUILD)/pex/integrator2.spice
 
 # TESTS
 test:

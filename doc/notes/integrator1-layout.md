@@ -28,7 +28,7 @@ Each half row shares one top plate on a TopMetal2 strip, which runs into the gut
 
 ## Results
 
-The runs below hold the layout of commit bdb999e. The conversion and steps runs were made in clones of the branch, one bench a clone; the sign-off run in the working copy. "Integrator2 extracted" adds a layout key for integrator2 to the project's configuration, which the branch does not commit.
+The runs below hold the layout of integrator1 of commit bdb999e, which later commits keep. The conversion and steps runs were made in clones of the branch, one bench a clone; the sign-off run in the working copy. "Integrator2 extracted" adds a layout key for integrator2 to the project's configuration, which the branch does not commit.
 
 | figure | first drawing | compact floorplan | run |
 |---|---|---|---|
@@ -41,11 +41,13 @@ The runs below hold the layout of commit bdb999e. The conversion and steps runs 
 | the same conversion, integrator2 extracted too | | 0.092 mV (code 2), 2.73 uA of VREF, 0.390 mA | the same command |
 | worst integrator1 step, typical | 1.20 mV | 0.665 mV | `signoff sim signoff/artsig.toml steps --corner typical` |
 | worst integrator1 step, fast | 1.42 mV | 1.198 mV | the same at `--corner fast` |
+| worst integrator1 step, slow | 1.05 mV | 0.330 mV | the same at `--corner slow` |
 | the same at typical, integrator2 extracted too | | 0.670 mV | the same command |
 | ratio errors of a1 and b1 | +0.051 %, +0.087 % | -0.004 %, +0.022 % | `make ratios` |
 | systematic offset, offset deck without mismatch | | 0.010 mV | below |
+| input-referred offset, 30 mismatch samples | -3.97 to 6.36 mV (sigma 2.94 mV, mean 0.85 mV) | -7.31 to 5.38 mV (sigma 3.17 mV, mean 0.13 mV) | `signoff sim signoff/artsig.toml offset --corner typical` |
 
-Not run on the new layout: the steps bench at slow, the offset bench with its 30 mismatch samples, the noise, cmfb and model benches, the conversion at slow and fast, and CI.
+The mismatch draws fall on other devices than before, since the extracted netlist lists its instances in another order, so the two offset runs are not the same samples. Not run on the new layout: the noise, cmfb and model benches, the conversion at slow and fast, and CI.
 
 ## Ratios
 

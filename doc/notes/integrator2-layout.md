@@ -13,8 +13,8 @@ signoff/integrator2.toml signs the block off on its own: DRC in the kit's KLayou
 | figure | value | run |
 |---|---|---|
 | bounding box | 132.5 x 263.7 um (34,935 um^2) | `signoff run signoff/integrator2.toml` |
-| wiring capacitance | 1.42 pF | the same run (integrator2.wiring_fF) |
-| settling to 0.05 % at slow | 62.0 ns (61.9 ns before the channel order of integrator1) | `signoff run signoff/integrator2.toml` (SIGNOFF PASS) |
+| wiring capacitance | 1.43 pF | the same run (integrator2.wiring_fF) |
+| settling to 0.05 % at slow | 62.2 ns (61.9 ns with the first channel order) | `signoff run signoff/integrator2.toml` (SIGNOFF PASS) |
 
 ## Problems met
 
@@ -24,6 +24,14 @@ signoff/integrator2.toml signs the block off on its own: DRC in the kit's KLayou
 
 ## Ratios
 
-The wiring adds 3.41 % to Ci2 but 2.35 % to Cs2 and 2.16 % to Cd2, by the charge model of layout/ratios.py applied to integrator2's groups. So c1 is 1.02 % and a2 1.20 % below their design values. The straps of the sampling rows were widened to the limit (2.35 % for Cs2 with every strap full, the same as with the straps of integrator1), narrower straps in the Ci2 rows and moving the gn spine 2.4 um further from the outp spine changed nothing, so the excess of Ci2 lies outside the array; the reset switches, whose gn and outp rises run side by side up to channel S, are the likely place. It was not traced further.
+`make ratios` prints the ratio errors of both integrators by the charge model of layout/ratios.py. At first the wiring added 3.41 % to Ci2 but 2.35 % to Cs2 and 2.16 % to Cd2, so c1 was 1.02 % and a2 1.20 % below their design values. Wider straps in the sampling rows helped little, and narrower straps in the Ci2 rows and the spines nothing; leaving out the four reset switches brought Ci2 to +2.05 %. Their gn and outp strips rose side by side to tracks near the top of channel S. With the outputs' tracks moved to the foot of channel S the two rises no longer run beside each other.
 
-With both integrators extracted the steps bench at typical gave 0.67 mV for integrator1's worst step (as with integrator2 a schematic) and 7.55 mV for integrator2's (`y2_step_error_mv`, no row holds it), against 0.61 mV with integrator2 a schematic. The model takes c1 and a2 from the block runs, and a2 / (2 c1 a1) moves by only 0.2 %, so the conversion at typical gave the same code (2) with integrator2 extracted as without.
+| attempt | change | Ci2 | Cs2 | Cd2 | c1 error | a2 error |
+|---|---|---|---|---|---|---|
+| 1 | channels in the order of integrator1's | +3.408 % | +2.353 % | +2.164 % | -1.020 % | -1.203 % |
+| 2 | as 1, every strap of the sampling rows full | +3.45 % | +2.65 % | +2.33 % | -0.77 % | -1.08 % |
+| 3 | as 1, Ci2 straps 0.25 um | +3.395 % | +2.353 % | +2.164 % | -1.008 % | -1.191 % |
+| 4 | as 1, without the reset switches (not a circuit, a test of the cause) | +2.054 % | +2.362 % | +2.164 % | +0.302 % | +0.108 % |
+| 5 | outp and outn tracks at the foot of channel S | +2.250 % | +2.353 % | +2.164 % | +0.101 % | -0.084 % |
+
+With attempt 1 and both integrators extracted, the steps bench at typical gave 0.67 mV for integrator1's worst step and 7.55 mV for integrator2's (`y2_step_error_mv`, which no row holds), against 0.61 mV with integrator2 a schematic, and the conversion at typical gave the same code (2) as with integrator2 a schematic. Attempt 2 was read from the couplings per unit (0.482 fF for Ci2, 0.371 fF for Cs2, 0.313 and 0.338 fF for the DAC halves) before the model took integrator2's groups. Attempt 5 is the commit under sign-off.
