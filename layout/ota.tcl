@@ -43,3 +43,11 @@ set ota_labels {
     xap xota_xcmfb_xap xan xota_xcmfb_xan yap xota_xcmfb_yap yan xota_xcmfb_yan
     xbp xota_xcmfb_xbp xbn xota_xcmfb_xbn ybp xota_xcmfb_ybp ybn xota_xcmfb_ybn
 }
+
+# name w top bottom of the OTA's capacitors, left to right, from the sides of the compensation
+# and of the CMFB capacitors
+proc ota_capacitors {compensation cmfb} {
+    return [list \
+        xcc1 $compensation outp vss  xcsp $cmfb outp cmc  xcap $cmfb xap yap  xcbp $cmfb xbp ybp \
+        xcbn $cmfb xbn ybn  xcan $cmfb xan yan  xcsn $cmfb outn cmc  xcc2 $compensation outn vss]
+}

@@ -7,14 +7,4 @@ set ota1_sizes {
 proc ota1_nmos {} { ota_nmos $::ota1_sizes }
 proc ota1_pmos {} { ota_pmos $::ota1_sizes ibias1 }
 
-# name w top bottom, left to right
-set ota1_capacitors {
-    xcc1 25 outp vss
-    xcsp 8.5 outp cmc
-    xcap 8.5 xap yap
-    xcbp 8.5 xbp ybp
-    xcbn 8.5 xbn ybn
-    xcan 8.5 xan yan
-    xcsn 8.5 outn cmc
-    xcc2 25 outn vss
-}
+set ota1_capacitors [ota_capacitors 25 8.5]

@@ -7,14 +7,4 @@ set ota2_sizes {
 proc ota2_nmos {} { ota_nmos $::ota2_sizes }
 proc ota2_pmos {} { ota_pmos $::ota2_sizes ibias2 }
 
-# name w top bottom, left to right
-set ota2_capacitors {
-    xcc1 12 outp vss
-    xcsp 6 outp cmc
-    xcap 6 xap yap
-    xcbp 6 xbp ybp
-    xcbn 6 xbn ybn
-    xcan 6 xan yan
-    xcsn 6 outn cmc
-    xcc2 12 outn vss
-}
+set ota2_capacitors [ota_capacitors 12 6]
