@@ -38,11 +38,11 @@ The runs below hold the layout of integrator1 of commit bdb999e, which later com
 | untrimmed 0.85 V conversion at typical | 0.643 mV (code 14) | 0.092 mV (code 2, model code 0) | `signoff sim signoff/artsig.toml conversion --corner typical` |
 | VREF current of that conversion | 4.48 uA | 2.29 uA | the same run |
 | supply current of that conversion | 0.392 mA | 0.388 mA | the same run (739 s of ngspice analysis) |
-| the same conversion, integrator2 extracted too | | 0.092 mV (code 2), 2.73 uA of VREF, 0.390 mA | the same command |
+| the same conversion, integrator2 extracted too (commit 7111896) | | 0.092 mV (code 2), 2.735 uA of VREF, 0.390 mA | the same command |
 | worst integrator1 step, typical | 1.20 mV | 0.665 mV | `signoff sim signoff/artsig.toml steps --corner typical` |
 | worst integrator1 step, fast | 1.42 mV | 1.198 mV | the same at `--corner fast` |
 | worst integrator1 step, slow | 1.05 mV | 0.330 mV | the same at `--corner slow` |
-| the same at typical, integrator2 extracted too | | 0.670 mV | the same command |
+| the same at typical, integrator2 extracted too (commit 7111896) | | 0.671 mV | the same command |
 | ratio errors of a1 and b1 | +0.051 %, +0.087 % | -0.004 %, +0.022 % | `make ratios` |
 | systematic offset, offset deck without mismatch | | 0.010 mV | below |
 | input-referred offset, 30 mismatch samples | -3.97 to 6.36 mV (sigma 2.94 mV, mean 0.85 mV) | -7.31 to 5.38 mV (sigma 3.17 mV, mean 0.13 mV) | `signoff sim signoff/artsig.toml offset --corner typical` |
