@@ -7,7 +7,7 @@ BUILD   := build
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT     := layout/integrator1.tcl layout/wiring.tcl layout/capacitors.tcl layout/switches.tcl layout/ota1.tcl
+LAYOUT     := layout/floorplan.tcl layout/ota.tcl layout/wiring.tcl layout/capacitors.tcl layout/switches.tcl layout/cmfb.tcl
 
 RTL     := rtl/artsig_logic.sv
 MODEL   := model/artsig_model.sv model/artsig_model_run.sv
@@ -49,15 +49,21 @@ model-codes: model
 # LAYOUT
 # Magic keeps running after a script error, so the scripts announce their end and the
 # rules check for it. The lean netlist merges fingers and drops shorted dummies.
-layout: $(BUILD)/gds/integrator1.gds $(BUILD)/pex/integrator1.spice \
-        $(BUILD)/gds/comparator.gds $(BUILD)/pex/comparator.spice
+DRAWN := integrator1 integrator2 comparator
 
-$(BUILD)/gds/integrator1.gds: $(LAYOUT)
+layout: $(foreach cell,$(DRAWN),$(BUILD)/gds/$(cell).gds $(BUILD)/pex/$(cell).spice)
+
+.PRECIOUS: $(BUILD)/gds/%.gds $(BUILD)/pex/%.spice
+
+$(BUILD)/gds/integrator1.gds: layout/integrator1.tcl layout/ota1.tcl
+$(BUILD)/gds/integrator2.gds: layout/integrator2.tcl layout/ota2.tcl
+
+$(BUILD)/gds/%.gds: $(LAYOUT)
 	mkdir -p $(dir $@)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl < /dev/null > $(BUILD)/gds/integrator1.log 2>&1
-	@grep -q "^integrator1: array" $(BUILD)/gds/integrator1.log && test -s $@ || \
-	  { tail -20 $(BUILD)/gds/integrator1.log; echo "layout: integrator1.gds was not written" >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > $(BUILD)/gds/$*.log 2>&1
+	@grep -q "^$*: bounding box" $(BUILD)/gds/$*.log && test -s $@ || \
+	  { tail -20 $(BUILD)/gds/$*.log; echo "layout: $*.gds was not written" >&2; exit 1; }
 
 $(BUILD)/gds/comparator.gds: layout/comparator.tcl layout/wiring.tcl
 	mkdir -p $(dir $@)
@@ -79,21 +85,28 @@ $(BUILD)/pex/%.spice: $(BUILD)/gds/%.gds layout/extract.tcl layout/lean.tcl
 $(BUILD)/pex/comparator.spice: LEAN_OPTIONS = -model-junctions
 
 # Layout plots with the main nets in colour
-NETS_INTEGRATOR1 := "vdd:vdd" "vss:vss" "vref:vref" "vin:vin" "summing nodes:gp,gn,topp,topn" \
-  "outputs:outp,outn" "input bottom plates:bp,bnr,bng" "DAC bottom plates:dpa,dpb,dna,dnb" \
+NETS_INTEGRATOR := "vdd:vdd" "vss:vss" "vref:vref" "summing nodes:gp,gn,topp,topn" \
+  "outputs:outp,outn" "DAC bottom plates:dpa,dpb,dna,dnb" \
   "clock phases:p1,p1b,p1d,p2,p2b,p2d,p1r,p1rb" "bit:bit,bitb"
+NETS_INTEGRATOR1 := "vin:vin" "input bottom plates:bp,bnr,bng" $(NETS_INTEGRATOR)
+NETS_INTEGRATOR2 := "inputs:inp,inn" "input bottom plates:bp,bn" $(NETS_INTEGRATOR)
+NETS_COMPARATOR := "vdd:vdd" "vss:vss" "vddd:vddd" "inputs:inp,inn" "latch outputs:om,on" \
+  "inner nodes:xp,xn,tail" "set and reset:set,reset" "bit:bit,bitb,bitl" "clocks:p1c,p1r"
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/integrator1.gds doc/integrator1_layout.png $(NETS_INTEGRATOR1)
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/integrator2.gds doc/integrator2_layout.png $(NETS_INTEGRATOR2)
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/comparator.gds doc/comparator_layout.png $(NETS_COMPARATOR)
 
 # The datasheet's curves with gnuplot: the model's trimmed error at each corner, and the swing
 # and VREF current from the table of make sweep (doc/sweep.txt).
 plots: model layout
 	tclsh doc/plots/plots.tcl
 
-# ratio errors of the first integrator that the extracted wiring causes, by a charge model
-ratios: $(BUILD)/pex/integrator1.spice
-	python3 layout/ratios.py $<
+# ratio errors of both integrators that the extracted wiring causes, by a charge model
+ratios: $(BUILD)/pex/integrator1.spice $(BUILD)/pex/integrator2.spice
+	python3 layout/ratios.py $(BUILD)/pex/integrator1.spice
+	python3 layout/ratios.py $(BUILD)/pex/integrator2.spice
 
 # TESTS
 test:

@@ -50,7 +50,7 @@ vhold hold 0 pwl(0 1 2n 1 2.1n 0)  $ closes the switches until 2 ns
 vsense1 cmc_target hold1 0
 vsense2 cmc_target hold2 0
 shold1 hold1 xdut.xintegrator1.xota_cmc hold 0 hold_switch
-shold2 hold2 xdut.xintegrator2.xota.cmc hold 0 hold_switch
+shold2 hold2 xdut.xintegrator2.xota_cmc hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
 
 * MEASURE
@@ -59,7 +59,7 @@ shold2 hold2 xdut.xintegrator2.xota.cmc hold 0 hold_switch
 * has 24 cycles, and a count needs at least 8 settled readings behind it.
 .control
 set num_threads=1
-save y1p y1n y2p y2n vref cmc_target vsense1#branch vsense2#branch xdut.xintegrator1.xota_cmc xdut.xintegrator2.xota.cmc
+save y1p y1n y2p y2n vref cmc_target vsense1#branch vsense2#branch xdut.xintegrator1.xota_cmc xdut.xintegrator2.xota_cmc
 
 * HOLD CHECK
 * The run stops at 3 ns, after the dip, and goes on only if both switches carried charge.
@@ -80,9 +80,9 @@ resume
 
 meas tran start_target find v(cmc_target) at=3n
 meas tran cmc1_start find v(xdut.xintegrator1.xota_cmc) at=3n
-meas tran cmc2_start find v(xdut.xintegrator2.xota.cmc) at=3n
+meas tran cmc2_start find v(xdut.xintegrator2.xota_cmc) at=3n
 meas tran cmc1_end find v(xdut.xintegrator1.xota_cmc) at=11.995u
-meas tran cmc2_end find v(xdut.xintegrator2.xota.cmc) at=11.995u
+meas tran cmc2_end find v(xdut.xintegrator2.xota_cmc) at=11.995u
 let start_error = abs(cmc1_start - start_target) + abs(cmc2_start - start_target)
 set started = 1
 if start_error > 0.05

@@ -20,7 +20,7 @@ set channel_order {
 array set reach_down {}
 
 proc fall {net x y} {
-    set bottom $::track_y($net)
+    set bottom [track $net]
     set end $bottom
     if {[info exists ::reach_down($net)]} { set end [expr {min($bottom, $::reach_down($net))}] }
     vertical metal4 $x [expr {$end - 0.2}] [expr {$y + 0.2}] 0.2
@@ -35,8 +35,8 @@ proc join_track {net x y direction} {
 
 # Extent in y of the metal4 wire from (x, y) to the track of net
 proc wire_extent {net y direction} {
-    set end $::track_y($net)
-    if {$direction > 0 && [info exists ::reach($net)]} { set end [expr {max($end, $::reach($net))}] }
+    set end [track $net]
+    if {$direction > 0 && [info exists ::reach($::channel,$net)]} { set end [expr {max($end, $::reach($::channel,$net))}] }
     if {$direction < 0 && [info exists ::reach_down($net)]} { set end [expr {min($end, $::reach_down($net))}] }
     return [list [expr {min($y, $end) - 0.2}] [expr {max($y, $end) + 0.2}]]
 }
@@ -208,15 +208,16 @@ foreach entry $lower {
 
 # CHANNEL
 set channel_top [expr {$lower_top + 1.6}]
+use_channel comparator
 foreach {net gap} $channel_order {
     set channel_top [expr {$channel_top + $gap}]
-    set track_y($net) $channel_top
+    set track_y(comparator,$net) $channel_top
 }
 # Of each pair, the wires to the nearer track run on as far as those to the other.
-set reach(inp) $track_y(inn)
-set reach(xp) $track_y(xn)
-set reach_down(xn) $track_y(xp)
-set reach_down(on) $track_y(om)
+set reach(comparator,inp) [track inn]
+set reach(comparator,xp) [track xn]
+set reach_down(xn) [track xp]
+set reach_down(on) [track om]
 
 # UPPER ROW
 # The row is flipped so that its devices face the channel.
@@ -299,7 +300,7 @@ foreach net {vss vdd vddd} { touch $net $block_left; touch $net $block_right }
 # The A units of the pair stand outside the B units, so xp and inp reach further out than
 # xn and inn. Both nets of each pair span the whole of both.
 foreach {p n} {xp xn inp inn} {
-    foreach x [concat $track_span($p) $track_span($n)] { touch $p $x; touch $n $x }
+    foreach x [concat $track_span(comparator,$p) $track_span(comparator,$n)] { touch $p $x; touch $n $x }
 }
 draw_tracks
 

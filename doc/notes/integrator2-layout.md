@@ -1,0 +1,37 @@
+# Layout of integrator2
+
+Integrator2 is drawn by the floorplan of integrator1 (layout/floorplan.tcl), with its own lists of devices, capacitors, channel slots and spines in layout/integrator2.tcl, OTA2's rows in layout/ota2.tcl and its switches in layout/switches.tcl. The integrator1 layout note describes the floorplan. Its inner nets carry the flattened names of the schematic (xota_cmc, xota_xcore_tail, xota_xcmfb_ybp and so on), as integrator1's do.
+
+## Array
+
+The 72 units stand in two halves of 18 rows of 2, each in its own ring of dummy units. On the left half Ci2 P fills the lower five rows, Cs2 and Cd2 P the next four, their N mirrors the next four and Ci2 N the upper five, and the right half is the point image. A half row of 2 units is the widest that both the 10 units of each Ci2 half and the 8 units of each sampling half fill. The DAC halves of 3 units are point symmetric but for one unit.
+
+## Sign-off
+
+signoff/integrator2.toml signs the block off on its own: DRC in the kit's KLayout deck, LVS, extraction, and its settling in the integration phase at slow on the extracted netlist (benches/settling2.sp). The deck drives the inputs with y1 at +0.55 V through 1 kOhm, holds v at -1 so that the DAC step adds to the input step (0.99 V of y2), and loads the outputs with the comparator held in precharge, as in the top level. The estimated wire loads of the schematic were removed, since the extracted netlist replaces them.
+
+| figure | value | run |
+|---|---|---|
+| bounding box | 132.5 x 263.7 um (34,935 um^2) | `signoff run signoff/integrator2.toml` |
+| wiring capacitance | 1.43 pF | the same run (integrator2.wiring_fF) |
+| settling to 0.05 % at slow | 62.2 ns (61.9 ns with the first channel order) | `signoff run signoff/integrator2.toml` (SIGNOFF PASS) |
+
+## Problems met
+
+| problem | cause | fix |
+|---|---|---|
+| the model's block runs stopped with integrator2 extracted (singular matrix at xint2.xota.vbn in the fit deck) | the fit deck named OTA2's inner nets hierarchically (xint2.xota.cmc), which the flat extracted netlist lacks | the fit deck takes OTA2's prefixes as it takes OTA1's, from the netlist of the cells |
+
+## Ratios
+
+`make ratios` prints the ratio errors of both integrators by the charge model of layout/ratios.py. At first the wiring added 3.41 % to Ci2 but 2.35 % to Cs2 and 2.16 % to Cd2, so c1 was 1.02 % and a2 1.20 % below their design values. Wider straps in the sampling rows helped little, and narrower straps in the Ci2 rows and the spines nothing; leaving out the four reset switches brought Ci2 to +2.05 %. Their gn and outp strips rose side by side to tracks near the top of channel S. With the outputs' tracks moved to the foot of channel S the two rises no longer run beside each other.
+
+| attempt | change | Ci2 | Cs2 | Cd2 | c1 error | a2 error |
+|---|---|---|---|---|---|---|
+| 1 | channels in the order of integrator1's | +3.408 % | +2.353 % | +2.164 % | -1.020 % | -1.203 % |
+| 2 | as 1, every strap of the sampling rows full | +3.45 % | +2.65 % | +2.33 % | -0.77 % | -1.08 % |
+| 3 | as 1, Ci2 straps 0.25 um | +3.395 % | +2.353 % | +2.164 % | -1.008 % | -1.191 % |
+| 4 | as 1, without the reset switches (not a circuit, a test of the cause) | +2.054 % | +2.362 % | +2.164 % | +0.302 % | +0.108 % |
+| 5 | outp and outn tracks at the foot of channel S | +2.250 % | +2.353 % | +2.164 % | +0.101 % | -0.084 % |
+
+With attempt 1 and both integrators extracted, the steps bench at typical gave 0.67 mV for integrator1's worst step and 7.55 mV for integrator2's (`y2_step_error_mv`, which no row holds), against 0.61 mV with integrator2 a schematic, and the conversion at typical gave the same code (2) as with integrator2 a schematic. With attempt 5 and both integrators extracted, the steps bench at typical gave 0.671 mV for integrator1 and 1.53 mV for integrator2, and the conversion at typical code 2 (0.092 mV) with 2.735 uA of VREF current, against 2.291 uA with integrator2 a schematic without its estimated wire loads. Attempt 2 was read from the couplings per unit (0.482 fF for Ci2, 0.371 fF for Cs2, 0.313 and 0.338 fF for the DAC halves) before the model took integrator2's groups. Attempt 5 is the commit under sign-off.
