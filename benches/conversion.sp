@@ -42,6 +42,9 @@ vreset reset_source 0 pwl(0 {vddd} 5n {vddd} 6n 0 100n 0 101n {vddd})
 * nodeset, since the operating point fails to find it on its own.
 .ic v(xdut.xclockgen.lq)=0 v(@CMC1@)=0.8 v(@CMC2@)=0.8
 .nodeset v(clk)={vddd} v(xclk_buffer.net1)=0
+.nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1d)={vdd} v(xdut.p1db)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd}
+.nodeset v(xdut.p2d)=0 v(xdut.p2db)={vdd} v(xdut.p1r)={vdd} v(xdut.p1rb)=0 v(xdut.p1c)=0 v(xdut.xclockgen.rp)={vdd}
+.nodeset v(xdut.xclockgen.clkh)={vdd} v(xdut.xclockgen.clkhn)=0 v(xdut.xclockgen.rsth)={vdd} v(xdut.xclockgen.rsthn)=0
 
 * START
 * Start is tied high. The release of rst_n takes two falls through the logic's release stages,

@@ -43,7 +43,7 @@ set slots(O) {vdd ibias1 fa vbcp fb outp vbn outn tail sa cmc sb nr vbcn {} gn {
 set slots(C) {vss p1 p1b p2 p2b p1db p2db vdd vref {xap xan} {yap yan} {xbp xbn} {ybp ybn}
               vbn cmc {outp outn}}
 set spines {outp -68.0 vss -69.2 gn -70.4 vref -71.6 p1 -72.8 vbn -74.0 vref 71.6
-            outn 68.0 vdd 69.2 gp 70.4 p2 72.8 cmc 74.0}
+            outn 68.0 vdd 69.2 gp 70.4 p2 72.8 vss 74.0 cmc 75.2}
 set pairs {topp topn gn gp fa fb sa sb outp outn yap yan ybp ybn dpa dna dpb dnb
            xap xan xbp xbn bit bitb}
 

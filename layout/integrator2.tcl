@@ -32,7 +32,7 @@ set slots(S) {outp outn p1d p1db p2d p2db p1r p1rb p1 p2 bit bitb {} {inp inn} {
 set slots(O) {vdd ibias2 fa vbcp fb outp vbn outn tail sa cmc sb nr vbcn {} gn {} gp {} vss}
 set slots(C) {vss p1 p1b p2 p2b vdd vref {xap xan} {yap yan} {xbp xbn} {ybp ybn} vbn cmc {outp outn}}
 set spines {outp -60.0 vss -61.2 gn -62.4 vref -63.6 p1 -64.8 vbn -66.0 vref 63.6
-            outn 60.0 vdd 61.2 gp 62.4 p2 64.8 cmc 66.0}
+            outn 60.0 vdd 61.2 gp 62.4 p2 64.8 vss 66.0 cmc 67.2}
 set pairs {topp topn gn gp fa fb sa sb outp outn yap yan ybp ybn dpa dna dpb dnb
            xap xan xbp xbn bit bitb inp inn}
 
