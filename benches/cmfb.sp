@@ -22,12 +22,16 @@ cin vin 0 10p  $ pin and multiplexer
 
 * CLOCK AND RESET
 * CLK starts high, so the operating point is taken in p1 with both integrators shorted. The RST
-* latch and the clock buffer get their states by nodeset, as in the conversion deck.
+* latch, the clock buffer and the clock generator's p1 state are given by nodesets, as in the
+* conversion deck, without which the operating point failed at slow with every block drawn.
 vclk clk_source 0 pulse({vddd} 0 {tperiod/2} 1n 1n {tperiod/2 - 1n} {tperiod})
 xclk_buffer clk clk_source vddd 0 sg13g2_buf_4  $ same drive as the conversion deck
 vreset reset_source 0 {vddd}
 xrst_buffer rst reset_source vddd 0 sg13g2_buf_1  $ as mod_rst leaves the logic
 .nodeset v(xdut.xclockgen.lq)=0 v(clk)={vddd} v(xclk_buffer.net1)=0
+.nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1d)={vdd} v(xdut.p1db)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd}
+.nodeset v(xdut.p2d)=0 v(xdut.p2db)={vdd} v(xdut.p1r)={vdd} v(xdut.p1rb)=0 v(xdut.p1c)=0 v(xdut.xclockgen.rp)={vdd}
+.nodeset v(xdut.xclockgen.clkh)={vdd} v(xdut.xclockgen.clkhn)=0 v(xdut.xclockgen.rsth)={vdd} v(xdut.xclockgen.rsthn)=0
 
 * DUT
 xdut vdd 0 vddd vref vin clk rst bitl y1p y1n y2p y2n artsig
