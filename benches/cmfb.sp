@@ -41,8 +41,8 @@ xbitl_load bitl 0 cap_cmim w=2.5u l=2.5u  $ adc_bridge input and its wire, about
 * The CMFB holds its state on capacitors only, so the gate of the current sinks can start at
 * either rail. A switch holds each gate at the start voltage through the operating point and
 * opens 2 ns into the run; everything else is solved around it. A switch, not an .ic, because
-* ngspice drops an .ic where the operating point falls back to a transient, as it does at slow
-* with the extracted integrator1.
+* ngspice drops an .ic where the operating point falls back to a transient, as it did at slow
+* with the first drawing of integrator1.
 * The integrators are extracted netlists, which are flat, so their inner nets read xota_cmc, not
 * xota.cmc. signoff renames such probes one level down only, and a name that misses makes a new,
 * unconnected node. The target therefore dips by 0.1 V while the switches are closed, and the

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by reading and arithmetic, with an ideal model of the modulator equations, and reported only faults that they could show with a failing case. No circuit was simulated in the review. A later review of one change to the plan (the advance output and the idle cycles of the common-mode feedback) added rows 8 and 9, and a second reading of the plan added rows 10 to 12. Rows 13 to 19 come from a review of the first whole circuit, which read every netlist and bench, ran CI on a clean clone and ran conversions at 0.2, 0.85 and 1.5 V at each corner. Rows 20 to 26 come from a review of the project after integrator1 was drawn, made before the model, the trim, the logic bench and the flow were built. It read every netlist, bench and configuration, ran CI on a clean clone, and worked the cases of the remaining work by reading, arithmetic and an ideal model of the equations; nothing was simulated on transistors for it. Rows 27 and 28 were raised when the datasheet was planned, after the model and the trim were built. No requirement was eased for any fix.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by reading and arithmetic, with an ideal model of the modulator equations, and reported only faults that they could show with a failing case. No circuit was simulated in the review. A later review of one change to the plan (the advance output and the idle cycles of the common-mode feedback) added rows 8 and 9, and a second reading of the plan added rows 10 to 12. Rows 13 to 19 come from a review of the first whole circuit, which read every netlist and bench, ran CI on a clean clone and ran conversions at 0.2, 0.85 and 1.5 V at each corner. Rows 20 to 26 come from a review of the project after integrator1 was drawn, made before the model, the trim, the logic bench and the flow were built. It read every netlist, bench and configuration, ran CI on a clean clone, and worked the cases of the remaining work by reading, arithmetic and an ideal model of the equations; nothing was simulated on transistors for it. Rows 27 and 28 were raised when the datasheet was planned, after the model and the trim were built. Rows 29, 31, 33 and 34 come from the review of the work beyond the specification. Row 29 compared the model's codes with whole transistor conversions and reran the fit with the clock generator; the others were worked by reading, arithmetic and a python model of the idle counter, with nothing simulated on transistors. Rows 30 and 32 of that review belong to the power-down mode and to the decimator, which are not built yet. No requirement was eased for any fix.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,23 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - minor
      - The loads bench gives every element of integrator1 on VREF an ammeter of its own. The DAC halves draw 3.3 uA of the 4.2 uA of integrator1 at 0.85 V, against 1.3 uA by their design charge, because each of their bottom-plate nets carries 0.27 to 0.34 pF of extracted capacitance. The input N group draws 0.9 uA against 0.3 uA through its couplings to the other bottom plates. The datasheet gives the breakdown. No circuit was changed, since the VREF current has no limit.
      - Bench loads (`make loads`) on commit 07a9122, the VREF row of the conversion in CI, and the VREF curve of `make sweep`.
+   * - 29
+     - The model's gain was 0.1 % above the transistors': at typical it gave -14138, 12 and 14160 at 0.2, 0.85 and 1.5 V against -14122, 14 and 14148. The fit drove the integrators with ideal phases whose complements were aligned, so it missed the charge that OTA1's CMFB switches inject where p1b and p1 (and p2b and p2) cross 0.7 ns apart, and read it as a negative leak1.
+     - serious
+     - The fit's block runs drive both integrators through the transistor clock generator, from CLK and RST through kit buffers, as the conversion does. leak2 stays near -2e-3 on the real phases and in a fit of a whole conversion. The fit note traces it to the edges of OTA2's CMFB switches, mostly the rise of p2b 0.7 ns before p2 falls.
+     - `make model-codes LIMIT=0.2` against doc/sweep.txt: SWEEP_RESULT. The model-fit note gives the runs.
+   * - 31
+     - rst_n released within the removal window of a CLK fall could leave bits 2 to 0 of the idle counter either way, so START could be sampled at the 10th falling edge, 9 idle cycles against the 10 that the CMFB needed from the supply rail at fast.
+     - serious
+     - rst_n is asserted asynchronously and released through two negative-edge stages, which release every other flip-flop just after a CLK fall. The idle count of 12 then follows in full, so the integrators are reset for 14 falling edges after the release. rst_n is a false path in the flow's constraints.
+     - Bench logic, case reset_release (rst_n released 50 ps before and 50 ps after a CLK fall, START tied high), and the release counts of cases start_tied_high and reset_mid_conversion, row logic_bench. Bench flow, rows flow_slack_slow and flow_slack_fast.
+   * - 33
+     - CI had no time margin once every block is extracted. The slow conversion had taken 1,096 to 2,342 CPU-s across CI runs, and the undrawn clock generator and comparator hold most of its time points.
+     - serious
+     - Each block's estimated parasitics are timed on the 10-cycle slow slice by Newton iterations before it is drawn, and the drawn block again after. The comparator's estimated parasitics gave 54,559 iterations against 54,821 without them, and the slice with both integrators and the comparator extracted 52,206.
+     - The slices in the note on the conversion's CPU time, and CI's wall time in the README with every landing.
+   * - 34
+     - The CMFB bench named xdut.xintegrator2.xota.cmc. Once integrator2 is extracted the netlist is flat (xota_cmc), and signoff maps a name one level down only, so ngspice would make a new, unconnected node: the hold switch would hold nothing and the start check would read the empty node and pass.
+     - serious
+     - The bench names the flat node of both integrators, and the target of the hold switches dips by 0.1 V while they are closed. The run stops 3 ns in and prints no figure unless each switch carried at least 5 fC (105 to 210 fC for OTA1 and 33 to 43 fC for OTA2 at typical). The conversion deck and the model's block runs find each OTA's node name in the netlist.
+     - The planted fault cmfb_hold_name (OTA1's switch named xota.cmc inside the extracted integrator1), caught by row cmfb_idle_cycles; the run stops after 3 ns at every corner.

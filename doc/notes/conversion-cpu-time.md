@@ -31,3 +31,16 @@ The deck keeps the settings of line 0, which have never stopped in a whole run h
 The 1 ns reference for the result is the same deck with the step limited to 1 ns, at typical and 0.85 V: code 0 in 1,683 CPU-s. The deck as kept gives code 0 there too.
 
 What remains is the number of transitions at each edge, which is a property of the clock generator and comparator, not of the deck. Fewer delayed phase copies or a clock generator with fewer stages would cut it, and a rerun of every block bench would have to follow.
+
+## Slices with the drawn blocks
+
+Before the comparator was drawn, and again with each block extracted, the 10-cycle slice at slow was timed by its Newton iterations (`ARTSIG_CYCLES=10 signoff sim signoff/artsig.toml conversion --corner slow`, one clone a run, three helpers' runs on the same machine). The 39,031 iterations above belong to the schematic deck of the first whole circuit. The rows below all hold the extracted integrator1, so they compare with each other only.
+
+| deck | cycle 0 at | iterations | time points | CPU-s |
+|---|---|---|---|---|
+| first drawing of integrator1 (commit 99e94da) | 6.5 us | 50,557 | 15,574 | 121.2 |
+| the same with the release stages of rst_n (two more idle cycles) | 7.5 us | 54,821 | 16,907 | 138.7 |
+| the same with estimated parasitics added to the comparator (2 to 5 fF on xp, xn, tail, set, reset, bita, bitba, bitbb, bitl, p1c and its inputs) | 7.5 us | 54,559 | 16,853 | 136.2 |
+| compact integrators and the drawn comparator, all extracted, with the clock generator's nodesets | 7.5 us | 52,206 | 16,239 | 130.4 |
+
+The two idle cycles of the release stages cost as many iterations a simulated microsecond as the rest of the slice (4,386 against 4,396). Neither the estimated parasitics nor the drawn comparator added time points at the edges.

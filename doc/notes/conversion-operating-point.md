@@ -13,3 +13,9 @@ The clock started low, so the operating point was taken in p2. In p2 an integrat
 - Start rises after eight idle cycles. The logic holds RST in every idle cycle, and the SC CMFB of both OTAs settles from the arbitrary capacitor charges of the operating point (the outputs start near the upper rail).
 
 With these, the operating point converges without stepping, and the typical run reaches the result (1226 CPU-s for 132 us, schematic).
+
+## Every drawn block extracted
+
+With the compact integrators and the drawn comparator extracted, the operating point at slow failed again: gmin and source stepping gave up, and the transient fallback stopped with "timestep too small", so no slice ran. Each of integrator2 and the comparator, returned to its schematic on its own, still failed, so the compact integrator1 was enough to cause it.
+
+The model's block runs had already shown that the clock generator's own state in p1 is hard to find at slow. The conversion deck and the CMFB bench now give it by nodesets (the phases, p1r, p1c, the RST path's node rp and the outputs of both level shifters). With them, dynamic gmin stepping finds the operating point at slow in both decks, and no transient fallback was needed. Nodesets on the four integrator outputs as well changed the slice's iterations by 5 of 52,206, so they were left out.

@@ -100,3 +100,7 @@ Nearly all the rise of the VREF current with the first drawing came from the bot
 ## The first drawing
 
 The first drawing stood every device in one row under a channel of full-length tracks, with the array off to one side: 153,290 um^2 of bounding box and 4.73 pF of wiring. Its steps row was missed at first (6.11 mV at typical in CI) and then met by reordering the array's rows (1.20, 1.05 and 1.42 mV at typical, slow and fast). Its notes are in the history of this file. The problems met there (pSD at the gate ends, gate pads too small for a via2, the via1 on the guard ring, stacked vias lost in Magic, the end of metal4 at the array edge, the outputs' column tracks coupling 456 fF, the top plates' bus next to the dummy ring, 151 extracted MOSFETs) shaped the primitives that the new floorplan keeps.
+
+## Common mode
+
+The cmc spine first stood beside the p2 spine and took 8.5 fF from p2 against 2.7 fF from p1, which left OTA1's output common mode 27 mV below VREF with every block extracted. It now stands one place out, behind a vss spine, and takes 3.6 fF from p2. The note on the common mode of the drawn integrators gives the runs. The layout was signed off again after the change (`signoff run signoff/integrator1.toml`, SIGNOFF PASS with both goals and the planted fault). The bounding box stayed 45,309 um^2.

@@ -35,3 +35,7 @@ signoff/integrator2.toml signs the block off on its own: DRC in the kit's KLayou
 | 5 | outp and outn tracks at the foot of channel S | +2.250 % | +2.353 % | +2.164 % | +0.101 % | -0.084 % |
 
 With attempt 1 and both integrators extracted, the steps bench at typical gave 0.67 mV for integrator1's worst step and 7.55 mV for integrator2's (`y2_step_error_mv`, which no row holds), against 0.61 mV with integrator2 a schematic, and the conversion at typical gave the same code (2) as with integrator2 a schematic. With attempt 5 and both integrators extracted, the steps bench at typical gave 0.671 mV for integrator1 and 1.53 mV for integrator2, and the conversion at typical code 2 (0.092 mV) with 2.735 uA of VREF current, against 2.291 uA with integrator2 a schematic without its estimated wire loads. Attempt 2 was read from the couplings per unit (0.482 fF for Ci2, 0.371 fF for Cs2, 0.313 and 0.338 fF for the DAC halves) before the model took integrator2's groups. Attempt 5 is the commit under sign-off.
+
+## Common mode
+
+With both integrators extracted the CMFB bench found OTA2's output common mode 63 mV below VREF, outside the band of row cmfb_idle_cycles. The cmc spine ran beside the p2 spine, and the y nodes of the CMFB banks took 0.42 fF more from p2 than from p1 on the rises to channel C. The cmc spine now stands behind a vss spine, and p2 lies below p1 in channel C, which leaves the common mode 0.2 to 1.3 mV from VREF at every corner. The note on the common mode of the drawn integrators gives the attempts. Both changes came after the sign-off figures above and were signed off again (`signoff run signoff/integrator2.toml`, SIGNOFF PASS).
