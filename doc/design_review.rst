@@ -156,7 +156,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - The model's gain was 0.1 % above the transistors': at typical it gave -14138, 12 and 14160 at 0.2, 0.85 and 1.5 V against -14122, 14 and 14148. The fit drove the integrators with ideal phases whose complements were aligned, so it missed the charge that OTA1's CMFB switches inject where p1b and p1 (and p2b and p2) cross 0.7 ns apart, and read it as a negative leak1.
      - serious
      - The fit's block runs drive both integrators through the transistor clock generator, from CLK and RST through kit buffers, as the conversion does. leak2 stays near -2e-3 on the real phases and in a fit of a whole conversion. The fit note traces it to the edges of OTA2's CMFB switches, mostly the rise of p2b 0.7 ns before p2 falls.
-     - `make model-codes LIMIT=0.2` against doc/sweep.txt: SWEEP_RESULT. The model-fit note gives the runs.
+     - `make model-codes LIMIT=0.2` against doc/sweep.txt of `make sweep` on commit 2132734, every drawn block extracted: the model is within 0.092 mV (2 codes) of the transistors at all seven inputs, 0 at 0.2 V and -0.092 mV at 1.5 V. The model-fit note gives the runs on the first drawing.
    * - 31
      - rst_n released within the removal window of a CLK fall could leave bits 2 to 0 of the idle counter either way, so START could be sampled at the 10th falling edge, 9 idle cycles against the 10 that the CMFB needed from the supply rail at fast.
      - serious

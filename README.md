@@ -13,50 +13,44 @@ Artsig is an incremental second-order sigma-delta converter for IHP SG13G2. It c
  artsig_logic: sequencer, CoI2 decimator, trim --> RESULT[16:0], DONE, ADVANCE, RST <--------+
 ```
 
-doc/datasheet.md gives the pins, the timing, the trim, the characteristics at each corner with the run behind every figure, the energy of a conversion, the VREF current and the input load, and the main curves.
+doc/datasheet.md gives the pins, the timing, the trim, the characteristics at each corner with the run behind every figure, the energy of a conversion, the VREF current and the input load, the layout of each drawn block and the main curves.
 
 The 0.85 V mid-scale is made by capacitor ratio (17 units on VREF and 13 on VSS against 30 on VIN), so only VIN, VREF and VSS are switched. VIN must settle before CLK falls in cycle 0. The logic pulses ADVANCE at the rise of cycle 255, whose input sample has no weight, so a channel multiplexer can switch there.
 
-The switched-capacitor CMFB of both OTAs holds its state on capacitors only, so after power-up it may start anywhere between the rails. After rst_n is released the logic therefore holds RST and keeps BUSY low for 12 falling CLK edges, whatever START does, and the integrators are reset in every p1 meanwhile. START may be tied high, in which case the 13th falling edge starts the conversion. The slowest start, from the supply rail at the fast corner, took 11 cycles on the schematic and 10 with the extracted integrator1. rst_n must be asserted across any clock stop.
+The switched-capacitor CMFB of both OTAs holds its state on capacitors only, so after power-up it may start anywhere between the rails. rst_n is asserted asynchronously and released through two negative-edge stages, after which the logic holds RST and keeps BUSY low for 12 more falling CLK edges, whatever START does, and the integrators are reset in every p1 meanwhile. START may be tied high, in which case the 15th falling edge after the release starts the conversion, and cycle 0 begins 14.5 to 15.5 cycles after the release. The slowest start, OTA1 from the supply rail at the fast corner, took 12 cycles with integrator1, integrator2 and the comparator extracted. rst_n must be asserted across any clock stop.
 
 ## Results
 
-The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone on 8 cores (commit cdd7dc6, 22 min, exit 0, SIGNOFF PASS on both configurations, with all 26 items of the converter met and all four planted faults caught). Integrator1 is simulated as its extracted layout (capacitance only) in every bench that holds it: conversion, model, offset, settling, noise, steps and cmfb. The other blocks are schematics with estimated wire loads. The model rows are the real-number model's, with parameters from block runs of those same netlists at the same corner and sample. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C. The last column but one gives the CI run in which integrator1 was still a schematic with estimated wire loads (commit 9573523). The transistor figures of this run equal those of the CI run of commit 5df426d, whose circuits are the same.
+The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone on 8 cores with an empty HOME (commit 2132734, exit 0, SIGNOFF PASS on all four configurations, all 28 items of the converter met and all five planted faults caught). That run took 36.5 min of wall time, because `make sweep` ran four conversions on the same machine beside it. Integrator1, integrator2 and the comparator are simulated as their extracted layouts (capacitance only) in every bench that holds them. The bias and the clock generator are schematics with estimated wire loads. The model rows are the real-number model's, with parameters from block runs of those same netlists at the same corner and sample. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C. The column "first drawing" gives the CI run of commit cdd7dc6, with integrator1 in its first drawing and the other blocks schematics.
 
-| bench | figure | typical | slow | fast | schematic CI (typ / slow / fast) | specification |
+| bench | figure | typical | slow | fast | first drawing (typ / slow / fast) | limit |
 |---|---|---|---|---|---|---|
-| conversion | error of an untrimmed 0.85 V conversion (code) | 0.643 mV (14) | 0.552 mV (12) | 0.735 mV (16) | 0 / 0 / 0.09 mV | within 1 mV at typical, 2 mV at every corner |
-| conversion | mean current from the 3.3 V supply | 0.392 mA | 0.308 mA | 0.530 mA | 0.386 / 0.302 / 0.524 mA | at most 0.9 mA at typical |
-| conversion | mean VREF current | 4.48 uA | 4.68 uA | 4.28 uA | 1.88 / 2.06 / 1.70 uA | reported |
-| conversion | model minus transistors, untrimmed 0.85 V (model code) | -0.092 mV (12) | -0.092 mV (10) | -0.092 mV (14) | not built | within 1 mV at every corner |
-| model | worst error after the two-point trim at 3.3 V and 27 C, 0.2 to 1.5 V every 50 mV, 5 mismatch samples | 0.09 to 0.23 mV | 0.09 to 0.28 mV | 0.18 to 0.46 mV | not built | within 1 mV, 0.5 mV (stretch) |
-| model | untrimmed error at 0.2 V and at 1.5 V | +0.28, +0.74 mV | | | not built | within 2 mV at typical (own row) |
-| offset | integrator1 input-referred, 30 mismatch samples | -3.97 to 6.36 mV (sigma 2.94 mV, mean 0.85 mV) | | | -4.86 to 4.29 mV (sigma 2.48 mV) | within 10 mV |
-| settling | integrator1 to 0.05 % | | 82.1 ns | | 59.4 ns at slow | at most 200 ns at slow, extracted |
-| noise | one conversion, estimated from .noise | 23.8 uV | 21.6 uV | 26.4 uV | 25.3 / 22.8 / 28.3 uV | under 100 uV (stretch) |
-| steps | worst integrator1 step against the equations, input-referred | 1.20 mV | 1.05 mV | 1.42 mV | 0.67 / 0.39 / 1.31 mV | at most 2 mV (own row) |
-| steps | sign of the input gain | +1 | +1 | +1 | +1 | +1 (own row) |
-| cmfb | idle cycles from 0 V / from the supply | 7 / 9 | 6 / 9 | 8 / 10 | not built | at most 12 (own row) |
-| ota1 | DC gain, hold phase | 87.9 dB | 87.4 dB | 88.1 dB | same | at least 60 dB |
-| ota1 | phase margin, hold phase | 77.8 deg | 79.3 deg | 76.3 deg | same | at least 55 deg |
-| ota1 | CM loop phase margin | 88.5 deg | 88.3 deg | 88.7 deg | same | at least 45 deg |
-| ota2 | phase margin, hold phase | 74.9 deg | 76.3 deg | 73.6 deg | same | at least 55 deg |
-| ota2 | CM loop phase margin | 84.5 deg | 84.5 deg | 84.4 deg | same | at least 45 deg |
-| startup | settling after a 1 us / 100 us supply ramp | 0.004 / 0 us | 0.012 / 0 us | 0 / 0 us | same | at most 20 us |
-| latch | lowest bit in p2 of cycle 0, y2 at -0.5, 0, +0.5 V | 3.30 V | 3.00 V | 3.60 V | same | at least 2.7 V (own row) |
-| latch | highest p1c in cycle 0 | 0.025 V | 0.024 V | 0.026 V | same | at most 0.3 V (own row) |
-| clocks | non-overlap gaps | 3.06, 3.09 ns | 3.60, 3.63 ns | 2.76, 2.80 ns | same | at least 1 ns (own row) |
-| logic | failed checks of the logic bench, outputs unknown after reset | 0, 0 | | | not built | 0, 0 |
-| flow | violations after detailed routing | 0 | | | not built | 0 |
-| flow | worst slack at the slow and fast library corners, 5 % derate | 0.332 ns (slow), 0.111 ns (fast) | | | not built | at least 0 |
+| conversion | error of an untrimmed 0.85 V conversion (code) | 0.092 mV (2) | 0.092 mV (2) | 0.184 mV (4) | 0.643 / 0.552 / 0.735 mV | 1 mV at typical, 2 mV at every corner; 0.3 mV at typical (own row) |
+| conversion | mean current from the 3.3 V supply | 0.391 mA | 0.306 mA | 0.529 mA | 0.392 / 0.308 / 0.530 mA | at most 0.9 mA at typical |
+| conversion | mean VREF current | 2.73 uA | 2.91 uA | 2.55 uA | 4.48 / 4.68 / 4.28 uA | goal 2.5 uA at typical, not met (pending) |
+| conversion | model minus transistors, untrimmed 0.85 V | -0.092 mV | -0.092 mV | -0.092 mV | -0.092 mV at each | within 1 mV at every corner |
+| model | worst error after the two-point trim, 0.2 to 1.5 V every 50 mV, 5 mismatch samples | 0.14 mV | 0.14 to 0.28 mV | 0.28 to 0.41 mV | 0.09 to 0.23 / 0.09 to 0.28 / 0.18 to 0.46 mV | within 1 mV, 0.5 mV (stretch) |
+| model | untrimmed error at 0.2 V and at 1.5 V, no mismatch | -0.18, +0.28 mV | | | +0.28, +0.74 mV | within 2 mV at typical (own row) |
+| offset | integrator1 input-referred, 30 mismatch samples | -7.27 to 5.41 mV | | | -3.97 to 6.36 mV | within 10 mV |
+| settling | integrator1 to 0.05 % | | 64.8 ns | | 82.1 ns | at most 200 ns at slow; goal 70 ns |
+| noise | one conversion, estimated from .noise | 24.6 uV | 22.2 uV | 27.5 uV | 23.8 / 21.6 / 26.4 uV | under 100 uV (stretch) |
+| steps | worst integrator1 step against the equations, input-referred | 0.67 mV | 0.31 mV | 1.23 mV | 1.20 / 1.05 / 1.42 mV | at most 2 mV, and 1.42 mV (own rows) |
+| cmfb | idle cycles from 0 V / from the supply | 5 / 10 | 5 / 9 | 6 / 12 | 7 / 9, 6 / 9, 8 / 10 | at most 12 (own row) |
+| ota1 | DC gain, hold phase (worst corner) | 87.4 dB | | | 87.4 dB | at least 60 dB |
+| ota1 | phase margin, hold phase (worst corner) | 76.3 deg | | | 76.3 deg | at least 55 deg |
+| ota2 | phase margin, hold phase (worst corner) | 73.6 deg | | | 73.6 deg | at least 55 deg |
+| latch | lowest bit in p2 of cycle 0 (worst corner) | 3.00 V | | | 3.00 V | at least 2.7 V (own row) |
+| clocks | non-overlap gaps (worst corner) | 2.76, 2.80 ns | | | 2.76, 2.80 ns | at least 1 ns (own row) |
+| logic | failed checks of the logic bench, outputs unknown after reset | 0, 0 | | | 0, 0 | 0, 0 |
+| flow | worst slack at the slow and fast library corners, 5 % derate | 0.327 ns (slow), 0.107 ns (fast) | | | 0.332, 0.111 ns | at least 0 |
 
-The logic bench runs 51 conversions of the logic around the model in Icarus and checks 130,347 outputs against a reference that it computes from the model's bit stream. Both slacks are hold slacks; the setup slack is 45.3 ns at slow and 48.0 ns at fast. The flow took 243 s of wall time on 2 cores in CI, beside the other benches.
+The worst-corner rows give the figure that signoff reports for the item, whichever corner it came from. The OTAs, the latch and the clock generator are held alone by their benches, so the drawn blocks leave them as they were.
 
-The ota1 bench holds OTA1 alone, so it stays a schematic. The untrimmed mid-scale error grew from 0 to 14 codes with the layout, which is of the size of the 0.52 mV systematic offset that the first drawn array showed on the offset bench without mismatch (the offset bench was not rerun on the reordered array, whose 30 mismatch samples have a mean of 0.85 mV, as before). On the reordered array the model's fit at typical gives 0.52 mV too (step1 / b1). It is inside both conversion rows, but over the 0.2 mV that the plan's budget gives the systematic offset of OTA1. The VREF current rose from 1.9 to 4.5 uA with the layout. The datasheet breaks the rise down by net with the loads bench: nearly all of it is the extracted capacitance of the bottom-plate nets that VREF charges every cycle, mostly those of the DAC halves.
+The untrimmed error fell from 14 codes to 2 with the compact floorplan, the VREF current from 4.48 to 2.73 uA, and settling at slow from 82.1 to 64.8 ns. The VREF current with integrator2 still a schematic was 2.29 uA; the rest is the wiring of integrator2's DAC bottom-plate nets, and the 2.5 uA goal stands in signoff/pending. The offset samples fall on other devices than in the earlier run, since the extracted netlist lists its instances in another order, so the two offset ranges are not the same draws.
 
-The steps row was missed by the first drawn array (6.11, 5.54 and 6.79 mV in CI): the wiring of the array added less to Ci1 than to Cs1 and Cd1, because couplings to the opposite side's outputs subtract from Ci1, and in part of them the rows of the array had neighbours of the opposite side. A new order of the array's rows and of their P and N halves balances the three groups, and the ratios are now within 0.1 % of their design values by the charge model of `make ratios`. The layout note gives the runs.
+The logic bench runs 53 conversions of the logic around the model in Icarus and checks 133,564 outputs against a reference that it computes from the model's bit stream, including releases of rst_n 50 ps before and after a CLK fall. Both slacks are hold slacks; the setup slack is 45.8 ns at slow and 48.2 ns at fast, and the logic takes 28,330 um^2 at 53 % utilization.
 
-The operating points of the noise, settling and steps decks are held by a DC path at the CMFB control node of each OTA, which is open in the transient, and by nodesets. On the schematic they converge without stepping. On the extracted integrator1 the noise deck's operating points need ngspice's dynamic gmin stepping, with no fallback to a transient. doc/notes/ compares them with the transient.
+The operating points of the conversion and CMFB decks at slow failed with every drawn block extracted, with no transient fallback either, until nodesets gave the clock generator its p1 state. The note on the conversion's operating point gives the runs.
 
 ### Model
 
@@ -67,73 +61,76 @@ model/artsig_model.sv is a real-number model of the modulator around the project
 
 | parameter | from | typical, no mismatch |
 |---|---|---|
-| B1, A1 | fit of integrator1's steps | 0.300101, 0.300056 |
-| C1, A2 | fit of integrator2's steps | 0.500319, 0.300119 |
-| LEAK1, LEAK2 | the same fits | -1.2e-4, -9.3e-4 |
-| STEP1, STEP2 | the same fits (OTA offset and switch charge) | 0.155 mV, 0.017 mV |
+| B1, A1 | fit of integrator1's steps | 0.300022, 0.299985 |
+| C1, A2 | fit of integrator2's steps | 0.500505, 0.299523 |
+| LEAK1, LEAK2 | the same fits | -1.2e-4, -7.5e-4 |
+| STEP1, STEP2 | the same fits (OTA offset and switch charge) | 0.009 mV, 0.081 mV |
 | RESET1, RESET2 | y1 and y2 after the reset phase | 0 |
-| COMPARATOR_OFFSET | bisection of the comparator's threshold | -0.03 mV |
-| NOISE_SAMPLE, NOISE_CONVERSION | the noise testbench's .noise estimate, white and below 3.9 kHz | 252 uV, 15 uV |
+| COMPARATOR_OFFSET | bisection of the drawn comparator's threshold | +0.30 mV |
+| NOISE_SAMPLE, NOISE_CONVERSION | the noise testbench's .noise estimate, white and below 3.9 kHz | 267 uV, 15 uV |
 | SEED | fixed | 1000 + the sample's seed |
 
-The block runs (benches/lib/fit.tcl) take both integrators, the bias cell and the comparator through two idle reset cycles and the first nine steps of a conversion with the known bits of the ideal loop, once at 0.2 V and once at 1.5 V, and fit each step by least squares. The doc/notes/ note on the fit gives its checks. `make model-params` writes the typical parameters to model/typical.params, which `make trim` reads.
+The block runs (benches/lib/fit.tcl) take both integrators, the bias cell, the comparator and the clock generator, driven from CLK (1.2 V, 1 ns edges) and RST through kit buffers as in the conversion, through two idle reset cycles and the first nine steps of a conversion with the known bits of the ideal loop, once at 0.2 V and once at 1.5 V, and fit each step by least squares. The phases are the clock generator's own, since ideal phases with aligned complements missed the charge of the CMFB switches where p1b and p1 cross 0.7 ns apart and put the model's gain 0.1 % high. The doc/notes/ note on the fit gives its checks and traces the negative leak2 to the switch edges of OTA2's CMFB. `make model-params` writes the typical parameters to model/typical.params (the table above, every drawn block extracted), which `make trim` and `make model-codes` read.
 
 The model bench derives the trim words at 3.3 V and 27 C on the same process corner and mismatch sample from 8 model conversions averaged at 0.2 V and at 1.5 V, holds them at the corner's supply and temperature, converts 0.2 to 1.5 V every 50 mV and prints the worst error. It also prints the fitted parameters and the untrimmed error at 0.2, 0.85 and 1.5 V. A run took 34 to 94 s of wall time in CI. The conversion bench runs the same block runs at its own corner beside the conversion, and prints delta_mv, the model's untrimmed 0.85 V result less the transistors'. doc/trim.md gives the trim procedure and the trimmed error budget with its drift term.
 
-Because the two-point trim removes what a circuit slip does to gain and offset, row model_untrimmed_ends of the project's configuration holds the model's untrimmed error at 0.2 V and 1.5 V within 2 mV at typical. The planted fault on it leaves a unit out of every DAC half of integrator2: the fit gives a2 = 0.200, and the ends move to -2.85 and +4.14 mV.
+Because the two-point trim removes what a circuit slip does to gain and offset, row model_untrimmed_ends of the project's configuration holds the model's untrimmed error at 0.2 V and 1.5 V within 2 mV at typical. The planted fault on it netlists and draws integrator2 with one unit of each DAC half in the sampling group (c1 0.6, a2 0.2), and the ends move to -4.60 and +4.60 mV (`signoff sim signoff/artsig.toml model --corner typical --samples 0` on a patched clone).
 
 ### Layout
 
-Integrator1 is drawn by Magic Tcl scripts from the kit's device generators (`make layout`), and signoff/integrator1.toml signs it off on its own: zero DRC errors in the kit's KLayout deck, an LVS match, and settling on the extracted netlist at slow. The devices stand in one row, with the input pair, load, cascodes and sinks placed A B B A with dummies. The 320 capacitor units form a 16 by 20 common-centroid array inside a ring of 76 dummy units, with the P and N halves mirrored. The layout is a first cut: 0.153 mm^2 of bounding box, mostly empty, with 4.73 pF of wiring capacitance in all. In the CI run above its own configuration passed DRC, LVS and extraction, and the extracted integrator settled in 82.1 ns at slow (59.4 ns on the schematic). doc/notes/ lists the problems met while drawing it.
+Integrator1, integrator2 and the comparator are drawn by Magic Tcl scripts from the kit's device generators (`make layout`), each in a configuration of its own that signs off DRC in the kit's KLayout deck, LVS, extraction and one row on the block alone. The bias, the clock generator and the top level are still schematics with estimated wire loads.
+
+| block | bounding box | wiring | row of its own configuration | first drawing (CI of 99e94da) |
+|---|---|---|---|---|
+| integrator1 | 45,309 um^2 (151.2 x 299.7 um) | 2.05 pF | settling at slow 64.8 ns (200 ns) | 153,290 um^2, 4.73 pF, 82.1 ns |
+| integrator2 | 35,568 um^2 (134.9 x 263.7 um) | 1.43 pF | settling at slow 61.8 ns (200 ns) | not drawn |
+| comparator | 3,127 um^2 (88.8 x 35.0 um) | 0.16 pF | threshold at slow +0.01 mV (5 mV) | not drawn |
+
+Both integrators are one floorplan (layout/floorplan.tcl) with their own device and array lists. The array stands in two mirrored halves of 16 rows (integrator1) or 18 rows (integrator2), each in its own ring of dummy units, with the top-plate buses in a gutter on the axis. Every group has its centroid at the centre and the P and N halves mirror each other. The bottom plates of neighbouring units of one net share a metal5 slab, which leaves the array once. Under the array stand the integrator's switches, the OTA's NMOS row (input pair A B B A with dummies), its PMOS row, its capacitors and the CMFB switches, each row beside a channel of short tracks that run only between the points that touch them. Nets shared by several channels join on metal5 spines at the sides. The ratio errors by `make ratios` are -0.004 % (a1) and +0.022 % (b1) for integrator1 and +0.101 % (c1) and -0.084 % (a2) for integrator2. The comparator stands in two rows mirrored about its input pair, which is split A B B A with dummies. The layout notes in doc/notes/ give the attempts.
+
+The integrator1 configuration holds two goals of the compact floorplan, its bounding box under 50,000 um^2 and its settling at slow under 70 ns, and the converter's configuration holds the untrimmed 0.85 V conversion within 0.3 mV at typical (row conversion_compact) and the worst integrator1 step within 1.42 mV, the first drawing's worst (row integrator_steps_compact). The mean VREF current of a conversion stays over its goal of 2.5 uA (2.73 uA at typical with every drawn block extracted, against 2.29 uA with integrator2 a schematic) and stands in signoff/pending.
 
 ![integrator1](doc/integrator1_layout.png)
 
 ### Start-up of the CMFB
 
-Row cmfb_idle_cycles counts the cycles that the SC CMFB of both OTAs takes from either rail to bring the output common modes within 20 mV of VREF, with RST held. The logic holds 12.
+Row cmfb_idle_cycles counts the cycles that the SC CMFB of both OTAs takes from either rail to bring the output common modes within 20 mV of VREF, with RST held. The logic holds RST for 14 falling edges after the release of rst_n (two release stages and 12 idle cycles), and the row holds the count to 12.
 
-At slow the operating point of the circuit with the extracted integrator1 falls back to a transient, which drops an .ic. The bench therefore holds both CMFB gates at the start voltage by switches that open 2 ns into the run, and prints no figure unless both gates started there. In the CI run above both slow runs took that fallback (signoff notes it for the bench), and both gates started at the rail in every run. The figures above are the worst of the two OTAs. OTA1 from the supply rail at fast is the slowest case, at 10 cycles. At fast the common modes settle 16.7 mV above VREF (OTA1) and 17.0 mV below it (OTA2), so the 20 mV band leaves only 3 mV there.
+The bench holds both CMFB gates at the start voltage by switches that open 2 ns into the run. Both integrators are flat extracted netlists, so the switches name the flat nodes (xota_cmc), and a name that misses would make a new, unconnected node without an error. The target therefore dips by 0.1 V while the switches are closed, and the run stops after 3 ns and prints no figure unless each switch carried at least 5 fC (105 to 210 fC into OTA1's gate and 33 to 43 fC into OTA2's at typical). The planted fault cmfb_hold_name shows the check at work. With every drawn block extracted the operating point at slow needs nodesets at the clock generator's p1 state, as the conversion does, and then converges by gmin stepping.
+
+With the first compact drawing both common modes settled outside the band (27 mV and 63 mV below VREF at typical), because the cmc spine ran beside the p2 spine and the y nodes of the CMFB banks took more charge from one phase than from the other. The note on the common mode of the drawn integrators gives the cause and the attempts. In the CI run above the common modes settle 2.8 to 3.9 mV below VREF (OTA1) and 0.2 to 1.3 mV below it (OTA2), and OTA1 from the supply rail at fast is the slowest case, at 12 cycles, against 10 with the first drawing. The hold switches carried 105 to 211 fC (OTA1) and 32 to 43 fC (OTA2) at every corner.
 
 ### Swing
 
-The swing table was run again on the reordered array by `make sweep` on commit 07a9122: whole conversions with the extracted integrator1 at seven inputs at typical, four at a time, and at 0.2 V and 1.5 V at slow, two at a time. The tables are doc/sweep.txt and doc/sweep_slow.txt, with the lines that each run printed in doc/sweep.log and doc/sweep_slow.log. The settled figures are the extremes of the differential outputs read 3 ns before every CLK edge, and the peaks are the extremes over the whole run, edge spikes included, against a budget of 1.2 V.
+`make sweep` on commit 2132734 ran whole conversions with every drawn block extracted at seven inputs at typical, four at a time (doc/sweep.txt, with the printed lines in doc/sweep.log). The settled figures are the extremes of the differential outputs read 3 ns before every CLK edge, and the peaks are the extremes over the whole run, edge spikes included, against a budget of 1.2 V. The slow corner was not swept again, so doc/sweep_slow.txt still holds the first drawing's runs of commit 07a9122.
 
-| corner, input | code (ideal) | error | settled y1 | peak y1 | settled y2 | VREF current | CPU |
+| input | code (ideal) | error | settled y1 | peak y1 | settled y2 | VREF current | model code |
 |---|---|---|---|---|---|---|---|
-| typical, 0.2 V | -14122 (-14144) | +1.01 mV | 0.202 / -1.114 V | 0.272 / -1.114 V | 0.415 / -0.761 V | 4.65 uA | 739 s |
-| typical, 0.85 V | 14 (0) | +0.64 mV | 0.498 / -0.450 V | 0.521 / -0.454 V | 0.470 / -0.451 V | 4.48 uA | 736 s |
-| typical, 1.5 V | 14148 (14144) | +0.18 mV | 1.109 / -0.290 V | 1.120 / -0.350 V | 0.773 / -0.451 V | 4.31 uA | 724 s |
-| slow, 0.2 V | -14126 (-14144) | +0.83 mV | 0.285 / -1.125 V | 0.346 / -1.125 V | 0.461 / -0.782 V | 4.86 uA | 1089 s |
-| slow, 1.5 V | 14148 (14144) | +0.18 mV | 1.078 / -0.255 V | 1.086 / -0.324 V | 0.676 / -0.450 V | 4.50 uA | 1104 s |
+| 0.2 V | -14148 (-14144) | -0.18 mV | 0.163 / -1.134 V | 0.320 / -1.147 V | 0.387 / -0.796 V | 2.91 uA | -14148 |
+| 0.4 V | -9794 (-9792) | -0.09 mV | 0.358 / -0.949 V | 0.488 / -0.976 V | 0.424 / -0.654 V | 2.86 uA | -9794 |
+| 0.6 V | -5440 (-5440) | 0 | 0.375 / -0.750 V | 0.489 / -0.794 V | 0.445 / -0.563 V | 2.80 uA | -5440 |
+| 0.85 V | 2 (0) | +0.09 mV | 0.459 / -0.450 V | 0.550 / -0.526 V | 0.443 / -0.449 V | 2.73 uA | 0 |
+| 1.1 V | 5444 (5440) | +0.18 mV | 0.832 / -0.445 V | 0.888 / -0.542 V | 0.568 / -0.461 V | 2.66 uA | 5442 |
+| 1.3 V | 9798 (9792) | +0.28 mV | 0.916 / -0.387 V | 0.957 / -0.507 V | 0.561 / -0.487 V | 2.60 uA | 9796 |
+| 1.5 V | 14152 (14144) | +0.37 mV | 1.116 / -0.255 V | 1.138 / -0.403 V | 0.749 / -0.449 V | 2.55 uA | 14150 |
 
-The datasheet gives the other inputs. With the reordered array the first integrator swings further than with the first drawn one (-0.979 V at 0.2 V and typical), which we take to follow from its ratios, now within 0.1 % of their design values, and it comes within 75 mV of the budget at 0.2 V and slow. The typical runs took 5166 CPU-s of ngspice analysis in all and the slow ones 2193 CPU-s. The error at 0.2 V and typical is over the 1 mV of the conversion_typical row, which is judged at 0.85 V only, and the trim removes it.
-
-Before the layout, the start of the conversion was run at 0.2, 0.85 and 1.5 V at every corner on the schematic (`ARTSIG_CYCLES=1`): the operating point converged by gmin stepping in all nine, with no fallback to a transient.
+The model codes are `make model-codes LIMIT=0.2` with model/typical.params from `make model-params` on the same netlists: the model is within 2 codes (0.092 mV) of the transistors at every input, against 16 and 12 codes at 0.2 and 1.5 V when the fit used ideal phases. The runs took 2580 s of wall time and 9065 CPU-s of ngspice analysis in all, beside the CI run above.
 
 ### CPU time
 
-Each run is one ngspice thread. The figures are ngspice's own analysis time in the CI run above (`make cputime` on its build folder), summed over the decks of a run and over the samples and `at` values of a bench at each corner. The conversion's figure includes its block runs for the model (about 20 s), and the model's includes its block runs at both conditions; the Icarus runs of the model are not counted.
+Each run is one ngspice thread. doc/cputime.txt holds ngspice's own analysis time in the CI run above (`make cputime-record` on its build folder), summed over the decks of a run and over the samples and `at` values of a bench at each corner, and `make cputime` prints a later run's figures beside it. The machine ran `make sweep` beside CI, so these figures are higher than those of an idle machine, and CPU figures are compared within one run only.
 
 | bench | runs a corner | typical | slow | fast |
 |---|---|---|---|---|
-| conversion | 1 | 912 s | 1267 s | 898 s |
-| model | 6, 5, 5 | 158 s | 204 s | 176 s |
-| offset | 30 | 392 s in all | | |
-| cmfb | 2 | 135 s | 200 s | 113 s |
-| settling | 1 | | 101 s | |
-| steps | 1 | 88 s | 100 s | 89 s |
-| clocks | 1 | 21 s | 21 s | 21 s |
-| latch | 1 | 18 s | 17 s | 17 s |
-| startup | 2 | 4 s | 5 s | 4 s |
-| ota1 | 1 | 0 s | 0 s | 0 s |
-| ota2 | 1 | 0 s | 0 s | 0 s |
-| noise | 1 | 1 s | 0 s | 1 s |
+| conversion | 1 | 1698 s | 2173 s | 1675 s |
+| model | 6 | 532 s | 915 s | 860 s |
+| offset | 30 | 819 s | | |
+| cmfb | 2 | 190 s | 270 s | 163 s |
+| settling | 1 | | 153 s | |
+| steps | 1 | 119 s | 149 s | 118 s |
+| clocks, latch, startup, ota1, ota2, noise | 1 or 2 | 63 s in all | 63 s | 54 s |
 
-The logic bench (Icarus, under a second) and the flow (OpenROAD, 243 s of wall time on 2 cores) run no ngspice and are not in the table.
-
-The configuration of integrator1 alone (DRC, LVS, extraction and settling at slow) ran beside it, its planted fault included. The whole CI run took 1299 s, and the slow conversion alone 1244 s of wall time, so CI's length is that of the slow conversion. The CI run of commit 5df426d, on the same circuits without the logic and flow benches, gave 801, 1163 and 795 CPU-s for the conversion.
-
-The slow conversion is over the aim of 15 CPU-min with integrator1 extracted and stands open in signoff/pending. Nearly 80 % of its time points fall in the 10 ns after each clock edge, and three attempts at looser step control halved the time but moved the result or stopped whole runs with a time step too small. The deck keeps a 5 ns step limit and trtol 7. The same deck with the step held to 1 ns gave code 0 at typical and 0.85 V on the schematic (1683 CPU-s), as the deck with its 5 ns limit did in an earlier CI run. The previous CI run (commit 5451fe0) took 1863, 2342 and 1871 CPU-s on the same deck. That difference has not been broken down, so CPU figures are compared within one run only.
+The slow conversion took 2063 s of wall time and sets CI's length. It stays over the aim of 15 CPU-min and stands in signoff/pending. Its 10-cycle slice at slow, timed by Newton iterations before and after each block was drawn, went from 54,821 iterations (first drawing with the release stages of rst_n) to 54,559 with the comparator's estimated parasitics and 52,206 with every drawn block extracted, so the drawn blocks added no time points (the note on the conversion's CPU time). The fit through the clock generator costs about 2.4 times the CPU of the fit with ideal phases, which the model's figure shows. CI has not been timed on an idle machine with this commit, so whether it stays under 30 minutes on 8 cores is not known from this run.
 
 ### Planted faults
 
@@ -141,10 +138,13 @@ Each planted fault is a patch in tests/faults/ whose first lines say that it is 
 
 | fault | patch | caught by |
 |---|---|---|
-| the compensation capacitors of OTA2 wired to the folded nodes instead of the outputs | ota2_compensation_node.patch | row ota2_phase_margin, bench ota2 (signoff/artsig.toml): 43.7 deg at fast in CI |
-| the decimator's last cycle forms raw = S2 + S1 instead of S2 + 2 S1 | logic_raw_sum.patch | row logic_bench, bench logic (signoff/artsig.toml): 18,791 failed checks in CI |
+| the compensation capacitors of OTA2 wired to the folded nodes instead of the outputs | ota2_compensation_node.patch | row ota2_phase_margin, bench ota2 (signoff/artsig.toml) |
+| integrator2 netlisted and drawn with one unit of each DAC half in the sampling group (c1 0.6, a2 0.2) | integrator2_dac_unit_in_sampling_group.patch | row model_untrimmed_ends, bench model (signoff/artsig.toml) |
+| the decimator's last cycle forms raw = S2 + S1 instead of S2 + 2 S1 | logic_raw_sum.patch | row logic_bench, bench logic (signoff/artsig.toml) |
+| the CMFB bench's hold switch of OTA1 names the schematic's node xota.cmc inside the flat extracted integrator1 | cmfb_hold_name.patch | row cmfb_idle_cycles, bench cmfb (signoff/artsig.toml): no hold charge, so no figure |
 | one unit of the 13-unit Cs1 N group on vss wired into the 17-unit group on vref | cs1n_unit_in_neighbour_group.patch | LVS of the drawn integrator1 (signoff/integrator1.toml) |
-| the last unit of every DAC half of integrator2 left out, so a2 is 0.2 | integrator2_dac_short.patch | row model_untrimmed_ends, bench model (signoff/artsig.toml): -2.85 and +4.14 mV in CI |
+
+In the CI run above signoff caught all five. The cmfb_hold_name runs stop after 3 ns, so the fault costs seconds.
 
 ## Use
 
@@ -152,17 +152,18 @@ Sign-off needs `signoff`, which is installed on every machine of the project. On
 
 | command | does |
 |---|---|
-| `make layout` | draws integrator1 (build/gds) and writes its extracted netlist (build/pex) |
+| `make layout` | draws integrator1, integrator2 and the comparator (build/gds) and writes their extracted netlists (build/pex) |
 | `make conversion` | builds the logic, the model and the layout, runs a typical 0.85 V conversion on transistors and prints its result beside the model's |
 | `make sweep` | runs whole conversions at several inputs side by side (`CORNER`, `INPUTS`, `JOBS`) and writes doc/sweep.txt (doc/sweep_CORNER.txt) with the printed lines beside it |
+| `make model-codes` | prints the model's untrimmed codes beside those of doc/sweep.txt at its inputs (`PARAMS`, `CORNER`, `LIMIT` in mV) |
 | `make logic` | runs the logic bench and its reset test in Icarus |
 | `make flow` | takes the logic through the kit's OpenROAD flow at the slow and fast corners (build/flow) |
 | `make loads` | runs the loads bench of the datasheet: VREF current by branch and the input's sampling load |
 | `make plots` | draws the datasheet's curves with gnuplot (Debian's gnuplot-nox) from the model and doc/sweep.txt |
-| `make plot` | draws the layout plot of integrator1 |
-| `make ratios` | prints the ratio errors of the first integrator that the extracted wiring causes (layout note) |
+| `make plot` | draws the layout plots of the drawn blocks, with the main nets in colour |
+| `make ratios` | prints the ratio errors of both integrators that the extracted wiring causes (layout notes) |
 | `make crossings` | runs the shortest bench of each block at the crossings of the ranges (doc/crossings.md) |
-| `make cputime` | tabulates the CPU time of every bench from the folders of `make signoff` |
+| `make cputime` | tabulates the CPU time of every bench from the folders of `make signoff`, beside the run recorded in doc/cputime.txt (`make cputime-record RUN=...` writes it) |
 | `make model` | compiles the model with the logic in Icarus and lints it with Verilator |
 | `make model-params` | runs the model bench at typical without mismatch and writes its parameters to model/typical.params |
 | `make trim` | derives the trim words from 8 model conversions at 0.2 V and 1.5 V (`PARAMS=FILE` for other parameters), or from a tester's result file (`RESULTS=FILE`) |

@@ -50,7 +50,8 @@ Every CLK cycle k of a conversion is a sampling phase p1 (CLK high) followed by 
 
 | event | edge |
 |---|---|
-| START is sampled | every falling edge while the logic is idle and the idle count has run out |
+| the release of RST_N reaches the sequencer | the second falling edge after the release |
+| START is sampled | every falling edge while the logic is idle and the idle count has run out, first at the 15th falling edge after the release of RST_N |
 | cycle 0 begins, integrators reset in its p1 | the rising edge after START was sampled high |
 | VIN must have settled | before CLK falls in cycle 0 |
 | ADVANCE rises | the rising edge of cycle 255 |
@@ -62,7 +63,7 @@ A conversion therefore takes 256 cycles (128 us) from its cycle 0 to DONE, and b
 
 ### Power-up and idle cycles
 
-The switched-capacitor common-mode feedback of both OTAs holds its state on capacitors only, so after power-up or a clock stop the output common modes may sit anywhere between the rails. After RST_N is released, the logic therefore keeps BUSY low and the integrators in reset for 12 falling CLK edges, whatever START does. START may be tied high, in which case the 13th falling edge starts the first conversion. The slowest start measured (OTA1 from the supply rail at fast) takes 10 cycles with the extracted integrator1, so the count carries 2 cycles of margin.
+The switched-capacitor common-mode feedback of both OTAs holds its state on capacitors only, so after power-up or a clock stop the output common modes may sit anywhere between the rails. RST_N is asserted asynchronously and released through two negative-edge stages, so a release at any moment reaches every other flip-flop just after a CLK fall. The logic then keeps BUSY low and the integrators in reset for 12 more falling CLK edges, whatever START does. START may be tied high, in which case the 15th falling edge after the release starts the first conversion, and cycle 0 begins at the next rising edge, 14.5 to 15.5 cycles (7.25 to 7.75 us) after the release. The integrators are reset for 14 cycles meanwhile. The slowest start measured (OTA1 from the supply rail at fast, with integrator1, integrator2 and the comparator extracted) takes 12 cycles.
 
 ### Trim
 
@@ -74,25 +75,25 @@ where C(V) is the ideal code. The words are held on the pins (fuses or a registe
 
 ## Characteristics
 
-Typical is the tt process at 3.3 V and 27 C with VDDD at 1.2 V, slow is ss at 3.0 V and -20 C with VDDD at 1.08 V and worst-case passives, and fast is ff at 3.6 V and 85 C with VDDD at 1.32 V and best-case passives. Each figure names its run and its netlist. "CI" is `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone of commit cdd7dc6, which printed the same transistor figures as the CI run of commit 5df426d on the same circuits. "Extracted" means that integrator1 is its extracted layout (capacitance only) and the other blocks are schematics with estimated wire loads, which is how every bench that holds integrator1 runs. "Model" is the real-number model with parameters from transistor block runs of those same netlists.
+Typical is the tt process at 3.3 V and 27 C with VDDD at 1.2 V, slow is ss at 3.0 V and -20 C with VDDD at 1.08 V and worst-case passives, and fast is ff at 3.6 V and 85 C with VDDD at 1.32 V and best-case passives. Each figure names its run and its netlist. "CI" is `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone of commit 2132734. "Extracted" means that integrator1, integrator2 and the comparator are their extracted layouts (capacitance only) and the bias and the clock generator are schematics with estimated wire loads, which is how every bench that holds them runs. "First drawing" marks runs of commit 07a9122, with integrator1 in its first drawing and the other blocks schematics, which have not been rerun. "Model" is the real-number model with parameters from transistor block runs of those same netlists.
 
 ### Conversion
 
 | parameter | slow | typical | fast | limit | run, netlist |
 |---|---|---|---|---|---|
-| trimmed error, worst over 0.2 to 1.5 V every 50 mV, min and max over 5 mismatch samples | 0.09 to 0.28 mV | 0.09 to 0.23 mV | 0.18 to 0.46 mV | 1 mV | CI, model |
-| trimmed error, worst over 0.2 to 1.5 V every 1 mV, no mismatch | -0.21 mV | +0.20 mV | +0.29 mV | 1 mV | `make plots` on 07a9122, model |
-| untrimmed error at 0.85 V | 0.552 mV | 0.643 mV | 0.735 mV | 1 mV at typical, 2 mV | CI, extracted |
-| untrimmed error at 0.2 V and 1.5 V | +0.83, +0.18 mV | +1.01, +0.18 mV | | 2 mV (model row, typical) | `make sweep` on 07a9122, extracted |
+| trimmed error, worst over 0.2 to 1.5 V every 50 mV, min and max over 5 mismatch samples | 0.14 to 0.28 mV | 0.14 mV | 0.28 to 0.41 mV | 1 mV | CI, model |
+| trimmed error, worst over 0.2 to 1.5 V every 1 mV, no mismatch | -0.21 mV | +0.20 mV | +0.29 mV | 1 mV | `make plots` on 07a9122, model, first drawing |
+| untrimmed error at 0.85 V | 0.092 mV | 0.092 mV | 0.184 mV | 1 mV at typical, 2 mV | CI, extracted |
+| untrimmed error at 0.2 V and 1.5 V | +0.83, +0.18 mV (first drawing) | -0.18, +0.37 mV | | 2 mV (model row, typical) | `make sweep` on 2132734 (typical) and 07a9122 (slow), extracted |
 | model minus transistors, untrimmed 0.85 V | -0.092 mV | -0.092 mV | -0.092 mV | 1 mV | CI, model and extracted |
-| model minus transistors, untrimmed 0.2 V and 1.5 V | -0.55, +0.37 mV | -0.74, +0.55 mV | | | `make sweep` on 07a9122, model and extracted |
-| input offset of integrator1, 30 mismatch samples (removed by the trim) | | -3.97 to 6.36 mV | | 10 mV | CI, extracted |
-| noise of one conversion, from .noise | 21.6 uV | 23.8 uV | 26.4 uV | 100 uV (stretch) | CI, extracted |
-| settling of integrator1 to 0.05 % | 82.1 ns | | | 200 ns | CI, extracted |
-| idle cycles that the CMFB needs, from 0 V and from the supply | 6, 9 | 7, 9 | 8, 10 | 12 held by the logic | CI, extracted |
-| settling after a supply ramp of 1 us and 100 us | 0.012, 0 us | 0.004, 0 us | 0, 0 us | 20 us | CI, schematic |
+| model minus transistors, untrimmed, 0.2 to 1.5 V | | within 0.092 mV | | | `make model-codes` against `make sweep` on 2132734 |
+| input offset of integrator1, 30 mismatch samples (removed by the trim) | | -7.27 to 5.41 mV | | 10 mV | CI, extracted |
+| noise of one conversion, from .noise | 22.2 uV | 24.6 uV | 27.5 uV | 100 uV (stretch) | CI, extracted |
+| settling of integrator1 to 0.05 % | 64.8 ns | | | 200 ns | CI, extracted |
+| idle cycles that the CMFB needs, from 0 V and from the supply | 5, 9 | 5, 10 | 6, 12 | 12; the logic holds 14 | CI, extracted |
+| settling after a supply ramp of 1 us and 100 us | 0.012, 0 us | | | 20 us | CI, schematic (worst corner) |
 
-The model's gain is about 0.1 % above the transistors' (28 codes over the range at typical), which the trim removes, since the words are derived on each part. The trimmed errors are those of the model, whose integrators are linear. The transistors' nonlinearity is covered by the steps row of the sign-off, which compares every integrator step near the extremes with the equations (worst 1.42 mV of y1 input-referred at fast, against a limit of 2 mV), and by the trim note's budget.
+With the fit driven by the clock generator, the model's untrimmed codes are within 2 codes of whole transistor conversions from 0.2 to 1.5 V at typical. The trimmed errors are those of the model, whose integrators are linear. The transistors' nonlinearity is covered by the steps row of the sign-off, which compares every integrator step near the extremes with the equations (worst 1.23 mV of y1 input-referred at fast in CI, against limits of 2 mV and of the first drawing's 1.42 mV), and by the trim note's budget.
 
 ![Trimmed error against input at the three corners](trimmed_error.png)
 
@@ -100,26 +101,24 @@ The model's gain is about 0.1 % above the transistors' (28 codes over the range 
 
 | parameter | slow | typical | fast | limit | run, netlist |
 |---|---|---|---|---|---|
-| mean VDD current during a conversion | 0.308 mA | 0.392 mA | 0.530 mA | 0.9 mA at typical | CI, extracted |
-| mean VREF current during a conversion at 0.85 V | 4.68 uA | 4.48 uA | 4.28 uA | reported | CI, extracted |
-| energy of a conversion from VDD | 118 nJ | 166 nJ | 244 nJ | | the current above times the supply and 128 us |
-| energy of a conversion from VREF | 0.90 nJ | 0.86 nJ | 0.82 nJ | | the same at 1.5 V |
+| mean VDD current during a conversion | 0.306 mA | 0.391 mA | 0.529 mA | 0.9 mA at typical | CI, extracted |
+| mean VREF current during a conversion at 0.85 V | 2.91 uA | 2.73 uA | 2.55 uA | reported; goal 2.5 uA at typical, not met | CI, extracted |
+| energy of a conversion from VDD | 118 nJ | 165 nJ | 244 nJ | | the current above times the supply and 128 us |
+| energy of a conversion from VREF | 0.56 nJ | 0.52 nJ | 0.49 nJ | | the same at 1.5 V |
 
 The logic's power has not been simulated with the activity of a conversion. The flow's vectorless estimate at its default activity is 0.21 mW at the slow library corner and 0.32 mW at the fast one, which would add 26 to 41 nJ a conversion. It is likely above the real figure, because the trim's inputs change once a conversion, while the estimate assumes the flow's default switching activity on every input.
 
 ### VREF current against the input
 
-The VREF current falls slowly with the input, because the input branch's 17-unit group recharges from VREF after the bottom plates of both input branches are shorted, and that charge shrinks as VIN rises. By design the DAC draws a constant charge every cycle, and with its wiring it rises slightly with VIN. The curve comes from whole transistor conversions with the extracted integrator1 at typical (`make sweep` on commit 07a9122, doc/sweep.txt with its log doc/sweep.log, 4 runs at a time, 5166 CPU-s of ngspice analysis in all).
+The VREF current falls slowly with the input, because the input branch's 17-unit group recharges from VREF after the bottom plates of both input branches are shorted, and that charge shrinks as VIN rises. By design the DAC draws a constant charge every cycle, and with its wiring it rises slightly with VIN. The table comes from whole transistor conversions with every drawn block extracted at typical (`make sweep` on commit 2132734, doc/sweep.txt with its log doc/sweep.log). The plot below and the slow figures were not redrawn and still show the first drawing (commit 07a9122), which drew 4.3 to 4.7 uA.
 
 | input | 0.2 V | 0.4 V | 0.6 V | 0.85 V | 1.1 V | 1.3 V | 1.5 V |
 |---|---|---|---|---|---|---|---|
-| VREF current, typical | 4.65 uA | 4.59 uA | 4.54 uA | 4.48 uA | 4.42 uA | 4.36 uA | 4.31 uA |
-
-At slow the same runs at 0.2 V and 1.5 V gave 4.86 and 4.50 uA (doc/sweep_slow.txt).
+| VREF current, typical | 2.91 uA | 2.86 uA | 2.80 uA | 2.73 uA | 2.66 uA | 2.60 uA | 2.55 uA |
 
 ![VREF current against input](vref_current.png)
 
-The VREF current rose from 1.9 uA on the schematic to 4.5 uA when integrator1 was drawn. The loads bench (`make loads`, datasheet/artsig_datasheet.toml, typical, extracted integrator1) gives every element of integrator1 on VREF an ammeter of its own, named by the net that it switches, and drives both integrators with the bits of the ideal loop for 40 cycles. Its averages over cycles 8 to 40 with a 1 kOhm source are:
+The VREF current rose from 1.9 uA on the schematic to 4.5 uA when integrator1 was first drawn, and fell to 2.7 uA with the compact floorplan. The breakdown below is that of the first drawing and was not rerun. The loads bench (`make loads`, datasheet/artsig_datasheet.toml, typical, extracted integrator1) gives every element of integrator1 on VREF an ammeter of its own, named by the net that it switches, and drives both integrators with the bits of the ideal loop for 40 cycles. Its averages over cycles 8 to 40 with a 1 kOhm source are:
 
 | branch of integrator1 | 0.2 V | 0.85 V | 1.5 V | design current at 0.85 V | extracted capacitance of the net, largest couplings |
 |---|---|---|---|---|---|
@@ -136,7 +135,7 @@ So the rise sits in the capacitance of the bottom-plate nets that VREF charges. 
 
 ### Input load
 
-The sampling branch on VIN is 30 unit capacitors that are charged to VIN in p1 and shorted to the N branch in p2, so the pin draws a current that is linear in VIN. The loads bench (`make loads` on commit 07a9122, typical, extracted integrator1) measured it with a 1 kOhm source and 10 pF on the pin and fitted a line from 0.2 to 1.5 V:
+The sampling branch on VIN is 30 unit capacitors that are charged to VIN in p1 and shorted to the N branch in p2, so the pin draws a current that is linear in VIN. The loads bench (`make loads` on commit 07a9122, typical, first drawing of integrator1, not rerun) measured it with a 1 kOhm source and 10 pF on the pin and fitted a line from 0.2 to 1.5 V:
 
 | parameter | typical |
 |---|---|
@@ -160,41 +159,53 @@ So a source of up to 20 kOhm settles to within a fifth of a code, and 30 kOhm le
 
 ### Swing
 
-The first integrator's differential output must stay within 1.2 V. Its extremes over a run include edge spikes, so the conversion bench reads both outputs 3 ns before every CLK edge, where each phase has settled, as well as their extremes over the whole run (`make sweep` on commit 07a9122, transistors with the extracted integrator1).
+The first integrator's differential output must stay within 1.2 V. Its extremes over a run include edge spikes, so the conversion bench reads both outputs 3 ns before every CLK edge, where each phase has settled, as well as their extremes over the whole run (`make sweep` on commit 2132734 at typical with every drawn block extracted, and on commit 07a9122 at slow with the first drawing, not rerun).
 
 | corner, input | code (ideal) | untrimmed error | y1 settled, max and min | y1 peak, max and min | y2 settled, max and min | CPU |
 |---|---|---|---|---|---|---|
-| typical, 0.2 V | -14122 (-14144) | +1.01 mV | 0.202, -1.114 V | 0.272, -1.114 V | 0.415, -0.761 V | 739 s |
-| typical, 0.4 V | -9772 (-9792) | +0.92 mV | 0.421, -0.968 V | 0.463, -0.968 V | 0.489, -0.635 V | 735 s |
-| typical, 0.6 V | -5422 (-5440) | +0.83 mV | 0.469, -0.822 V | 0.500, -0.822 V | 0.469, -0.585 V | 741 s |
-| typical, 0.85 V | 14 (0) | +0.64 mV | 0.498, -0.450 V | 0.521, -0.454 V | 0.470, -0.451 V | 736 s |
-| typical, 1.1 V | 5450 (5440) | +0.46 mV | 0.836, -0.443 V | 0.848, -0.461 V | 0.593, -0.455 V | 754 s |
-| typical, 1.3 V | 9800 (9792) | +0.37 mV | 1.002, -0.315 V | 1.014, -0.359 V | 0.705, -0.451 V | 737 s |
-| typical, 1.5 V | 14148 (14144) | +0.18 mV | 1.109, -0.290 V | 1.120, -0.350 V | 0.773, -0.451 V | 724 s |
-| slow, 0.2 V | -14126 (-14144) | +0.83 mV | 0.285, -1.125 V | 0.346, -1.125 V | 0.461, -0.782 V | 1089 s |
-| slow, 1.5 V | 14148 (14144) | +0.18 mV | 1.078, -0.255 V | 1.086, -0.324 V | 0.676, -0.450 V | 1104 s |
+| typical, 0.2 V | -14148 (-14144) | -0.18 mV | 0.163, -1.134 V | 0.320, -1.147 V | 0.387, -0.796 V | 1405 s |
+| typical, 0.4 V | -9794 (-9792) | -0.09 mV | 0.358, -0.949 V | 0.488, -0.976 V | 0.424, -0.654 V | 1424 s |
+| typical, 0.6 V | -5440 (-5440) | 0 | 0.375, -0.750 V | 0.489, -0.794 V | 0.445, -0.563 V | 1425 s |
+| typical, 0.85 V | 2 (0) | +0.09 mV | 0.459, -0.450 V | 0.550, -0.526 V | 0.443, -0.449 V | 1425 s |
+| typical, 1.1 V | 5444 (5440) | +0.18 mV | 0.832, -0.445 V | 0.888, -0.542 V | 0.568, -0.461 V | 1142 s |
+| typical, 1.3 V | 9798 (9792) | +0.28 mV | 0.916, -0.387 V | 0.957, -0.507 V | 0.561, -0.487 V | 1115 s |
+| typical, 1.5 V | 14152 (14144) | +0.37 mV | 1.116, -0.255 V | 1.138, -0.403 V | 0.749, -0.449 V | 1129 s |
+| slow, 0.2 V, first drawing | -14126 (-14144) | +0.83 mV | 0.285, -1.125 V | 0.346, -1.125 V | 0.461, -0.782 V | 1089 s |
+| slow, 1.5 V, first drawing | 14148 (14144) | +0.18 mV | 1.078, -0.255 V | 1.086, -0.324 V | 0.676, -0.450 V | 1104 s |
 
-y1 comes closest to the budget at 0.2 V and slow, at -1.125 V, 75 mV inside it. The typical runs took 1500 s of wall time, four at a time, and the slow ones 1110 s, two at a time; the CPU column is ngspice's analysis time of each run. The fast corner was not swept.
+At typical y1 now settles at -1.134 V at 0.2 V, 66 mV inside the budget, and its peaks with edge spikes reach -1.147 V. The slow corner was not swept with the compact floorplan, so its margin there is not known. The typical runs took 2580 s of wall time, four at a time beside a CI run, and the CPU column is ngspice's analysis time of each run. The plot below was not redrawn and shows the first drawing.
 
 ![Swing of the integrators against input](swing.png)
 
 ### Logic
 
-artsig_logic runs through the kit's stock OpenROAD flow with the 2 MHz clock, the slow and fast library corners and a 5 % derate on cell and net delays (bench flow of the sign-off, `make flow`). CI printed, as `signoff sim signoff/artsig.toml flow --corner typical` had on commit 07a9122:
+artsig_logic runs through the kit's stock OpenROAD flow with the 2 MHz clock, the slow and fast library corners and a 5 % derate on cell and net delays (bench flow of the sign-off, `make flow`). CI on commit 2132734 printed the hold slacks and the violations; the setup slacks come from `signoff sim signoff/artsig.toml flow --corner typical` on commit ec78700, with the same logic and constraints, whose hold slacks were the same:
 
 | parameter | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | limit |
 |---|---|---|---|
-| worst setup slack | 45.258 ns | 48.029 ns | 0 |
-| worst hold slack | 0.332 ns | 0.111 ns | 0 |
+| worst setup slack | 45.761 ns | 48.210 ns | 0 |
+| worst hold slack | 0.327 ns | 0.107 ns | 0 |
 | violations after detailed routing | 0 | | 0 |
 
-The logic takes 28,212 um^2 at 53 % utilization. The logic bench (`make logic`) runs 51 conversions of the logic around the model in Icarus, checks 130,347 outputs against values that it computes from the model's bit stream, and found no failure and no unknown output after reset, in CI and on commit 07a9122.
+The logic takes 28,330 um^2 at 53 % utilization. rst_n is a false path, since it reaches only the two release stages. The logic bench (`make logic`) runs 53 conversions of the logic around the model in Icarus, checks 133,564 outputs against values that it computes from the model's bit stream, including releases of rst_n 50 ps before and after a CLK fall, and found no failure and no unknown output after reset, in CI on commit 2132734.
 
 ## Layout
 
-Integrator1 is drawn by Magic Tcl scripts from the kit's device generators (`make layout`). The devices stand in one row, and the 320 capacitor units form a 16 by 20 common-centroid array inside a ring of dummy units, with the P and N halves mirrored. The other blocks and the top level are not drawn yet.
+Integrator1, integrator2 and the comparator are drawn by Magic Tcl scripts from the kit's device generators (`make layout`), and each is signed off on its own (DRC in the kit's KLayout deck, LVS, extraction and one row on the block alone). The bias, the clock generator and the top level are not drawn yet, so the conversion runs with the three drawn blocks extracted (capacitance only) and the others as schematics with estimated wire loads.
+
+| block | bounding box | wiring capacitance | row of its own configuration | run |
+|---|---|---|---|---|
+| integrator1 | 151.2 x 299.7 um, 45,309 um^2 | 2.05 pF | settling to 0.05 % at slow, 64.7 ns (200 ns) | `signoff run signoff/integrator1.toml` on commit 9075e59 |
+| integrator2 | 134.9 x 263.7 um, 35,568 um^2 | 1.43 pF | settling to 0.05 % at slow, 61.8 ns (200 ns) | `signoff run signoff/integrator2.toml` on commit 9075e59 |
+| comparator | 88.8 x 35.0 um, 3,127 um^2 | 0.16 pF | threshold at slow, +0.01 mV (5 mV) | `signoff run signoff/comparator.toml` on commit 9075e59 |
+
+Both integrators share one floorplan. The capacitor array stands in two mirrored halves, each in its own ring of dummy units, with the top-plate buses in a gutter on the axis between them. The integrator's switches stand in a row under the array, then the OTA's NMOS row (input pair A B B A with dummies at the centre), its PMOS row, its capacitors and the row of CMFB switches. Each net runs on a short track of the channel between two rows, and the nets that several channels share join on metal5 spines at the sides. The comparator stands in two rows mirrored about its input pair, which is split A B B A with dummies. The plots colour the main nets, traced through the metal stack by `make plot`.
 
 ![Layout of integrator1](integrator1_layout.png)
+
+![Layout of integrator2](integrator2_layout.png)
+
+![Layout of the comparator](comparator_layout.png)
 
 ## Curves
 
