@@ -111,12 +111,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - No model row could catch a circuit slip. The two-point trim removes what a slip does to gain and offset (OTA1's gain cut from 88 to 40 dB moves the untrimmed ends by 8 mV and the trimmed error by 0.1 mV), the agreement row compares a slipped circuit with a model fitted to the same circuit, and a slip in circuits/ota1.sp reaches only the ota1 bench, since every other bench simulates the extracted integrator1.
      - serious
      - The model bench prints its untrimmed error at 0.2 V and at 1.5 V, and row model_untrimmed_ends of the project's configuration holds both within 2 mV at typical. The planted slip is in integrator2, which the model bench simulates as written: the last unit of every DAC half left out, so a2 falls from 0.3 to 0.2.
-     - Row model_untrimmed_ends and the planted fault integrator2_dac_short. On a patched copy, `signoff sim signoff/artsig.toml model --corner typical --samples 0` fitted a2 = 0.200 and gave -2.85 and +4.14 mV at 0.2 and 1.5 V, against +0.28 and +0.74 mV unpatched.
+     - Row model_untrimmed_ends and the planted fault integrator2_dac_short. On a patched copy, `signoff sim signoff/artsig.toml model --corner typical --samples 0` fitted a2 = 0.200 and gave -2.85 and +4.14 mV at 0.2 and 1.5 V, against +0.28 and +0.74 mV unpatched. Once integrator2 was drawn, a patch of its schematic alone no longer reached the model, so the fault became integrator2_dac_unit_in_sampling_group, a sizing slip in both the schematic and the array table (c1 0.6, a2 0.2): -4.60 and +4.60 mV on a patched clone, caught in the CI run of commit 2132734.
    * - 21
      - A fault aimed at row model_trimmed_error would rerun 15 model runs after every other check, about 25 minutes of CI.
      - serious
      - The model-moving fault is aimed at row model_untrimmed_ends, which is judged at typical without samples and so reruns one model run.
-     - The fault integrator2_dac_short in CI, and CI's wall time against that of the slow conversion.
+     - The fault integrator2_dac_short in CI (now integrator2_dac_unit_in_sampling_group), and CI's wall time against that of the slow conversion.
    * - 22
      - The block runs behind delta_mv, run after the slow conversion, would add about 3 CPU-minutes to CI's longest run.
      - serious
