@@ -195,9 +195,9 @@ Integrator1, integrator2 and the comparator are drawn by Magic Tcl scripts from 
 
 | block | bounding box | wiring capacitance | row of its own configuration | run |
 |---|---|---|---|---|
-| integrator1 | 151.2 x 299.7 um, 45,309 um^2 | 2.05 pF | settling to 0.05 % at slow, 64.7 ns (200 ns) | `signoff run signoff/integrator1.toml` on commit 9075e59 |
-| integrator2 | 134.9 x 263.7 um, 35,568 um^2 | 1.43 pF | settling to 0.05 % at slow, 61.8 ns (200 ns) | `signoff run signoff/integrator2.toml` on commit 9075e59 |
-| comparator | 88.8 x 35.0 um, 3,127 um^2 | 0.16 pF | threshold at slow, +0.01 mV (5 mV) | `signoff run signoff/comparator.toml` on commit 9075e59 |
+| integrator1 | 151.2 x 299.7 um, 45,309 um^2 | 2.05 pF | settling to 0.05 % at slow, 64.7 ns (200 ns) | `signoff run signoff/integrator1.toml` in the CI run of commit 2132734 |
+| integrator2 | 134.9 x 263.7 um, 35,568 um^2 | 1.43 pF | settling to 0.05 % at slow, 61.8 ns (200 ns) | `signoff run signoff/integrator2.toml` in the CI run of commit 2132734 |
+| comparator | 88.8 x 35.0 um, 3,127 um^2 | 0.16 pF | threshold at slow, +0.01 mV (5 mV) | `signoff run signoff/comparator.toml` in the CI run of commit 2132734 |
 
 Both integrators share one floorplan. The capacitor array stands in two mirrored halves, each in its own ring of dummy units, with the top-plate buses in a gutter on the axis between them. The integrator's switches stand in a row under the array, then the OTA's NMOS row (input pair A B B A with dummies at the centre), its PMOS row, its capacitors and the row of CMFB switches. Each net runs on a short track of the channel between two rows, and the nets that several channels share join on metal5 spines at the sides. The comparator stands in two rows mirrored about its input pair, which is split A B B A with dummies. The plots colour the main nets, traced through the metal stack by `make plot`.
 

@@ -12,9 +12,9 @@ signoff/integrator2.toml signs the block off on its own: DRC in the kit's KLayou
 
 | figure | value | run |
 |---|---|---|
-| bounding box | 132.5 x 263.7 um (34,935 um^2) | `signoff run signoff/integrator2.toml` |
-| wiring capacitance | 1.43 pF | the same run (integrator2.wiring_fF) |
-| settling to 0.05 % at slow | 62.2 ns (61.9 ns with the first channel order) | `signoff run signoff/integrator2.toml` (SIGNOFF PASS) |
+| bounding box | 132.5 x 263.7 um (34,935 um^2); 134.9 x 263.7 um (35,568 um^2) with the cmc spine behind vss | `signoff run signoff/integrator2.toml`; the CI run of commit 2132734 |
+| wiring capacitance | 1.43 pF | the same runs (integrator2.wiring_fF) |
+| settling to 0.05 % at slow | 62.2 ns (61.9 ns with the first channel order); 61.8 ns with the common-mode fixes below | the same runs (SIGNOFF PASS) |
 
 ## Problems met
 
