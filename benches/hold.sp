@@ -92,7 +92,8 @@ lcmfb2 cmset2 xint2.xota.cmc 1e15  $ open above DC and in the transient
 * MEASURE
 * Each response is normalised to its own step: 0 just before the step, 100 % at the mean of the
 * last 50 ns of its 250 ns window. peak_pct is the highest normalised reading, printed for each
-* of the four responses under one name and under its own.
+* of the four responses under one name and under its own. A failed meas keeps its old value, so
+* the results of the last response are cleared first and a response that can't be read prints none.
 .control
 set num_threads=1
 save y1p y1n y2p y2n
@@ -110,6 +111,7 @@ foreach response $responses
   else
     let t0 = 450e-9
   end
+  unlet initial final high low swing peak peak_pct step_mv
   let before = t0 - 1e-9
   let settled = t0 + 200e-9
   let window = t0 + 250e-9
