@@ -80,9 +80,7 @@ $(BUILD)/pex/%.spice: $(BUILD)/gds/%.gds layout/extract.tcl layout/lean.tcl
 	cd $(BUILD)/pex/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl < /dev/null > extract.log 2>&1
 	@grep -q "^$*: extracted" $(BUILD)/pex/$*/extract.log || \
 	  { tail -20 $(BUILD)/pex/$*/extract.log; echo "layout: $* was not extracted" >&2; exit 1; }
-	tclsh layout/lean.tcl $(BUILD)/pex/$*/$*.merged.spice $@ $(LEAN_OPTIONS)
-
-$(BUILD)/pex/comparator.spice: LEAN_OPTIONS = -model-junctions
+	tclsh layout/lean.tcl $(BUILD)/pex/$*/$*.merged.spice $@
 
 # Layout plots with the main nets in colour
 NETS_INTEGRATOR := "vdd:vdd" "vss:vss" "vref:vref" "summing nodes:gp,gn,topp,topn" \
