@@ -246,3 +246,69 @@ proc array_census {} {
     foreach net [lsort [array names count]] { lappend text "$net=$count($net)" }
     return [join $text " "]
 }
+
+# DAC UNITS BESIDE THE ARRAY
+# dac_columns lists the columns of DAC units left of the array, from the array outwards, each
+# as {top bottom count}; the right side is the mirror image. A column shares one bottom slab
+# and one TopMetal2 strip, and both leave once below the column for channel S, next to the
+# DAC switches, so that the bottom-plate nets stay short.
+set dac_gap 3.0
+proc dac_x {side k} {
+    set x [expr {[grid_x L 0] - 2.1 - $::dac_gap - 2.1 - $k * $::unit_pitch}]
+    return [expr {$side eq "L" ? $x : -$x}]
+}
+
+proc place_dac {} {
+    global dac_columns mirror unit_size
+    set k 0
+    foreach column $dac_columns {
+        lassign $column top bottom count
+        foreach side {L R} {
+            set bottom_net [expr {$side eq "L" ? $bottom : $mirror($bottom)}]
+            set x [dac_x $side $k]
+            for {set j 0} {$j < $count} {incr j} {
+                set name "xcu_${bottom_net}_[expr {$j + 1}]"
+                set y [grid_y $j]
+                box [um $x] [um $y] [um $x] [um $y]
+                magic::gencell sg13g2::cap_cmim $name w $unit_size l $unit_size
+                select top cell
+                expand
+                place $name [expr {$x - 2.1}] [expr {$y - 2.1}]
+            }
+        }
+        incr k
+    }
+}
+
+proc wire_dac {} {
+    global dac_columns mirror
+    set k 0
+    foreach column $dac_columns {
+        lassign $column top bottom count
+        foreach side {L R} {
+            set top_net [expr {$side eq "L" ? $top : $mirror($top)}]
+            set bottom_net [expr {$side eq "L" ? $bottom : $mirror($bottom)}]
+            set x [dac_x $side $k]
+            set low [grid_y 0]
+            set high [grid_y [expr {$count - 1}]]
+            set bottom_edge [expr {$low - 2.1}]
+
+            # bottom plates: slab on the outer side, exit on the inner side of the lowest unit
+            set outer [expr {$side eq "L" ? -1 : 1}]
+            rect metal5 [expr {$x + $outer * 2.1}] [expr {$low - 2.1}] [expr {$x + $outer * 0.75}] [expr {$high + 2.1}]
+            set bx [expr {$x - $outer * 1.05}]
+            via 4 $bx [expr {$bottom_edge + 0.3}]
+            vertical metal4 $bx [expr {$bottom_edge - 1.2}] [expr {$bottom_edge + 0.5}] 0.2
+            set y [stair $bx [expr {$bottom_edge - 1.0}] 4 2 -1]
+            drop $bottom_net $bx $y
+
+            # top plates: one TopMetal2 strip down the column
+            for {set j 0} {$j < $count} {incr j} { via 6 $x [grid_y $j] }
+            set y [expr {$bottom_edge - 3.0}]
+            vertical metal7 $x [expr {$y - 1.05}] [expr {$high + 1.05}] 2.0
+            set y [stair $x $y 7 2 -1]
+            drop $top_net $x $y
+        }
+        incr k
+    }
+}

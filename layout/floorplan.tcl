@@ -49,6 +49,7 @@ proc draw_integrator {cell} {
     # ARRAY
     assign_array
     place_array [expr {$top + 9.0}]
+    if {[info exists ::dac_columns]} { place_dac }
 
     # WIRING
     use_channel C
@@ -63,6 +64,7 @@ proc draw_integrator {cell} {
     balance $pairs
     wire_row switches up
     wire_array
+    if {[info exists ::dac_columns]} { wire_dac }
     foreach {net x} $spines { spine $net $x }
 
     # A port that reaches no device keeps a short labelled track.

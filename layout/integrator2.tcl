@@ -8,15 +8,21 @@ source $here/cmfb.tcl
 source $here/floorplan.tcl
 
 # ARRAY
-# 72 units in 18 rows of 2 on each side, in the order of integrator1's array: Ci2 P in the
-# lower five rows on the left, Cs2 and Cd2 P above them, then their N mirrors and Ci2 N.
-set array_rows 18
-set half_columns 2
-set row_tops {gn gn gn gn gn topp topp topp topp}
+# 60 units in 6 rows of 5 on each side: Ci2 P in the lower two rows on the left, Cs2 P above
+# them, then Cs2 N and Ci2 N; the right side is the point image.
+set array_rows 6
+set half_columns 5
+set row_tops {gn gn topp}
 set bus_nets {gp topn topp gn}
-set sample_plates {{bp bp} {bp bp} {bp dpb} {dpa dpa}}
-set sample_mirrors {{bn bn} {bn bn} {bn -} {- -}}
-set splits {{P 3 1}}
+set sample_plates {{bp bp bp bp bp}}
+set sample_mirrors {{bn bn bn bn bn}}
+set splits {}
+
+# DAC UNITS
+# The DAC halves stand beside the array above their switches rather than in it, since their
+# ratio to Ci2 sets only the size of the residue. Inside the array their bottom-plate nets
+# carried 64 to 69 fF of wiring against 47 fF of capacitor, all of it charged from VREF.
+set dac_columns {{topp dpb 3} {topp dpa 3}}
 
 # DEVICES
 set switches integrator2_switches
@@ -30,7 +36,7 @@ set ota_capacitors $ota2_capacitors
 # phase to its track runs beside the drains of the CMFB's NMOS switches on the y nodes, so the
 # lower phase couples 0.42 fF less into every y node. With half the CMFB capacitance of OTA1,
 # p1 below p2 left OTA2's output common mode 31 mV under VREF at typical, and p2 below p1 0.3 mV.
-set slots(S) {outp outn p1d p1db p2d p2db p1r p1rb p1 p2 bit bitb {} {inp inn} {} bp {} bn {} dpa {} dpb {} dna {} dnb
+set slots(S) {outp outn p1d p1db p2d p2db p1r p1rb p1 p2 bit bitb {} {inp inn} {} bp {} bn {} {dpa dna} {} {dpb dnb}
               vss {} topp {} topn {} vref {} gn {} gp {} vdd}
 set slots(O) {vdd ibias2 fa vbcp fb outp vbn outn tail sa cmc sb nr vbcn {} gn {} gp {} vss}
 set slots(C) {vss p2 p2b p1 p1b vdd vref {xap xan} {yap yan} {xbp xbn} {ybp ybn} vbn cmc {outp outn}}
