@@ -296,7 +296,7 @@ proc wire_dac {} {
             # bottom plates: slab on the outer side, exit on the inner side of the lowest unit
             set outer [expr {$side eq "L" ? -1 : 1}]
             rect metal5 [expr {$x + $outer * 2.1}] [expr {$low - 2.1}] [expr {$x + $outer * 0.75}] [expr {$high + 2.1}]
-            set bx [expr {$x - $outer * 1.05}]
+            set bx [expr {$x - $outer * 1.8}]
             via 4 $bx [expr {$bottom_edge + 0.3}]
             vertical metal4 $bx [expr {$bottom_edge - 1.2}] [expr {$bottom_edge + 0.5}] 0.2
             set y [stair $bx [expr {$bottom_edge - 1.0}] 4 2 -1]
@@ -305,9 +305,11 @@ proc wire_dac {} {
             # top plates: one TopMetal2 strip down the column
             for {set j 0} {$j < $count} {incr j} { via 6 $x [grid_y $j] }
             set y [expr {$bottom_edge - 3.0}]
+            set tx [expr {$x + $outer * 1.0}]
             vertical metal7 $x [expr {$y - 1.05}] [expr {$high + 1.05}] 2.0
-            set y [stair $x $y 7 2 -1]
-            drop $top_net $x $y
+            vertical metal7 $tx [expr {$y - 1.05}] [expr {$y + 1.05}] 2.0
+            set y [stair $tx $y 7 2 -1]
+            drop $top_net $tx $y
         }
         incr k
     }

@@ -36,7 +36,7 @@ set ota_capacitors $ota2_capacitors
 # phase to its track runs beside the drains of the CMFB's NMOS switches on the y nodes, so the
 # lower phase couples 0.42 fF less into every y node. With half the CMFB capacitance of OTA1,
 # p1 below p2 left OTA2's output common mode 31 mV under VREF at typical, and p2 below p1 0.3 mV.
-set slots(S) {outp outn p1d p1db p2d p2db p1r p1rb p1 p2 bit bitb {} {inp inn} {} bp {} bn {} {dpa dna} {} {dpb dnb}
+set slots(S) {{dpa dna} {} {dpb dnb} {} outp outn p1d p1db p2d p2db p1r p1rb p1 p2 bit bitb {} {inp inn} {} bp {} bn {}
               vss {} topp {} topn {} vref {} gn {} gp {} vdd}
 set slots(O) {vdd ibias2 fa vbcp fb outp vbn outn tail sa cmc sb nr vbcn {} gn {} gp {} vss}
 set slots(C) {vss p2 p2b p1 p1b vdd vref {xap xan} {yap yan} {xbp xbn} {ybp ybn} vbn cmc {outp outn}}
