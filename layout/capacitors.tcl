@@ -8,7 +8,7 @@ set inner_ring 18.5
 set strap_top 1.5
 set sample_strap_top -2.1
 set sample_strap_right 0.75
-array set mirror {topp topn topn topp gn gp gp gn dpa dna dpb dnb dna dpa dnb dpb outp outn outn outp}
+array set mirror {topp topn topn topp gn gp gp gn dpa dna dpb dnb dna dpa dnb dpb outp outn outn outp bp bn bn bp}
 array set other {dpa dpb dpb dpa dna dnb dnb dna bnr bng bng bnr}
 array set bottom_of {gn outp gp outn}
 
