@@ -11,7 +11,7 @@ The comparator is drawn by layout/comparator.tcl from the kit's generators, with
 
 Every port is labelled on its track, and so are the inner nets om, on, xp, xn, tail, set, reset, bita, bitba and bitbb.
 
-The extracted netlist is Magic's, capacitance only with the 0.1 fF threshold, with fingers merged and the shorted dummies dropped by layout/lean.tcl. Its 27 MOSFETs and their nets are those of the schematic. For the comparator, lean.tcl also drops the junction areas and perimeters that Magic writes, so that the kit's model finds them from w and ng as in the schematic (see the first problem below).
+The extracted netlist is Magic's, capacitance only with the 0.1 fF threshold, with fingers merged and the shorted dummies dropped by layout/lean.tcl. Its 27 MOSFETs and their nets are those of the schematic. At first lean.tcl dropped the comparator's junction areas and perimeters, so that the kit's model found them from w and ng as in the schematic (see the first problem below). Every drawn block now takes the junctions that Magic distributes over each node's devices, as the note on the junctions of the extracted netlists describes, and the threshold at slow moved from +0.01 to +0.029 mV with them.
 
 ## Figures
 
