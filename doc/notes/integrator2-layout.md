@@ -15,6 +15,9 @@ signoff/integrator2.toml signs the block off on its own: DRC in the kit's KLayou
 | bounding box | 132.5 x 263.7 um (34,935 um^2); 134.9 x 263.7 um (35,568 um^2) with the cmc spine behind vss | `signoff run signoff/integrator2.toml`; the CI run of commit 2132734 |
 | wiring capacitance | 1.43 pF | the same runs (integrator2.wiring_fF) |
 | settling to 0.05 % at slow | 62.2 ns (61.9 ns with the first channel order); 61.8 ns with the common-mode fixes below | the same runs (SIGNOFF PASS) |
+| bounding box, DAC units beside the array | 134.9 x 200.7 um (27,069 um^2) | `signoff run signoff/integrator2.toml --only lvs` on this branch |
+| wiring capacitance, DAC units beside the array | 1.29 pF | `signoff run signoff/integrator2.toml --only pex` on this branch |
+| settling to 0.05 % at slow, DAC units beside the array | 59.7 ns (y2 step 1.004 V) | `signoff sim signoff/integrator2.toml settling2 --corner slow` on this branch |
 
 ## Problems met
 
@@ -33,8 +36,24 @@ signoff/integrator2.toml signs the block off on its own: DRC in the kit's KLayou
 | 3 | as 1, Ci2 straps 0.25 um | +3.395 % | +2.353 % | +2.164 % | -1.008 % | -1.191 % |
 | 4 | as 1, without the reset switches (not a circuit, a test of the cause) | +2.054 % | +2.362 % | +2.164 % | +0.302 % | +0.108 % |
 | 5 | outp and outn tracks at the foot of channel S | +2.250 % | +2.353 % | +2.164 % | +0.101 % | -0.084 % |
+| 6 | array of 6 rows of 5, DAC units in columns beside it (VREF attempt 2) | +2.329 % | +2.264 % | +3.967 % | -0.063 % | +1.601 % |
+| 7 | as 6, DAC tracks at the foot of channel S and each top-plate drop 2.8 um from its bottom-plate exit (VREF attempt 3) | +2.329 % | +2.264 % | +3.115 % | -0.064 % | +0.768 % |
 
 With attempt 1 and both integrators extracted, the steps bench at typical gave 0.67 mV for integrator1's worst step and 7.55 mV for integrator2's (`y2_step_error_mv`, which no row holds), against 0.61 mV with integrator2 a schematic, and the conversion at typical gave the same code (2) as with integrator2 a schematic. With attempt 5 and both integrators extracted, the steps bench at typical gave 0.671 mV for integrator1 and 1.53 mV for integrator2, and the conversion at typical code 2 (0.092 mV) with 2.735 uA of VREF current, against 2.291 uA with integrator2 a schematic without its estimated wire loads. Attempt 2 was read from the couplings per unit (0.482 fF for Ci2, 0.371 fF for Cs2, 0.313 and 0.338 fF for the DAC halves) before the model took integrator2's groups. Attempt 5 is the commit under sign-off.
+
+## VREF current
+
+Each DAC side of integrator2 recharges one half of Cd2 from VREF in every cycle, whichever the bit, so the wiring of the bottom-plate nets dpa, dpb, dna and dnb is drawn from VREF as the capacitors are. While the DAC units stood in the array, each net ran down the array in a metal4 track under the slabs of other groups, with a second slab in the other half of the array, and then across channel S to the switches at the ends of the switch row. The nets carried 64 to 69 fF of wiring against 47 fF of capacitor each, and the mean VREF current of a 0.85 V conversion was 2.73 uA at typical against 2.29 uA with integrator2 a schematic without wire loads. The compact floorplan aims at 2.5 uA.
+
+| attempt | change | wiring of dpa / dpb / dna / dnb | bounding box | VREF current at typical | conversion error at typical |
+|---|---|---|---|---|---|
+| 1 | the compact floorplan, DAC units in the array | 64.4 / 68.2 / 63.4 / 69.4 fF | 134.9 x 263.7 um | 2.731 uA | +0.092 mV |
+| 2 | array of 6 rows of 5 without the DAC, DAC units in columns beside it above their switches, DAC tracks of both sides sharing slots in the middle of channel S | 28.2 / 27.3 / 28.4 / 27.5 fF | 134.9 x 199.7 um | 2.434 uA | -0.092 mV |
+| 3 | as 2, DAC tracks in the lowest slots of channel S, next to the switches, and the top-plate drop of each column 2.8 um from its bottom-plate exit | 14.2 / 15.6 / 14.1 / 15.9 fF | 134.9 x 200.7 um | 2.358 uA | -0.092 mV |
+
+The currents and errors are the conversion bench's (iref_ua and error_mv) at typical with integrator1, integrator2 and the comparator extracted and the bias and clock generator schematics. Attempt 1 is the CI run of commit 2132734. Attempts 2 and 3 are `signoff sim signoff/artsig.toml conversion --corner typical` on this branch, with the junctions of the extracted netlists counted once (the note on the junctions of the extracted netlists). That rule moves each DAC net's junctions by under 1 um^2, about 1 fF. The wiring figures sum every coupling of the net in the lean netlist. On the way to attempt 2, while the DAC tracks of the two sides lay in slots of their own, each track also spanned the mirror image of its partner's and crossed the whole channel (37.6 to 40.2 fF), so each pair now shares one slot. Most of what remains is the rise of each switch strip to its track and the coupling to vss. In both attempts the model's result agreed with the transistors' exactly (delta_mv 0), and the code moved from +2 to -2, the same 0.092 mV from the ideal.
+
+Attempt 3 is the layout under sign-off. Row vref_current_compact of the converter's configuration holds it to 2.5 uA at typical.
 
 ## Common mode
 
