@@ -4,7 +4,7 @@ Integrator2 is drawn by the floorplan of integrator1 (layout/floorplan.tcl), wit
 
 ## Array
 
-The 72 units stand in two halves of 18 rows of 2, each in its own ring of dummy units. On the left half Ci2 P fills the lower five rows, Cs2 and Cd2 P the next four, their N mirrors the next four and Ci2 N the upper five, and the right half is the point image. A half row of 2 units is the widest that both the 10 units of each Ci2 half and the 8 units of each sampling half fill. The DAC halves of 3 units are point symmetric but for one unit.
+The 40 units of Ci2 and the 20 of Cs2 stand in two halves of 6 rows of 5, each in its own ring of dummy units. On the left half Ci2 P fills the lower two rows, Cs2 P the third, Cs2 N the fourth and Ci2 N the upper two, and the right half is the point image, so every group has its centroid at the centre. The 12 DAC units stand beside the array in columns of three, right above the DAC switches at the ends of the switch row: dpb next to the array and dpa outside it on the left, dnb and dna in the mirror image on the right. A column shares one bottom-plate slab and one TopMetal2 strip, and both drop once to channel S, whose lowest slots hold the DAC tracks of both sides (dpa and dna in one slot, dpb and dnb in the next). The DAC's ratio to Ci2 sets only the size of the residue, not the converter's gain, so its units may leave the common centroid. The first floorplan held them in the array (18 rows of 2), where their bottom-plate nets ran down the array and across channel S to the switches (see the VREF current below).
 
 ## Sign-off
 
