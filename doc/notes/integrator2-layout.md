@@ -41,7 +41,7 @@ signoff/integrator2.toml signs the block off on its own: DRC in the kit's KLayou
 
 With attempt 1 and both integrators extracted, the steps bench at typical gave 0.67 mV for integrator1's worst step and 7.55 mV for integrator2's (`y2_step_error_mv`, which no row holds), against 0.61 mV with integrator2 a schematic, and the conversion at typical gave the same code (2) as with integrator2 a schematic. With attempt 5 and both integrators extracted, the steps bench at typical gave 0.671 mV for integrator1 and 1.53 mV for integrator2, and the conversion at typical code 2 (0.092 mV) with 2.735 uA of VREF current, against 2.291 uA with integrator2 a schematic without its estimated wire loads. Attempt 2 was read from the couplings per unit (0.482 fF for Ci2, 0.371 fF for Cs2, 0.313 and 0.338 fF for the DAC halves) before the model took integrator2's groups. Attempt 5 was the layout of the CI run of commit 2132734.
 
-Attempts 6 and 7 came with the DAC units moved out of the array (see the VREF current below). In attempt 6 the top-plate drop of each DAC column ran 1.05 um beside its bottom-plate exit down to channel S and added 4.0 % to Cd2 against 2.3 % to Ci2. Moving the drop to the outer side of the column brought a2 to +0.77 %, which scales the residue and leaves the converter's gain to integrator1. With attempt 7, both integrators extracted and the junctions counted once, the steps bench at typical gave 0.740 mV for integrator1's worst step and 3.25 mV for integrator2's (`signoff sim signoff/artsig.toml steps --corner typical` on this branch). Attempt 7 is the layout under sign-off.
+Attempts 6 and 7 came with the DAC units moved out of the array (see the VREF current below). In attempt 6 the top-plate drop of each DAC column ran 1.05 um beside its bottom-plate exit down to channel S and added 4.0 % to Cd2 against 2.3 % to Ci2. With the exit at the inner edge of the column and the drop at its outer side, 2.8 um apart, a2 came to +0.77 %, which scales the residue and leaves the converter's gain to integrator1. With attempt 7, both integrators extracted and the junctions counted once, the steps bench at typical gave 0.740 mV for integrator1's worst step and 3.25 mV for integrator2's (`signoff sim signoff/artsig.toml steps --corner typical` on this branch). Attempt 7 is the layout under sign-off.
 
 ## VREF current
 
