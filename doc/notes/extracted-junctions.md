@@ -33,9 +33,16 @@ Note that the distribution goes by width alone. The NMOS and PMOS diffusion of a
 
 ## Runs with the distributed junctions
 
-| bench | corner | netlists | figure | before | row |
-|---|---|---|---|---|---|
-| settling (signoff/integrator1.toml) | slow | extracted integrator1 | 66.3 ns | 64.8 ns | at most 200 ns, goal 70 ns |
-| threshold (signoff/comparator.toml) | slow | extracted comparator | +0.029 mV | +0.01 mV | within 5 mV |
+Every run below is `signoff sim` of one bench at one corner on this branch, with integrator1, integrator2 and the comparator extracted and the bias and clock generator schematics. The "before" column is the CI run of commit 2132734, on the old netlists. The first three runs changed only the junctions. The others were made with integrator2 redrawn as well (DAC units beside its array, the integrator2 layout note), so they show both changes together.
 
-The "before" column is the CI run of commit 2132734. The runs of the other rows are given in the integrator2 layout note, since they were made with the redrawn integrator2 as well.
+| bench | corner | figure | distributed junctions | before | row |
+|---|---|---|---|---|---|
+| settling (signoff/integrator1.toml) | slow | integrator1 settling to 0.05 % | 66.3 ns | 64.8 ns | at most 200 ns, goal 70 ns |
+| threshold (signoff/comparator.toml) | slow | comparator threshold | +0.029 mV | +0.01 mV | within 5 mV |
+| steps | typical | worst integrator1 step; integrator2's | 0.744 mV; 1.53 mV | 0.67 mV; 1.53 mV | at most 1.42 mV |
+| settling2 (signoff/integrator2.toml) | slow | integrator2 settling to 0.05 % | 59.7 ns | 61.8 ns | at most 200 ns |
+| cmfb | fast | idle cycles from 0 V / from the supply | 6 / 12 | 6 / 12 | at most 12 |
+| steps | typical | worst integrator1 step; integrator2's | 0.740 mV; 3.25 mV | 0.67 mV; 1.53 mV | at most 1.42 mV |
+| conversion | typical | untrimmed 0.85 V error; model less transistors | -0.092 mV; 0 | +0.092 mV; -0.092 mV | within 0.3 mV; within 1 mV |
+
+Counting the folded nodes once left the CMFB start where it was. At fast the common modes settled 2.9 mV (OTA1) and 1.2 mV (OTA2) below VREF, and the hold switches carried 104 and 213 fC into OTA1's gate and 32 and 43 fC into OTA2's. The second steps row moved integrator2's step error because its DAC ratio changed with the redrawing (a2 +0.77 %), which scales only the residue.
