@@ -55,7 +55,7 @@ Each DAC side of integrator2 recharges one half of Cd2 from VREF in every cycle,
 
 The currents and errors are the conversion bench's (iref_ua and error_mv) at typical with integrator1, integrator2 and the comparator extracted and the bias and clock generator schematics. Attempt 1 is the CI run of commit 2132734. Attempts 2 and 3 are `signoff sim signoff/artsig.toml conversion --corner typical` on this branch, with the junctions of the extracted netlists counted once (the note on the junctions of the extracted netlists). That rule moves each DAC net's junctions by under 1 um^2, about 1 fF. The wiring figures sum every coupling of the net in the lean netlist. On the way to attempt 2, while the DAC tracks of the two sides lay in slots of their own, each track also spanned the mirror image of its partner's and crossed the whole channel (37.6 to 40.2 fF), so each pair now shares one slot. Most of what remains is the rise of each switch strip to its track and the coupling to vss. In both attempts the model's result agreed with the transistors' exactly (delta_mv 0), and the code moved from +2 to -2, the same 0.092 mV from the ideal.
 
-Attempt 3 is the layout under sign-off. Row vref_current_compact of the converter's configuration holds it to 2.5 uA at typical.
+At slow, attempt 3 drew 2.538 uA against 2.911 uA in attempt 1, with the same error (-0.092 mV), 0.3065 mA from the supply and the model again exact (`signoff sim signoff/artsig.toml conversion --corner slow` on this branch). Attempt 3 is the layout under sign-off. Row vref_current_compact of the converter's configuration holds it to 2.5 uA at typical alone, as the goal was set.
 
 ## Common mode
 
