@@ -53,10 +53,10 @@ Each DAC side of integrator2 recharges one half of Cd2 from VREF in every cycle,
 | 2 | array of 6 rows of 5 without the DAC, DAC units in columns beside it above their switches, DAC tracks of both sides sharing slots in the middle of channel S | 28.2 / 27.3 / 28.4 / 27.5 fF | 134.9 x 199.7 um | 2.434 uA | -0.092 mV |
 | 3 | as 2, DAC tracks in the lowest slots of channel S, next to the switches, and the top-plate drop of each column 2.8 um from its bottom-plate exit | 14.2 / 15.6 / 14.1 / 15.9 fF | 134.9 x 200.7 um | 2.358 uA | -0.092 mV |
 
-The currents and errors are the conversion bench's (iref_ua and error_mv) at typical with integrator1, integrator2 and the comparator extracted and the bias and clock generator schematics. Attempt 1 is the CI run of commit 2132734. Attempts 2 and 3 are `signoff sim signoff/artsig.toml conversion --corner typical` on this branch, with the junctions of the extracted netlists counted once (the note on the junctions of the extracted netlists). That rule moves each DAC net's junctions by under 1 um^2, about 1 fF. The wiring figures sum every coupling of the net in the lean netlist. On the way to attempt 2, while the DAC tracks of the two sides lay in slots of their own, each track also spanned the mirror image of its partner's and crossed the whole channel (37.6 to 40.2 fF), so each pair now shares one slot. Most of what remains is the rise of each switch strip to its track and the coupling to vss. In both attempts the model's result agreed with the transistors' exactly (delta_mv 0), and the code moved from +2 to -2, the same 0.092 mV from the ideal.
+The currents and errors are the conversion bench's (iref_ua and error_mv) at typical with integrator1, integrator2 and the comparator extracted and the bias and clock generator schematics. Attempt 1 is the CI run of commit 2132734. Attempts 2 and 3 are `signoff sim signoff/artsig.toml conversion --corner typical` on this branch, with the junctions of the extracted netlists counted once (the note on the junctions of the extracted netlists). That rule moves each DAC net's junction area by under 1 um^2, against 14 to 69 fF of wiring. The wiring figures sum every coupling of the net in the lean netlist. On the way to attempt 2, while the DAC tracks of the two sides lay in slots of their own, each track also spanned the mirror image of its partner's and crossed the whole channel (37.6 to 40.2 fF), so each pair now shares one slot. In attempt 3 about half of what remains is coupling to vss (6.8 to 7.5 fF a net). In both attempts the model's result agreed with the transistors' exactly (delta_mv 0), and the code moved from +2 to -2, the same 0.092 mV from the ideal.
 
 At slow, attempt 3 drew 2.538 uA against 2.911 uA in attempt 1, with the same error (-0.092 mV), 0.3065 mA from the supply and the model again exact (`signoff sim signoff/artsig.toml conversion --corner slow` on this branch). Attempt 3 is the layout under sign-off. Row vref_current_compact of the converter's configuration holds it to 2.5 uA at typical alone, as the goal was set.
 
 ## Common mode
 
-With both integrators extracted the CMFB bench found OTA2's output common mode 63 mV below VREF, outside the band of row cmfb_idle_cycles. The cmc spine ran beside the p2 spine, and the y nodes of the CMFB banks took 0.42 fF more from p2 than from p1 on the rises to channel C. The cmc spine now stands behind a vss spine, and p2 lies below p1 in channel C, which leaves the common mode 0.2 to 1.3 mV from VREF at every corner. The note on the common mode of the drawn integrators gives the attempts. Both changes came after the sign-off figures above and were signed off again (`signoff run signoff/integrator2.toml`, SIGNOFF PASS).
+With both integrators extracted the CMFB bench found OTA2's output common mode 63 mV below VREF, outside the band of row cmfb_idle_cycles. The cmc spine ran beside the p2 spine, and the y nodes of the CMFB banks took 0.42 fF more from p2 than from p1 on the rises to channel C. The cmc spine now stands behind a vss spine, and p2 lies below p1 in channel C, which leaves the common mode 0.2 to 1.3 mV from VREF at every corner. The note on the common mode of the drawn integrators gives the attempts. Both changes came after the sign-off figures above and were signed off again (`signoff run signoff/integrator2.toml`, SIGNOFF PASS). With the DAC columns beside the array the CMFB bench at fast gave OTA2's common mode 1.2 mV below VREF and OTA1's 2.9 mV below it, and the same 6 and 12 start cycles as before (`signoff sim signoff/artsig.toml cmfb --corner fast` on this branch); typical and slow were not rerun.
