@@ -6,7 +6,7 @@ lean.tcl refuses a MOS line that lacks ad, as, pd or ps or has one of them at 0.
 
 ## What the old netlists did
 
-Magic's default output writes the whole diffusion of a node on the first device that it visits and 0 on the others. Two things went wrong with it:
+Magic's default output writes the whole diffusion of a node on one device and 0 on the others, though not on every node: in integrator1 xota_xcore_fa got its 76.1 um^2 on the input pair's merged line, while its mirror xota_xcore_fb got 8.5, 10.2 and 5.7 um^2 on three merged lines, one finger's own strip each. A line alone does not tell which of the two it holds. Two things went wrong with it:
 
 - lean.tcl multiplied the values of a merged line by its fingers, so a node whose total landed on a merged line counted it once a finger;
 - the other devices of the node carried as = 0, so the kit added junctions of its own computed from w and ng, and a device with the total on ad but as = 0 lost it.
