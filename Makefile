@@ -12,7 +12,7 @@ LAYOUT     := layout/floorplan.tcl layout/ota.tcl layout/wiring.tcl layout/capac
 RTL     := rtl/artsig_logic.sv
 MODEL   := model/artsig_model.sv model/artsig_model_run.sv
 
-.PHONY: all rtl lint model model-params model-codes layout plot plots ratios test trim conversion logic flow loads sweep cputime cputime-record crossings signoff clean
+.PHONY: all rtl lint model model-params model-codes layout plot plots ratios test trim conversion logic flow loads sweep overrange cputime cputime-record crossings signoff clean
 
 all: rtl lint model layout
 
@@ -143,6 +143,15 @@ SWEEP  := doc/sweep$(if $(filter typical,$(CORNER)),,_$(CORNER))
 
 sweep: rtl model layout
 	tclsh tools/sweep.tcl --corner $(CORNER) --inputs "$(INPUTS)" --jobs $(JOBS) --table $(SWEEP).txt --log $(SWEEP).log
+
+# A conversion at VIN = VDD followed at once by one at OVERRANGE_INPUT, at each corner of
+# OVERRANGE_CORNERS, beside the single conversion of make sweep's table (doc/overrange.txt).
+OVERRANGE_CORNERS ?= slow fast
+OVERRANGE_INPUT   ?= 0.2
+
+overrange: rtl layout
+	tclsh tools/overrange.tcl --corners "$(OVERRANGE_CORNERS)" --input $(OVERRANGE_INPUT) --jobs 2 \
+	  --table doc/overrange.txt --log doc/overrange.log
 
 # CPU time of every bench at every corner, from the run folders of `make signoff`, beside the
 # figures of the run recorded in doc/cputime.txt. cputime-record writes that file, RUN naming
