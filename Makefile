@@ -148,9 +148,10 @@ sweep: rtl model layout
 # OVERRANGE_CORNERS, beside the single conversion of make sweep's table (doc/overrange.txt).
 OVERRANGE_CORNERS ?= slow fast
 OVERRANGE_INPUT   ?= 0.2
+OVERRANGE_JOBS    ?= 2
 
 overrange: rtl layout
-	tclsh tools/overrange.tcl --corners "$(OVERRANGE_CORNERS)" --input $(OVERRANGE_INPUT) --jobs 2 \
+	tclsh tools/overrange.tcl --corners "$(OVERRANGE_CORNERS)" --input $(OVERRANGE_INPUT) --jobs $(OVERRANGE_JOBS) \
 	  --table doc/overrange.txt --log doc/overrange.log
 
 # CPU time of every bench at every corner, from the run folders of `make signoff`, beside the
