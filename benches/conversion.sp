@@ -46,6 +46,10 @@ vreset reset_source 0 pwl(0 {vddd} 5n {vddd} 6n 0 100n 0 101n {vddd})
 .nodeset v(xdut.p2d)=0 v(xdut.p2db)={vdd} v(xdut.p1r)={vdd} v(xdut.p1rb)=0 v(xdut.p1c)=0 v(xdut.xclockgen.rp)={vdd}
 .nodeset v(xdut.xclockgen.clkh)={vdd} v(xdut.xclockgen.clkhn)=0 v(xdut.xclockgen.rsth)={vdd} v(xdut.xclockgen.rsthn)=0
 
+* The run itself solves with KLU, whose gmin and source stepping fail here. A short run with the
+* default solver finds the operating point first, and every node inside the blocks is held at it.
+@HOLD@
+
 * START
 * Start is tied high. The release of rst_n takes two falls through the logic's release stages,
 * and the logic then holds RST for its twelve idle cycles, in which the SC CMFB of both OTAs
@@ -88,6 +92,7 @@ save vdd#branch vref_source#branch y1p y1n y2p y2n done
 * trtol is restored to 7, since XSPICE devices cut it to 1 and nearly double the time points.
 * Looser step control halved the time but moved the result or stopped whole runs with a
 * time step too small after a CLK rise.
+option klu
 tran 1n @TSTOP@ 0 5n
 meas tran idd_a avg vdd#branch from=@START@ to=@END@
 meas tran iref_a avg vref_source#branch from=@START@ to=@END@

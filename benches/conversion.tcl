@@ -4,7 +4,7 @@
 # ARTSIG_VIN sets another input voltage (default 0.85 V, the mid-scale of the binding rows).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {measure fit model} {
+foreach library {measure fit model hold} {
     source [file join $root benches lib $library.tcl]
 }
 
@@ -77,8 +77,19 @@ close $file
 set deck [string map [list @PDK_ROOT@ $env(PDK_ROOT) @VIN@ $vin @VVP@ artsig_logic.vvp @TSTOP@ $stop \
     @START@ ${start_us}u @END@ ${end_us}u @READ@ [format %.3fu [expr {$end_us + 0.1}]] @CMC1@ $cmc(1) @CMC2@ $cmc(2) \
     @PHASE_ENDS@ [join $phase_ends \n]] $deck]
+
+# OPERATING POINT
+if {[catch {
+    set log [hold::operating_point $dir operating_point [string map {@HOLD@ {}} $deck]]
+    if {![regexp -line {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> hold_cpu]} {
+        error "no analysis time in the log of the operating point"
+    }
+} message]} {
+    puts stderr "conversion: $message"
+    exit 1
+}
 set file [open [file join $dir conversion.cir] w]
-puts -nonewline $file $deck
+puts -nonewline $file [string map {@HOLD@ {.include operating_point.spice}} $deck]
 close $file
 
 # RUN
@@ -101,10 +112,10 @@ if {$status} {
     puts stderr "conversion: ngspice failed: $message"
     exit 1
 }
-set patterns {{(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)unable to open} {(?i)mismatched xspice/co-simulator}}
+# With every block node held, any stepping means that KLU missed the operating point handed to it.
+set patterns {{(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)unable to open} {(?i)mismatched xspice/co-simulator}
+    {(?i)stepping failed} {(?i)transient op started} {(?i)cannot create a new element}}
 if {!$slice} {
-    # Failed steps of the operating point (gmin or source stepping) are warnings of a search
-    # that went on, so only other failures stop the run.
     lappend patterns {(?i)^\s*error} {(?i)^(?!\s*warning).*failed}
 }
 foreach pattern $patterns {
@@ -123,8 +134,8 @@ if {$slice} {
             exit 1
         }
     }
-    puts [format "slice of %d cycles: %.1f CPU-s, %.2f CPU-s per simulated us, %d Newton iterations, %d time points" \
-        $slice $cpu [expr {$cpu / ($start_us + 0.5 * $slice)}] $iterations $points]
+    puts [format "slice of %d cycles: %.1f CPU-s, %.2f CPU-s per simulated us, %d Newton iterations, %d time points, %.1f CPU-s before it for the operating point" \
+        $slice $cpu [expr {$cpu / ($start_us + 0.5 * $slice)}] $iterations $points $hold_cpu]
     exit 0
 }
 
@@ -183,7 +194,7 @@ puts [format "peak y1 %.3f V and %.3f V, peak y2 %.3f V and %.3f V differential"
 puts [format "settled y1 %.3f V and %.3f V, settled y2 %.3f V and %.3f V differential, at the phase ends" \
     [dict get $values y1_end_max] [dict get $values y1_end_min] [dict get $values y2_end_max] [dict get $values y2_end_min]]
 puts [format "VREF current %.3f uA" [expr {-1e6 * [dict get $values iref_a]}]]
-puts [format "ngspice analysis time %.0f CPU-s" $cpu]
+puts [format "ngspice analysis time %.0f CPU-s, %.1f CPU-s of it for the operating point" [expr {$cpu + $hold_cpu}] $hold_cpu]
 puts [format "error_mv = %.4f" [measure::error_mv $code $vin]]
 puts [format "idd_ma = %.4f" [expr {-1e3 * [dict get $values idd_a]}]]
 puts [format "iref_ua = %.4f" [expr {-1e6 * [dict get $values iref_a]}]]

@@ -3,7 +3,9 @@
 # to ARTSIG_VIN just after ADVANCE rises in the last cycle of the first conversion.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root benches lib measure.tcl]
+foreach library {measure hold} {
+    source [file join $root benches lib $library.tcl]
+}
 
 foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDDD} {
     if {![info exists env($name)]} {
@@ -90,8 +92,14 @@ set deck [string map [list @PDK_ROOT@ $env(PDK_ROOT) @VIN@ $vin @VVP@ artsig_log
     @START@ ${start_us}u @END@ [format %.3fu $second_end_us] @READ@ [format %.3fu [expr {$first_end_us + 0.1}]] \
     @CMC1@ $cmc(1) @CMC2@ $cmc(2) @PHASE_ENDS@ [join $reads \n]] $deck]
 set deck [string map [list "save vdd#branch" "save advance vin vdd#branch"] $deck]
+
+# OPERATING POINT
+if {[catch {hold::operating_point $dir operating_point [string map {@HOLD@ {}} $deck]} message]} {
+    puts stderr "overrange: $message"
+    exit 1
+}
 set file [open [file join $dir overrange.cir] w]
-puts -nonewline $file $deck
+puts -nonewline $file [string map {@HOLD@ {.include operating_point.spice}} $deck]
 close $file
 
 # RUN
@@ -104,7 +112,8 @@ set file [open [file join $dir overrange.log]]
 set log [read $file]
 close $file
 foreach pattern {{(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)unable to open}
-        {(?i)mismatched xspice/co-simulator} {(?i)^\s*error} {(?i)^(?!\s*warning).*failed}} {
+        {(?i)mismatched xspice/co-simulator} {(?i)stepping failed} {(?i)transient op started}
+        {(?i)cannot create a new element} {(?i)^\s*error} {(?i)^(?!\s*warning).*failed}} {
     if {[regexp -line $pattern $log line]} {
         puts stderr "overrange: ngspice reported: $line"
         exit 1

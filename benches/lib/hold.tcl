@@ -1,0 +1,77 @@
+# Operating point of a transient deck found by the default solver, handed to a KLU run as .ic.
+# KLU's own gmin and source stepping fail on the whole converter at typical, while the default
+# solver finds the point by dynamic gmin stepping. With every node inside the blocks held, the
+# KLU run's operating point converges at once on the same point.
+
+namespace eval hold {}
+
+# The deck up to its control section, with a control section that takes the operating point
+# of a transient (so the deck's .ic holds as in the run itself) and writes every node voltage.
+proc hold::deck {deck output} {
+    if {![regexp -indices -line {(?i)^\s*\.control\M} $deck where]} {
+        error "hold: the deck has no control section"
+    }
+    set circuit [string range $deck 0 [expr {[lindex $where 0] - 1}]]
+    return "$circuit.control\nset num_threads=1\ntran 1f 2f\nwrnodev $output\nrusage time\n.endc\n.end\n"
+}
+
+# .ic lines of the nodes inside subcircuit instances, from what wrnodev wrote. Top-level nodes
+# are left to the operating point, since KLU cannot hold a node that only a source or a bridge
+# drives (it has no diagonal element to hold it by).
+proc hold::ic_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match {\**} $line]} {
+            continue
+        }
+        if {![regexp {^\.ic v\(([^()\s]+)\) = (\S+)$} $line -> node value]} {
+            error "hold: not a node voltage: '$line'"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "hold: the voltage of $node is not a number: '$value'"
+        }
+        if {[string first . $node] >= 0} {
+            lappend lines ".ic v($node)=$value"
+        }
+    }
+    if {![llength $lines]} {
+        error "hold: no node voltage inside a block"
+    }
+    return [join $lines \n]
+}
+
+# Runs the operating-point deck of DECK in DIR, writes the held nodes to NAME.spice there, and
+# returns the log. A fallback to a transient op fails, because it would hand over a state
+# that no operating point gave.
+proc hold::operating_point {dir name deck} {
+    set file [open [file join $dir $name.cir] w]
+    puts -nonewline $file [deck $deck $name.nodes]
+    close $file
+    set here [pwd]
+    cd $dir
+    file delete $name.nodes
+    set status [catch {exec ngspice -b $name.cir >& $name.log < /dev/null} message]
+    cd $here
+    set file [open [file join $dir $name.log]]
+    set log [read $file]
+    close $file
+    if {$status} {
+        error "hold: ngspice failed on the operating point: $message"
+    }
+    foreach pattern {{(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)interrupted due to error}
+            {(?i)unable to open} {(?i)^\s*error} {(?i)transient op started}} {
+        if {[regexp -line $pattern $log line]} {
+            error "hold: ngspice reported on the operating point: [string trim $line]"
+        }
+    }
+    if {[catch {open [file join $dir $name.nodes]} file]} {
+        error "hold: no node voltages were written"
+    }
+    set text [read $file]
+    close $file
+    set file [open [file join $dir $name.spice] w]
+    puts $file [ic_lines $text]
+    close $file
+    return $log
+}
