@@ -125,6 +125,20 @@ foreach pattern $patterns {
     }
 }
 
+# KLU's operating point against the default solver's, which wrnodev hands over to 6 digits
+if {[catch {
+    set file [open [file join $dir operating_point.log]]
+    set hold_log [read $file]
+    close $file
+    lassign [hold::largest_difference $hold_log $log] hold_difference hold_node
+    if {$hold_difference > 1e-4} {
+        error [format "the operating point of the run is %.3g V off the default solver's at %s" $hold_difference $hold_node]
+    }
+} message]} {
+    puts stderr "conversion: $message"
+    exit 1
+}
+
 # SLICE
 # The measures of the whole conversion fail on a slice, so only the run itself is checked.
 if {$slice} {
@@ -195,6 +209,7 @@ puts [format "settled y1 %.3f V and %.3f V, settled y2 %.3f V and %.3f V differe
     [dict get $values y1_end_max] [dict get $values y1_end_min] [dict get $values y2_end_max] [dict get $values y2_end_min]]
 puts [format "VREF current %.3f uA" [expr {-1e6 * [dict get $values iref_a]}]]
 puts [format "ngspice analysis time %.0f CPU-s, %.1f CPU-s of it for the operating point" [expr {$cpu + $hold_cpu}] $hold_cpu]
+puts [format "operating point of the KLU run within %.2g V of the default solver's at every node" $hold_difference]
 puts [format "error_mv = %.4f" [measure::error_mv $code $vin]]
 puts [format "idd_ma = %.4f" [expr {-1e3 * [dict get $values idd_a]}]]
 puts [format "iref_ua = %.4f" [expr {-1e6 * [dict get $values iref_a]}]]

@@ -120,6 +120,20 @@ foreach pattern {{(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)una
     }
 }
 
+# KLU's operating point against the default solver's, which wrnodev hands over to 6 digits
+if {[catch {
+    set file [open [file join $dir operating_point.log]]
+    set hold_log [read $file]
+    close $file
+    lassign [hold::largest_difference $hold_log $log] hold_difference hold_node
+    if {$hold_difference > 1e-4} {
+        error [format "the operating point of the run is %.3g V off the default solver's at %s" $hold_difference $hold_node]
+    }
+} message]} {
+    puts stderr "overrange: $message"
+    exit 1
+}
+
 # FIGURES
 set names {advance_rise vin_first vin_second}
 foreach label {first second} {
@@ -151,7 +165,7 @@ if {[catch {
 puts [format "input %.3f V then %.4f V, ADVANCE at %.4f us, input stepped at %.4f us" $vdd $vin $advance_rise $switch_us]
 puts [format "pin voltage %.4f V before ADVANCE and %.4f V 100 ns after it" [dict get $values vin_first] [dict get $values vin_second]]
 puts [format "first code %d, second code %d, ideal code of the second %.2f" $code(first) $code(second) [measure::ideal_code $vin]]
-puts [format "ngspice analysis time %.0f CPU-s" $cpu]
+puts [format "ngspice analysis time %.0f CPU-s, operating point of the KLU run within %.2g V of the default solver's" $cpu $hold_difference]
 puts "first_code = $code(first)"
 puts "second_code = $code(second)"
 puts [format "second_error_mv = %.4f" [measure::error_mv $code(second) $vin]]

@@ -75,3 +75,50 @@ proc hold::operating_point {dir name deck} {
     close $file
     return $log
 }
+
+# Node voltages of the table that ngspice prints at the start of a transient
+proc hold::initial_solution {log} {
+    set start [string first "Initial Transient Solution" $log]
+    if {$start < 0} {
+        error "hold: no initial transient solution in the log"
+    }
+    set voltages [dict create]
+    set lines [lrange [split [string range $log $start end] \n] 5 end]
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 1]]} {
+            break
+        }
+        lassign $fields name value
+        if {[string first # $name] < 0} {
+            dict set voltages $name $value
+        }
+    }
+    if {![dict size $voltages]} {
+        error "hold: the initial transient solution holds no node voltage"
+    }
+    return $voltages
+}
+
+# The largest difference in V between the node voltages of two runs' initial solutions, with
+# its node; every node of the first must be in the second.
+proc hold::largest_difference {first second} {
+    set one [initial_solution $first]
+    set two [initial_solution $second]
+    set largest 0.0
+    set where ""
+    dict for {name value} $one {
+        if {![dict exists $two $name]} {
+            error "hold: node $name is missing from the second run"
+        }
+        set difference [expr {abs($value - [dict get $two $name])}]
+        if {$where eq "" || $difference > $largest} {
+            set largest $difference
+            set where $name
+        }
+    }
+    return [list $largest $where]
+}
