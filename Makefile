@@ -12,7 +12,7 @@ LAYOUT     := layout/floorplan.tcl layout/ota.tcl layout/wiring.tcl layout/capac
 RTL     := rtl/artsig_logic.sv
 MODEL   := model/artsig_model.sv model/artsig_model_run.sv
 
-.PHONY: all rtl lint model model-params model-codes layout plot plots ratios test trim conversion logic flow loads sweep overrange cputime cputime-record crossings signoff clean
+.PHONY: all rtl lint model model-params model-codes layout plot plots ratios test trim conversion logic flow loads sweep overrange overrange-table cputime cputime-record crossings signoff clean
 
 all: rtl lint model layout
 
@@ -153,6 +153,11 @@ OVERRANGE_JOBS    ?= 2
 overrange: rtl layout
 	tclsh tools/overrange.tcl --corners "$(OVERRANGE_CORNERS)" --input $(OVERRANGE_INPUT) --jobs $(OVERRANGE_JOBS) \
 	  --table doc/overrange.txt --log doc/overrange.log
+
+# The same table again from the finished runs, for instance after make sweep has renewed a single conversion
+overrange-table:
+	tclsh tools/overrange.tcl --corners "$(OVERRANGE_CORNERS)" --input $(OVERRANGE_INPUT) --jobs $(OVERRANGE_JOBS) \
+	  --rerun 0 --table doc/overrange.txt --log doc/overrange.log
 
 # CPU time of every bench at every corner, from the run folders of `make signoff`, beside the
 # figures of the run recorded in doc/cputime.txt. cputime-record writes that file, RUN naming

@@ -1,6 +1,6 @@
 # CPU time of the conversion deck
 
-The plan holds the whole-circuit conversion under 30 CPU-min a corner, and the aim for the extracted first integrator is 15 CPU-min at the slow corner. The deck with the step limited to 5 ns, trtol restored to 7 and the project's reltol of 1e-4 (gear) takes 29 to 34 CPU-min at slow. We have not reached 15 CPU-min: three attempts that loosened the step control cut the time by half or more, and each either moved the result or stopped whole runs with a time step too small.
+The plan holds the whole-circuit conversion under 30 CPU-min a corner, and the aim with the drawn blocks extracted is 15 CPU-min at the slow corner. The deck limits the step to 5 ns, restores trtol to 7 and keeps the project's reltol of 1e-4 (gear). It now solves with KLU, after a short run with the default solver has found the operating point, and a whole slow conversion takes about 13 CPU-min with its block runs for the model. Looser step control was tried first, in three attempts that cut the time by half or more, and each either moved the result or stopped whole runs with a time step too small.
 
 ## Where the time goes
 
@@ -44,3 +44,41 @@ Before the comparator was drawn, and again with each block extracted, the 10-cyc
 | compact integrators and the drawn comparator, all extracted, with the clock generator's nodesets | 7.5 us | 52,206 | 16,239 | 130.4 |
 
 The two idle cycles of the release stages cost as many iterations a simulated microsecond as the rest of the slice (4,386 against 4,396). Neither the estimated parasitics nor the drawn comparator added time points at the edges.
+
+## KLU with the operating point handed over
+
+KLU factors the matrix of the extracted converter faster than the default solver (Sparse 1.3), but under KLU the whole deck found no operating point at typical. Dynamic gmin, true gmin and source stepping all failed, where the default solver succeeds by dynamic gmin stepping. In runs outside the project, more gmin and source steps (200 each) and rshunt 1e13 did not help. Setting `option klu` after an `op` in one control section does not help either, because the transient takes its own operating point and steps again from the start.
+
+The deck therefore runs twice:
+
+- The deck's circuit with a control section of its own runs a 2 fs transient with the default solver, so the deck's .ic holds as it does in the run itself, and `wrnodev` writes every node voltage (benches/lib/hold.tcl).
+- The voltages of the nodes inside the blocks go into the run as .ic, and the run's control section sets `option klu` before the transient. With every block node held, KLU's Newton iteration converges at once, without stepping, on the same point.
+- Top-level nodes are left to the operating point, because KLU cannot hold a node that only a source or a bridge drives (ngspice warns that the element does not exist in the matrix and runs nothing).
+- The bench compares the initial transient solution of the KLU run with the default solver's node by node and fails above 0.1 mV. wrnodev writes 6 digits, so that bound sits well above its rounding. Any gmin or source stepping, or a transient operating point, in the KLU run also fails it.
+
+The operating point takes 1.7 to 2.0 CPU-s. In the runs below the largest node difference between the two solutions was 3.2e-10 V or less.
+
+### Slices
+
+The 10-cycle slice at slow, `ARTSIG_CYCLES=10 signoff sim signoff/artsig.toml conversion --corner slow` on this branch, gave the KLU run. The same deck that signoff wrote, without `option klu` and the .ic file, was then run with ngspice alone for the default solver. Both ran one after the other, each beside the same slow over-range run and other runs of the machine.
+
+| solver | operating point | iterations | time points | CPU-s |
+|---|---|---|---|---|
+| default (Sparse 1.3) | dynamic gmin stepping | 51,914 | 16,166 | 126.5 |
+| KLU, operating point from the default solver | held, no stepping | 51,886 | 16,161 | 71.7, and 3.1 for the operating point |
+
+A 2-cycle slice at typical, run side by side with ngspice alone, took 38.1 CPU-s on KLU against 43.7 with the default solver (33,651 and 33,627 iterations). Most of that short slice is the idle cycles, and the gain there is smaller.
+
+### Whole conversions
+
+Each whole run is `signoff sim signoff/artsig.toml conversion --corner C` at 0.85 V on this branch, one at a time beside an over-range run and other runs of the machine. They are set against the CI run of commit 2132734, which has the same circuits and extracted layouts and solved with the default solver. CPU-s is ngspice's analysis time of the conversion, with the operating point and the block runs for the model given apart.
+
+| corner | code (CI) | error_mv (CI) | iref_ua (CI) | idd_ma (CI) | delta_mv (CI) | iterations | time points | CPU-s: conversion, operating point, block runs |
+|---|---|---|---|---|---|---|---|---|
+| typical | 2 (2) | 0.0919 (0.092) | 2.7308 (2.731) | 0.3907 (0.391) | -0.0919 (-0.092) | 568,871 | 176,590 | 731, 2.0, 47.6 |
+| slow | 2 (2) | 0.0919 (0.092) | 2.9112 (2.911) | 0.3064 (0.306) | -0.0919 (-0.092) | 591,318 | 182,498 | 740, 1.7, 45.5 |
+| fast | 4 (4) | 0.1838 (0.184) | 2.5500 (2.550) | 0.5286 (0.529) | -0.0919 (-0.092) | 573,269 | 176,496 | 702, 1.7, 40.1 |
+
+The settled and peak swings of y1 and y2 at typical are those of the default solver's run of make sweep at 0.85 V (0.459 and -0.450 V settled, 0.550 and -0.526 V peak for y1). The codes and figures do not move at any corner, so the conversion deck keeps KLU. The slow conversion took 787 CPU-s with its block runs, under the aim of 900. In the CI run of commit 2132734 it took 2173 CPU-s beside four conversions of make sweep, so the two figures come from machines under different loads.
+
+KLU breaks .noise, so it serves the transient decks only. The other transient decks (steps, settling, latch, clocks, startup, offset, the CMFB bench and the model's block runs) still use the default solver and were not run on KLU.
