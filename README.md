@@ -102,7 +102,7 @@ With the first compact drawing both common modes settled outside the band (27 mV
 
 ### Swing
 
-`make sweep` on commit 2132734 ran whole conversions with every drawn block extracted at seven inputs at typical, four at a time (doc/sweep.txt, with the printed lines in doc/sweep.log). The settled figures are the extremes of the differential outputs read 3 ns before every CLK edge, and the peaks are the extremes over the whole run, edge spikes included, against a budget of 1.2 V. The slow corner was not swept again, so doc/sweep_slow.txt still holds the first drawing's runs of commit 07a9122.
+`make sweep` on commit 2132734 ran whole conversions with every drawn block extracted at seven inputs at typical, four at a time (doc/sweep.txt, with the printed lines in doc/sweep.log). The settled figures are the extremes of the differential outputs read 3 ns before every CLK edge, and the peaks are the extremes over the whole run, edge spikes included, against a budget of 1.2 V. The slow and fast corners were run again at 0.2 V only (commits ecedb0c and 8de8356, doc/sweep_slow.txt and doc/sweep_fast.txt), for the over-range runs of the datasheet.
 
 | input | code (ideal) | error | settled y1 | peak y1 | settled y2 | VREF current | model code |
 |---|---|---|---|---|---|---|---|
@@ -155,6 +155,7 @@ Sign-off needs `signoff`, which is installed on every machine of the project. On
 | `make layout` | draws integrator1, integrator2 and the comparator (build/gds) and writes their extracted netlists (build/pex) |
 | `make conversion` | builds the logic, the model and the layout, runs a typical 0.85 V conversion on transistors and prints its result beside the model's |
 | `make sweep` | runs whole conversions at several inputs side by side (`CORNER`, `INPUTS`, `JOBS`) and writes doc/sweep.txt (doc/sweep_CORNER.txt) with the printed lines beside it |
+| `make overrange` | runs a conversion at VIN = VDD followed at once by one at 0.2 V at slow and fast (`OVERRANGE_CORNERS`, `OVERRANGE_INPUT`, `OVERRANGE_JOBS`) and writes doc/overrange.txt beside the single conversions of make sweep's tables; `make overrange-table` rewrites the table from the finished runs |
 | `make model-codes` | prints the model's untrimmed codes beside those of doc/sweep.txt at its inputs (`PARAMS`, `CORNER`, `LIMIT` in mV) |
 | `make logic` | runs the logic bench and its reset test in Icarus |
 | `make flow` | takes the logic through the kit's OpenROAD flow at the slow and fast corners (build/flow) |
@@ -167,6 +168,6 @@ Sign-off needs `signoff`, which is installed on every machine of the project. On
 | `make model` | compiles the model with the logic in Icarus and lints it with Verilator |
 | `make model-params` | runs the model bench at typical without mismatch and writes its parameters to model/typical.params |
 | `make trim` | derives the trim words from 8 model conversions at 0.2 V and 1.5 V (`PARAMS=FILE` for other parameters), or from a tester's result file (`RESULTS=FILE`) |
-| `make test` | runs the tests of the project's measurement, fit, model and trim scripts |
+| `make test` | runs the tests of the project's measurement, fit, model, trim and operating-point hand-over scripts |
 
 CI is `.ci/run`.

@@ -84,7 +84,7 @@ Typical is the tt process at 3.3 V and 27 C with VDDD at 1.2 V, slow is ss at 3.
 | trimmed error, worst over 0.2 to 1.5 V every 50 mV, min and max over 5 mismatch samples | 0.14 to 0.28 mV | 0.14 mV | 0.28 to 0.41 mV | 1 mV | CI, model |
 | trimmed error, worst over 0.2 to 1.5 V every 1 mV, no mismatch | -0.21 mV | +0.20 mV | +0.29 mV | 1 mV | `make plots` on 07a9122, model, first drawing |
 | untrimmed error at 0.85 V | 0.092 mV | 0.092 mV | 0.184 mV | 1 mV at typical, 2 mV | CI, extracted |
-| untrimmed error at 0.2 V and 1.5 V | +0.83, +0.18 mV (first drawing) | -0.18, +0.37 mV | | 2 mV (model row, typical) | `make sweep` on 2132734 (typical) and 07a9122 (slow), extracted |
+| untrimmed error at 0.2 V and 1.5 V | 0.00 mV, +0.18 mV (1.5 V: first drawing) | -0.18, +0.37 mV | -0.28 mV at 0.2 V | 2 mV (model row, typical) | `make sweep` on 2132734 (typical), ecedb0c (slow, 0.2 V), 8de8356 (fast) and 07a9122 (slow, 1.5 V), extracted |
 | model minus transistors, untrimmed 0.85 V | -0.092 mV | -0.092 mV | -0.092 mV | 1 mV | CI, model and extracted |
 | model minus transistors, untrimmed, 0.2 to 1.5 V | | within 0.092 mV | | | `make model-codes` against `make sweep` on 2132734 |
 | input offset of integrator1, 30 mismatch samples (removed by the trim) | | -7.27 to 5.41 mV | | 10 mV | CI, extracted |
@@ -96,6 +96,19 @@ Typical is the tt process at 3.3 V and 27 C with VDDD at 1.2 V, slow is ss at 3.
 With the fit driven by the clock generator, the model's untrimmed codes are within 2 codes of whole transistor conversions from 0.2 to 1.5 V at typical. The trimmed errors are those of the model, whose integrators are linear. The transistors' nonlinearity is covered by the steps row of the sign-off, which compares every integrator step near the extremes with the equations (worst 1.23 mV of y1 input-referred at fast in CI, against limits of 2 mV and of the first drawing's 1.42 mV), and by the trim note's budget.
 
 ![Trimmed error against input at the three corners](trimmed_error.png)
+
+### Conversion after an over-range input
+
+A channel with an open thermistor or divider presents VDD at VIN for a whole conversion. The next conversion starts with both integrators reset in p1 of its cycle 0 and the decimator cleared, so only what the overload leaves in the CMFB, the bias and the reference could reach it. The overrange bench (`make overrange`, datasheet/artsig_datasheet.toml) runs two conversions back to back with START tied high, the first at VIN = VDD and the second at 0.2 V. The source steps from VDD to 0.2 V 10 ns after ADVANCE rises in cycle 255, behind the bench's 1 kOhm and 10 pF, and the pin is at 0.2003 to 0.2004 V 100 ns later. Integrator1, integrator2 and the comparator are extracted in both runs, as in the conversion bench.
+
+| corner | first code, VIN = VDD | second code, 0.2 V | single conversion at 0.2 V | second minus single |
+|---|---|---|---|---|
+| slow (3.0 V) | 26276 | -14144 | -14144 | 0 |
+| fast (3.6 V) | 32640 | -14150 | -14150 | 0 |
+
+The second conversion lands on the code of a conversion at 0.2 V with no over-range input before it, at both corners. Both over-range codes lie far above the code of 1.5 V (14144), so in these runs the result itself shows the open channel. Typical was not run.
+
+The two-conversion runs are those of commit 163b382 with the default solver (doc/overrange.txt, with the printed lines in doc/overrange.log), which took 2528 and 1591 CPU-s. The single conversions are `make sweep` runs at 0.2 V of commits ecedb0c (slow) and 8de8356 (fast), which solve with KLU after the default solver has found the operating point (doc/sweep_slow.txt and doc/sweep_fast.txt). The note on the conversion's CPU time shows that KLU gives the same codes as the default solver at 0.85 V at every corner.
 
 ### Supply, reference and energy
 
@@ -159,7 +172,7 @@ So a source of up to 20 kOhm settles to within a fifth of a code, and 30 kOhm le
 
 ### Swing
 
-The first integrator's differential output must stay within 1.2 V. Its extremes over a run include edge spikes, so the conversion bench reads both outputs 3 ns before every CLK edge, where each phase has settled, as well as their extremes over the whole run (`make sweep` on commit 2132734 at typical with every drawn block extracted, and on commit 07a9122 at slow with the first drawing, not rerun).
+The first integrator's differential output must stay within 1.2 V. Its extremes over a run include edge spikes, so the conversion bench reads both outputs 3 ns before every CLK edge, where each phase has settled, as well as their extremes over the whole run (`make sweep` with every drawn block extracted on commit 2132734 at typical, ecedb0c at slow and 8de8356 at fast, and on commit 07a9122 at slow with the first drawing, not rerun). The slow and fast runs at 0.2 V solved with KLU.
 
 | corner, input | code (ideal) | untrimmed error | y1 settled, max and min | y1 peak, max and min | y2 settled, max and min | CPU |
 |---|---|---|---|---|---|---|
@@ -170,10 +183,12 @@ The first integrator's differential output must stay within 1.2 V. Its extremes 
 | typical, 1.1 V | 5444 (5440) | +0.18 mV | 0.832, -0.445 V | 0.888, -0.542 V | 0.568, -0.461 V | 1142 s |
 | typical, 1.3 V | 9798 (9792) | +0.28 mV | 0.916, -0.387 V | 0.957, -0.507 V | 0.561, -0.487 V | 1115 s |
 | typical, 1.5 V | 14152 (14144) | +0.37 mV | 1.116, -0.255 V | 1.138, -0.403 V | 0.749, -0.449 V | 1129 s |
+| slow, 0.2 V | -14144 (-14144) | 0 | 0.386, -1.144 V | 0.516, -1.155 V | 0.491, -0.807 V | 814 s |
+| fast, 0.2 V | -14150 (-14144) | -0.28 mV | 0.264, -1.042 V | 0.405, -1.058 V | 0.369, -0.683 V | 782 s |
 | slow, 0.2 V, first drawing | -14126 (-14144) | +0.83 mV | 0.285, -1.125 V | 0.346, -1.125 V | 0.461, -0.782 V | 1089 s |
 | slow, 1.5 V, first drawing | 14148 (14144) | +0.18 mV | 1.078, -0.255 V | 1.086, -0.324 V | 0.676, -0.450 V | 1104 s |
 
-At typical y1 now settles at -1.134 V at 0.2 V, 66 mV inside the budget, and its peaks with edge spikes reach -1.147 V. The slow corner was not swept with the compact floorplan, so its margin there is not known. The typical runs took 2580 s of wall time, four at a time beside a CI run, and the CPU column is ngspice's analysis time of each run. The plot below was not redrawn and shows the first drawing.
+At typical y1 now settles at -1.134 V at 0.2 V, 66 mV inside the budget, and its peaks with edge spikes reach -1.147 V. At slow it settles at -1.144 V (56 mV inside) with peaks of -1.155 V, and at fast at -1.042 V. The slow and fast corners were run at 0.2 V only, so their margin at 1.5 V with the compact floorplan is not known. The first drawing's slow rows are from doc/sweep_slow.txt of commit 07a9122. The typical runs took 2580 s of wall time, four at a time beside a CI run, and the CPU column is ngspice's analysis time of each run. The plot below was not redrawn and shows the first drawing.
 
 ![Swing of the integrators against input](swing.png)
 
