@@ -79,6 +79,19 @@ Each whole run is `signoff sim signoff/artsig.toml conversion --corner C` at 0.8
 | slow | 2 (2) | 0.0919 (0.092) | 2.9112 (2.911) | 0.3064 (0.306) | -0.0919 (-0.092) | 591,318 | 182,498 | 740, 1.7, 45.5 |
 | fast | 4 (4) | 0.1838 (0.184) | 2.5500 (2.550) | 0.5286 (0.529) | -0.0919 (-0.092) | 573,269 | 176,496 | 702, 1.7, 40.1 |
 
-The settled and peak swings of y1 and y2 at typical are those of the default solver's run of make sweep at 0.85 V (0.459 and -0.450 V settled, 0.550 and -0.526 V peak for y1). The codes and figures do not move at any corner, so the conversion deck keeps KLU. The slow conversion took 787 CPU-s with its block runs, under the aim of 900. In the CI run of commit 2132734 it took 2173 CPU-s beside four conversions of make sweep, so the two figures come from machines under different loads.
+The settled and peak swings of y1 and y2 at typical are those of the default solver's run of make sweep at 0.85 V (0.459 and -0.450 V settled, 0.550 and -0.526 V peak for y1). A KLU run at typical and 0.2 V (`ARTSIG_VIN=0.2`, 567,122 iterations, 756 CPU-s) gave code -14148, 2.914 uA and 0.3908 mA, as the default solver's run of make sweep on commit 2132734 did, with the same settled and peak y1. Its settled y2 extremes moved by 1 mV (0.386 and -0.797 V against 0.387 and -0.796 V). The codes and figures do not move at any corner, so the conversion deck keeps KLU. The slow conversion took 787 CPU-s with its block runs, under the aim of 900.
 
-KLU breaks .noise, so it serves the transient decks only. The other transient decks (steps, settling, latch, clocks, startup, offset, the CMFB bench and the model's block runs) still use the default solver and were not run on KLU.
+For a whole run on the same machine, the slow deck that the KLU run wrote was run again with ngspice alone without `option klu` and the .ic file, that is the deck with the default solver. It ran later than the KLU run, beside other runs of the machine at a similar load.
+
+| solver, slow, 0.85 V | code | iref_a | idd_a | iterations | time points | CPU-s of the conversion |
+|---|---|---|---|---|---|---|
+| default (Sparse 1.3) | 2 | -2.911247e-06 | -3.063674e-04 | 591,560 | 182,556 | 1309 |
+| KLU, operating point from the default solver | 2 | -2.911250e-06 | -3.063674e-04 | 591,318 | 182,498 | 740 |
+
+KLU takes 43 % less CPU for the same iterations and time points, as on the slice.
+
+### Other transient decks
+
+KLU breaks .noise, so it serves the transient decks only. Of the others only the steps deck was tried, at slow: the deck that `signoff sim signoff/artsig.toml steps --corner slow` wrote, run again with ngspice alone with `option klu` before its transients. KLU found both operating points by itself (dynamic gmin stepping), and the run took 149 s of wall time against 195 s with the default solver. Its figures moved in the fourth digit: step_error_mv 0.30788 against 0.30811 and y2_step_error_mv 1.25168 against 1.25155, with input_gain unchanged. The steps deck is not what sets CI's length, so it keeps the default solver and its figures stay comparable with earlier runs. Settling, latch, clocks, startup, offset, the CMFB bench and the model's block runs were not run on KLU and keep the default solver.
+
+The over-range bench reuses the conversion deck, so it solves with KLU too. Its recorded runs (commit 163b382) predate KLU and used the default solver. On KLU its deck was only started at typical, where the held operating point matched the default solver's within 2e-12 V.
