@@ -36,10 +36,9 @@ vreset reset_source 0 pwl(0 {vddd} 5n {vddd} 6n 0 100n 0 101n {vddd})
 * The RST latch of the clock generator is opaque in p1 and the CMFB control nodes are held by
 * capacitors only, so the operating point holds them: the latch in the reset state that the
 * logic asserts at 5 ns anyway, and both CMFB gates at 0.8 V, inside the range from which the
-* idle cycles bring the output common modes to VREF. Where the operating point falls back to
-* a transient (slow, with the extracted integrator1) the .ic is lost, and the idle cycles
-* settle the CMFB from where the fallback leaves it. The clock buffer gets its state by a
-* nodeset, since the operating point fails to find it on its own.
+* idle cycles bring the output common modes to VREF. A fallback of the operating point to a
+* transient would lose the .ic, so the bench fails on one. The clock buffer gets its state by
+* a nodeset, since the operating point fails to find it on its own.
 .ic v(xdut.xclockgen.lq)=0 v(@CMC1@)=0.8 v(@CMC2@)=0.8
 .nodeset v(clk)={vddd} v(xclk_buffer.net1)=0
 .nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1d)={vdd} v(xdut.p1db)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd}

@@ -26,7 +26,7 @@ The stops of attempts 1 and 3 came 4 to 5 ns after a CLK rise, as p1 rises and t
 
 ## What the deck keeps
 
-The deck keeps the settings of line 0, which have never stopped in a whole run here. The first integrator's capacitor units are each their own instance, as the offset row needs. The conversion at slow stays over the 15 CPU-min aim and is listed in signoff/pending with its figure. In the CI run with integrator1 extracted (commit 07ed6a4) the conversion took 1554, 2023 and 1572 CPU-s at typical, slow and fast, with 12 idle cycles before cycle 0 and the configuration of integrator1 running beside it. In the next CI run (commit 5451fe0, the same deck with the reordered capacitor array) it took 1863, 2342 and 1871 CPU-s, and in the CI run of commit 5df426d, with the same deck and the block runs for the model beside it, 801, 1163 and 795 CPU-s. Neither change has been broken down.
+The deck keeps the settings of line 0, which have never stopped in a whole run here. The first integrator's capacitor units are each their own instance, as the offset row needs. With the default solver the conversion at slow stayed over the 15 CPU-min aim, and KLU (below) brings it under. In the CI run with integrator1 extracted (commit 07ed6a4) the conversion took 1554, 2023 and 1572 CPU-s at typical, slow and fast, with 12 idle cycles before cycle 0 and the configuration of integrator1 running beside it. In the next CI run (commit 5451fe0, the same deck with the reordered capacitor array) it took 1863, 2342 and 1871 CPU-s, and in the CI run of commit 5df426d, with the same deck and the block runs for the model beside it, 801, 1163 and 795 CPU-s. Neither change has been broken down.
 
 The 1 ns reference for the result is the same deck with the step limited to 1 ns, at typical and 0.85 V: code 0 in 1,683 CPU-s. The deck as kept gives code 0 there too.
 
