@@ -108,7 +108,7 @@ A channel with an open thermistor or divider presents VDD at VIN for a whole con
 
 The second conversion lands on the code of a conversion at 0.2 V with no over-range input before it, at both corners. Both over-range codes lie far above the code of 1.5 V (14144), so in these runs the result itself shows the open channel. Typical was not run.
 
-The two-conversion runs are those of commit 163b382 with the default solver (doc/overrange.txt, with the printed lines in doc/overrange.log), which took 2528 and 1591 CPU-s. The single conversions are `make sweep` runs at 0.2 V of commits ecedb0c (slow) and 8de8356 (fast), which solve with KLU after the default solver has found the operating point (doc/sweep_slow.txt and doc/sweep_fast.txt). The note on the conversion's CPU time shows that KLU gives the same codes as the default solver at 0.85 V at every corner.
+The two-conversion runs are `make overrange` on commit d669a7c (doc/overrange.txt, with the printed lines in doc/overrange.log). They solve with KLU after the default solver has found the operating point, and took 1435 and 1418 CPU-s. The same runs on commit 163b382 with the default solver gave the same four codes in 2528 and 1591 CPU-s. The single conversions are `make sweep` runs at 0.2 V of commits ecedb0c (slow) and 8de8356 (fast), also on KLU (doc/sweep_slow.txt and doc/sweep_fast.txt).
 
 ### Supply, reference and energy
 

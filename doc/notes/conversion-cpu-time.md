@@ -94,4 +94,4 @@ KLU takes 43 % less CPU for the same iterations and time points, as on the slice
 
 KLU breaks .noise, so it serves the transient decks only. Of the others only the steps deck was tried, at slow: the deck that `signoff sim signoff/artsig.toml steps --corner slow` wrote, run again with ngspice alone with `option klu` before its transients. KLU found both operating points by itself (dynamic gmin stepping), and the run took 149 s of wall time against 195 s with the default solver. Its figures moved in the fourth digit: step_error_mv 0.30788 against 0.30811 and y2_step_error_mv 1.25168 against 1.25155, with input_gain unchanged. The steps deck is not what sets CI's length, so it keeps the default solver and its figures stay comparable with earlier runs. Settling, latch, clocks, startup, offset, the CMFB bench and the model's block runs were not run on KLU and keep the default solver.
 
-The over-range bench reuses the conversion deck, so it solves with KLU too. Its recorded runs (commit 163b382) predate KLU and used the default solver. On KLU its deck was only started at typical, where the held operating point matched the default solver's within 2e-12 V.
+The over-range bench reuses the conversion deck, so it solves with KLU too. Its two conversions (VDD, then 0.2 V) gave the same four codes at slow and fast with the default solver (commit 163b382) and with KLU (commit d669a7c, `make overrange`), in 2528 and 1591 CPU-s against 1435 and 1418. The held operating points matched the default solver's within 3.2e-10 V.
