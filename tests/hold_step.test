@@ -31,7 +31,7 @@ proc rlc {node time amplitude zeta} {
 # y1p and y2p step in the differential window, y1n and y2n in the common-mode one
 proc run_measure {circuit} {
     global bench
-    set folder [makeDirectory hold_measure]
+    set folder [makeDirectory hold_step_measure]
     set deck [file join $folder deck.sp]
     set file [open $deck w]
     puts $file "hold measure on RLC steps"
