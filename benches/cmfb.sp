@@ -46,7 +46,10 @@ xbitl_load bitl 0 cap_cmim w=2.5u l=2.5u  $ adc_bridge input and its wire, about
 * The integrators are extracted netlists, which are flat, so their inner nets read xota_cmc, not
 * xota.cmc. signoff renames such probes one level down only, and a name that misses makes a new,
 * unconnected node. The target therefore dips by 0.1 V while the switches are closed, and the
-* charge that each switch carries shows that it holds a real gate.
+* charge that each switch carries shows that it holds a real gate. From the supply rail the start
+* clamp of each CMFB draws a steady current through its switch, so the charge of the dip is taken
+* against that of the 0.5 ns before it, and the start is read at 1.9 ns, before the switches open,
+* since the clamp pulls cmc off the rail within a nanosecond after.
 .param start_level={from_supply*vdd}
 .param dip={0.1 - 0.2*from_supply}
 vcmc_target cmc_target 0 pwl(0 {start_level} 0.5n {start_level} 1n {start_level + dip} 1.5n {start_level})
@@ -64,6 +67,7 @@ shold2 hold2 xdut.xintegrator2.xota_cmc hold 0 hold_switch
 .control
 set num_threads=1
 save y1p y1n y2p y2n vref cmc_target vsense1#branch vsense2#branch xdut.xintegrator1.xota_cmc xdut.xintegrator2.xota_cmc
+save xdut.xintegrator1.xota_vbn xdut.xintegrator2.xota_vbn
 
 * HOLD CHECK
 * The run stops at 3 ns, after the dip, and goes on only if both switches carried charge.
@@ -71,8 +75,10 @@ stop when time > 3n
 tran 1n 12u 0 5n
 meas tran hold1_charge integ vsense1#branch from=0.5n to=1n
 meas tran hold2_charge integ vsense2#branch from=0.5n to=1n
-let hold1_fc = 1e15*abs(hold1_charge)
-let hold2_fc = 1e15*abs(hold2_charge)
+meas tran hold1_base integ vsense1#branch from=0 to=0.5n
+meas tran hold2_base integ vsense2#branch from=0 to=0.5n
+let hold1_fc = 1e15*abs(hold1_charge - hold1_base)
+let hold2_fc = 1e15*abs(hold2_charge - hold2_base)
 print hold1_fc hold2_fc
 if hold1_fc < 5 or hold2_fc < 5
   echo "a hold switch carried no charge, so it holds no CMFB gate"
@@ -82,11 +88,16 @@ end
 delete all
 resume
 
-meas tran start_target find v(cmc_target) at=3n
-meas tran cmc1_start find v(xdut.xintegrator1.xota_cmc) at=3n
-meas tran cmc2_start find v(xdut.xintegrator2.xota_cmc) at=3n
+meas tran start_target find v(cmc_target) at=1.9n
+meas tran cmc1_start find v(xdut.xintegrator1.xota_cmc) at=1.9n
+meas tran cmc2_start find v(xdut.xintegrator2.xota_cmc) at=1.9n
 meas tran cmc1_end find v(xdut.xintegrator1.xota_cmc) at=11.995u
 meas tran cmc2_end find v(xdut.xintegrator2.xota_cmc) at=11.995u
+meas tran vbn1_end find v(xdut.xintegrator1.xota_vbn) at=11.995u
+meas tran vbn2_end find v(xdut.xintegrator2.xota_vbn) at=11.995u
+let cmc_vbn1_mv = 1000*(cmc1_end - vbn1_end)
+let cmc_vbn2_mv = 1000*(cmc2_end - vbn2_end)
+print cmc_vbn1_mv cmc_vbn2_mv
 let start_error = abs(cmc1_start - start_target) + abs(cmc2_start - start_target)
 set started = 1
 if start_error > 0.05
@@ -118,6 +129,14 @@ let cm2_cycle4_mv = 1000*cm2[1995]
 let cm1_end_mv = 1000*cm1[500*cycles - 5]
 let cm2_end_mv = 1000*cm2[500*cycles - 5]
 print cm1_cycle1_mv cm2_cycle1_mv cm1_cycle4_mv cm2_cycle4_mv cm1_end_mv cm2_end_mv
+
+* SETTLED COMMON MODE
+* The banks hold out_cm - VREF = cmc - vbn plus the charge that the clocks leave in them, so
+* both are printed for the last cycle, with the common mode at the end of p1 as well. cmc - vbn
+* is printed before linearize, which starts a plot without the measures.
+let cm1_p1_end_mv = 1000*cm1[500*cycles - 255]
+let cm2_p1_end_mv = 1000*cm2[500*cycles - 255]
+print cm1_p1_end_mv cm2_p1_end_mv
 
 * SETTLED COUNTS
 * The figure is left out when either loop has not settled well inside the run.

@@ -26,7 +26,7 @@ xbias vdd 0 ibias1 ibias bias
 xload1 ibias1 ibias1 vdd vdd sg13_hv_pmos w=9u l=1.5u
 
 * DUT
-xcore vdda 0 ibias inp inn drvp drvn cmc vbn ota2_core
+xcore vdda 0 vref ibias inp inn drvp drvn cmc vbn ota2_core
 xcmfb vdda 0 vref vbn outp outn cmc p1 p1b p2 p2b ota2_cmfb
 
 * PROBES

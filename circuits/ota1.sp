@@ -5,7 +5,7 @@
 xmpb ibias ibias vdd vdd sg13_hv_pmos w=18u l=3u  $ 10 uA from the bias block
 xmpr1 vbn ibias vdd vdd sg13_hv_pmos w=18u l=3u
 xmnr vbn vbcn nr vss sg13_hv_nmos w=2.4u l=1u  $ cascoded diode, so the sinks copy at their own Vds
-xmnrb nr vbn vss vss sg13_hv_nmos w=12u l=4u
+xmnrb nr vbn vss vss sg13_hv_nmos w=11.85u l=4u  $ 1.25 % under a fifth of the sinks, for the l=2u tail
 xmpr2 vbcn ibias vdd vdd sg13_hv_pmos w=18u l=3u
 xmncb vbcn vbcn vss vss sg13_hv_nmos w=1u l=3u
 xmnr3 vbcp vbn vss vss sg13_hv_nmos w=6u l=2u
@@ -59,6 +59,11 @@ xsb5 xbp outp p1 p1b vdd vss ota1_tg
 xsb6 xbn outn p1 p1b vdd vss ota1_tg
 xsb7 ybp cmc p1 vss ota1_ns
 xsb8 ybn cmc p1 vss ota1_ns
+
+* START CLAMP
+* Pulls cmc down to a threshold above vbn when the CMFB starts from the supply rail, where the
+* sinks' gates in deep inversion would take 14 phases to walk down through the bank capacitors.
+xmcl cmc cmc vbn vss sg13_hv_nmos w=2u l=1u  $ off in operation, cmc within mV of vbn
 .ends ota1_cmfb
 
 * SWITCHES

@@ -18,5 +18,8 @@ proc cmfb_switches {} {
             if {$side eq "n"} { set group [lreverse $group] }
             foreach entry $group { device {*}$entry }
         }
+
+        # START CLAMP, ON THE AXIS
+        if {$side eq "p"} { device xmcl nmos 2 1 1 cmc cmc vbn vss }
     }
 }

@@ -53,6 +53,10 @@ proc draw_integrator {cell} {
     # WIRING
     use_channel C
     balance $pairs
+    # Every phase riser of the CMFB row runs up to the higher track of p1 and p2, because a
+    # riser runs beside the drain of its switch and the y nodes have NMOS switches alone: the
+    # order of the two tracks then leaves the same charge from either phase.
+    balance {p1 p2 p1b p2b}
     wire_row cmfb up
     foreach {name size plate_top plate_bottom} $ota_capacitors { wire_cap $name $plate_top $plate_bottom }
     use_channel O

@@ -26,21 +26,21 @@ set cmfb cmfb_switches
 set ota_capacitors $ota2_capacitors
 
 # CHANNELS
-# In the order of integrator1's channels, but for p2 below p1 in channel C. The rise of each
-# phase to its track runs beside the drains of the CMFB's NMOS switches on the y nodes, so the
-# lower phase couples 0.42 fF less into every y node. With half the CMFB capacitance of OTA1,
-# p1 below p2 left OTA2's output common mode 31 mV under VREF at typical, and p2 below p1 0.3 mV.
+# In the order of integrator1's channels, but for p2 below p1 in channel C. The phase risers of
+# the CMFB row all run up to the higher of the two tracks, so the order no longer moves OTA2's
+# common mode (0.1 mV between the two). A vss spine keeps the spine of vbn, the weak node of
+# OTA2's CMFB reference, away from the p1 spine.
 set slots(S) {outp outn p1d p1db p2d p2db p1r p1rb p1 p2 bit bitb {} {inp inn} {} bp {} bn {} dpa {} dpb {} dna {} dnb
               vss {} topp {} topn {} vref {} gn {} gp {} vdd}
-set slots(O) {vdd ibias2 fa vbcp fb outp vbn outn tail sa cmc sb nr vbcn {} gn {} gp {} vss}
+set slots(O) {vdd ibias2 fa vbcp fb outp vbn outn tail sa cmc sb nr vbcn vbt fr tr sr vref {} gn {} gp {} vss}
 set slots(C) {vss p2 p2b p1 p1b vdd vref {xap xan} {yap yan} {xbp xbn} {ybp ybn} vbn cmc {outp outn}}
-set spines {outp -60.0 vss -61.2 gn -62.4 vref -63.6 p1 -64.8 vbn -66.0 vref 63.6
-            outn 60.0 vdd 61.2 gp 62.4 p2 64.8 vss 66.0 cmc 67.2}
+set spines {outp -70.0 vss -71.2 gn -72.4 vref -73.6 p1 -74.8 vss -76.0 vbn -77.2 vref 73.6
+            outn 70.0 vdd 71.2 gp 72.4 p2 74.8 vss 76.0 cmc 77.2}
 set pairs {topp topn gn gp fa fb sa sb outp outn yap yan ybp ybn dpa dna dpb dnb
            xap xan xbp xbn bit bitb inp inn}
 
 set ports {vdd vss vref inp inn ibias2 outp outn p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb bit bitb}
-set labels [concat {gp gp gn gn topp topp topn topn bp bp bn bn dpa dpa dpb dpb dna dna dnb dnb} $ota_labels]
+set labels [concat {gp gp gn gn topp topp topn topn bp bp bn bn dpa dpa dpb dpb dna dna dnb dnb} $ota_labels $reference_labels]
 
 draw_integrator integrator2
 quit -noprompt

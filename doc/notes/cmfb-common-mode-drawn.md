@@ -34,3 +34,58 @@ OTA1 from the supply rail at fast now takes 12 cycles, against 10 with the first
 ## Operating point at slow
 
 The same runs at slow first stopped in the operating point, with no transient fallback either ("Transient op failed, timestep too small"), as did the conversion deck. Nodesets at the clock generator's state in p1, which the model's block runs already needed at slow, let gmin stepping find it in both decks.
+
+## Common mode by design
+
+The compact drawing held OTA2 near VREF only because the order of two tracks cancelled its own offset, and the other order left it 30.9 mV low. We took the two terms of the SC CMFB apart. The banks hold out_cm - VREF = cmc - vbn plus the charge that the clocks leave in them, and the bench now prints cmc - vbn beside the settled common modes.
+
+### Refresh voltage
+
+On the schematic, vbn came from a diode at another length and current density than the devices it had to match, so cmc - vbn was +8.3, +7.4 and +9.1 mV for OTA1 and -13.0, -9.4 and -18.0 mV for OTA2 at typical, slow and fast (operating point of each core with the CMFB balance forced, run outside the project).
+
+- OTA1's reference diode xmnrb already sits at the sinks' length (4 um). The error comes from the l=2u tail, and it moves by only 1.7 mV across corners, so the diode was re-ratioed. Its width sets cmc - vbn steeply (12.3 mV for 0.5 um), and the extracted integrator1 lies about 4.5 mV below the schematic, because the drawn devices are split into other fingers. We centred it on the extracted netlist, which every bench simulates: xmnrb is 11.85 um, and cmc - vbn is +0.29, +0.15 and -0.18 mV on the extracted integrator1 (+4.7, +4.3 and +4.7 mV on the schematic).
+- OTA2's error moves by 8.6 mV across corners, and no width of xmnrb, xmnr or xmncb narrowed that spread (each left 7 to 10 mV). OTA2 therefore got a replica: two fifths of one half of the core (load, cascodes, an input device at VREF, a fifth of the tail) with its sink diode-connected through its cascode. The tail and xmnr3 moved to their own node vbt, and vbn is now the replica's sink gate, so the banks refresh to the gate voltage at which the sinks carry the load current less half the tail's, at their own Vds. It costs 20 uA.
+
+| OTA2 reference (schematic) | typical | slow | fast |
+|---|---|---|---|
+| diode at the tail's density, as drawn before | -13.0 mV | -9.4 mV | -18.0 mV |
+| replica at a tenth of the core (tail copy 3 um wide) | -2.0 mV | +0.9 mV | -6.4 mV |
+| replica at two fifths of the core (kept) | -0.5 mV | +0.5 mV | -2.1 mV |
+| the same, the replica's output at 1.5 V by an ideal source (a test of the cause) | -1.9 mV | +1.0 mV | -6.2 mV |
+
+The narrow tail copy of the smaller replica carried too little, and the replica's output voltage (0.82 V against 1.5 V at the real outputs) mattered little. On the extracted integrator2 cmc - vbn is -0.59, +0.10 and -1.73 mV. OTA1 was given no replica because its row in the compact floorplan is full up to the spines, and its bounding box is bound by the goal of 50,000 um^2.
+
+### Order of the phase tracks
+
+The rise of each phase from the CMFB row to channel C runs beside the drain of its switch, so the y node of a bank took more charge from the phase on the higher track. Every phase riser of the CMFB row now runs up to the higher of the p1 and p2 tracks (and of p1b and p2b), so both phases run beside each drain for the same length. In integrator2 vbn's spine stood beside the p1 spine, which mattered once vbn became the replica's node, so a vss spine now stands between them and the spines of integrator2 moved 10 um out past the wider NMOS row.
+
+| extracted coupling (integrator2) | as drawn before | risers matched |
+|---|---|---|
+| each y node from p1 / from p2 | 1.77 / 1.35 fF | 1.77 / 1.77 fF |
+| cmc from p1 / from p2 | 3.57 / 2.74 fF | 3.64 / 3.61 fF |
+| vbn from p1 / from p2 | | 6.97 / 3.59 fF, with the vss spine 3.62 / 3.59 fF |
+
+With the risers matched, the other order of the tracks in channel C of integrator2 (p1 below p2, a copy of the layout script outside the project, built and run once) moved OTA2 from +11.19 to +11.31 mV at typical from 0 V, against 30.5 mV before. The order of integrator1's (p1 below p2) and integrator2's (p2 below p1) channels stays as drawn, since it no longer matters.
+
+### Clock charge of OTA2
+
+With cmc - vbn near zero, OTA2 still settles 11 mV above VREF at typical. The y nodes float during the non-overlap gaps and swing by 0.4 V as the transmission gates on the x nodes turn off, and the replica's node vbn is far weaker than the old diode node, whose tail gate held it: on the p1 fall vbn dipped by 100 mV for a few ns while the refresh switches were still on. We tried the following on the extracted netlists, edited outside the project, at typical from 0 V unless named.
+
+| attempt | OTA2 common mode | cmc - vbn |
+|---|---|---|
+| as drawn (vbn of the replica alone) | +11.2 mV | -0.6 mV |
+| 0.25 pF from vbn to vss | -6.4 mV | |
+| 0.45 pF from vbn to vss | -9.4 mV | |
+| 1 pF from vbn to vss | -12.0 mV (slow -7.2, fast -18.0) | -0.5 mV |
+| x-node gates on p1d, p1db, p2d and p2db, so the y nodes open first | +20.1 mV | |
+| the same, with 0.5 pF on vbn | -6.5 mV | |
+| 1.5 pF on cmc | +15.4 mV (1 pF on vbn too: -7.9 mV) | |
+| y switches 0.35 um by 0.45 um instead of 1 um by 0.5 um | +0.15 mV (1 pF on vbn too: -6.75 mV) | -0.5 mV |
+
+Only the smaller y switches brought OTA2 near VREF without a capacitor tuned to one corner, because their channel charge (a third of today's) is what the floating y nodes and the weak vbn pass on to the bank of 6 um. They could not be drawn: below 1 um of width the strips and gate pads of layout/wiring.tcl break the kit's metal rules (M2.b space, and M1.d and M2.d area), in eight sizes tried from 0.35 to 0.75 um wide and 0.45 to 0.6 um long. The row cmfb_common_mode_ota2 therefore stands open, and the next attempt is a wiring of the small strips that passes DRC, then the smaller switches at every corner.
+
+### Results
+
+`signoff sim signoff/artsig.toml cmfb --corner C --at from_supply=R` on this branch, with integrator1, integrator2 and the comparator extracted. The settled figures are the same from either rail.
+
+RESULTS_TABLE

@@ -49,3 +49,25 @@ Fix: a voltage-controlled switch (1 Ohm on, 1e15 Ohm off) joins each gate to the
 | fast | 8 | 10 | +16.7 mV | -17.0 mV |
 
 These are from the CI run of `.ci/run` on a clean clone of the switch deck with the reordered array (commit 5451fe0), where both slow runs took the transient fallback and every run started both gates at the rail. Every figure is on the extracted integrator1. The two slow runs took 501 s of analysis in all.
+
+## Walk from the supply rail
+
+With the compact drawing OTA1 from the supply rail at fast took 12 cycles, against the 12 idle cycles of the logic. We traced the walk on the extracted integrators at fast with the CMFB bench deck, saving cmc, the bank nodes and the core's inner nets at the end of every phase (a copy of the deck outside the project).
+
+- While cmc is above about 1 V the sinks hold both outputs near 0.07 V (common mode -1.42 V), in triode, with sa at 0.03 V. The common mode cannot move until cmc comes down.
+- Each phase one bank, refreshed to VREF and vbn, is placed between the outputs and cmc. It moves cmc by only about 7 % of its distance from the balance point: 3.60, 3.32, 3.04, 2.76, 2.50, 2.26, 2.04, 1.84, 1.66, 1.50, 1.35, 1.21, 1.10 and 0.99 V at the ends of the first 14 phases.
+- The limit is the gate capacitance of the sinks. The two 60 um by 4 um devices sit in deep inversion with the outputs at ground, so cmc carries about 1.6 pF against a bank capacitor of about 115 fF (8.5 um square). The wiring of the compact drawing adds only tens of fF to cmc.
+- The walk took 7 cycles and the linear approach 5 more. The band of 20 mV is entered from below, so the count also depends on where the common mode settles: the first drawing settled 16.7 mV above VREF at fast and entered the band sooner than the compact drawing, which settled 2.8 mV below it.
+
+OTA2's sinks carry a quarter of OTA1's gate area against half its bank capacitance, so OTA2 walks about twice as fast (7 cycles from the supply rail).
+
+## Start clamp
+
+An NMOS of 2 um by 1 um with its gate and drain on cmc and its source on vbn (xmcl, in the CMFB of both OTAs) pulls cmc down to about one threshold above vbn within the first phase, so the walk starts near 1.8 V instead of the rail. In operation cmc lies within a few mV of vbn, so the clamp is off. An operating point of the schematic cores with the CMFB balance forced gave less than 0.01 pA through it at every corner.
+
+| run | OTA1 from the supply rail, fast | common mode at cycle 8 |
+|---|---|---|
+| extracted integrators of the compact drawing, no clamp | 12 cycles | -947 mV |
+| the same netlists with the clamp added by hand (outside the project) | 8 cycles | -12 mV |
+
+The clamp is drawn on the axis of the CMFB row of both integrators, between the two switches of cmc, so it needs no new track. The figures with the redrawn blocks are in the results below.
