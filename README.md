@@ -105,7 +105,7 @@ From the supply rail OTA1's sinks, in deep inversion with the outputs at ground,
 | corner | idle cycles from 0 V / from the supply | OTA1 common mode, cmc - vbn | OTA2 common mode, cmc - vbn |
 |---|---|---|---|
 | typical | 6 / 8 | +0.85 mV, +0.29 mV | +11.19 mV, -0.59 mV |
-| slow | SLOW0 / 7 | -0.66 mV, +0.15 mV | +3.09 mV, +0.10 mV |
+| slow | 5 / 7 | -0.66 mV, +0.15 mV | +3.09 mV, +0.10 mV |
 | fast | 9 / 8 | +2.00 mV, -0.18 mV | +19.86 mV, -1.73 mV |
 
 ### Swing

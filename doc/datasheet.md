@@ -90,7 +90,7 @@ Typical is the tt process at 3.3 V and 27 C with VDDD at 1.2 V, slow is ss at 3.
 | input offset of integrator1, 30 mismatch samples (removed by the trim) | | -7.27 to 5.41 mV | | 10 mV | CI, extracted |
 | noise of one conversion, from .noise | 22.2 uV | 24.6 uV | 27.5 uV | 100 uV (stretch) | CI, extracted |
 | settling of integrator1 to 0.05 % | 64.8 ns | | | 200 ns | CI, extracted |
-| idle cycles that the CMFB needs, from 0 V and from the supply | SLOW0, 7 | 6, 8 | 9, 8 | 9; the logic holds 14 | cmfb bench on the branch with the start clamp, extracted |
+| idle cycles that the CMFB needs, from 0 V and from the supply | 5, 7 | 6, 8 | 9, 8 | 9; the logic holds 14 | cmfb bench on the branch with the start clamp, extracted |
 | output common mode of OTA1 and OTA2 against VREF, RST held | -0.66, +3.09 mV | +0.85, +11.19 mV | +2.00, +19.86 mV | 5 mV (own rows; OTA2 open) | the same runs |
 | settling after a supply ramp of 1 us and 100 us | 0.012, 0 us | | | 20 us | CI, schematic (worst corner) |
 

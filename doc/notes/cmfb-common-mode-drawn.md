@@ -88,4 +88,17 @@ Only the smaller y switches brought OTA2 near VREF without a capacitor tuned to 
 
 `signoff sim signoff/artsig.toml cmfb --corner C --at from_supply=R` on this branch, with integrator1, integrator2 and the comparator extracted. The settled figures are the same from either rail.
 
-RESULTS_TABLE
+| corner | start | OTA1 cycles | OTA2 cycles | idle_cycles | OTA1 common mode (end of p2 / of p1) | OTA2 common mode (end of p2 / of p1) | cmc - vbn, OTA1 / OTA2 | hold charge, OTA1 / OTA2 |
+|---|---|---|---|---|---|---|---|---|
+| typical | 0 V | 6 | 6 | 6 | +0.85 / -0.04 mV | +11.19 / +10.43 mV | +0.29 / -0.59 mV | 106 / 35 fC |
+| typical | 3.3 V | 8 | 5 | 8 | +0.85 mV | +11.19 mV | +0.29 / -0.59 mV | 214 / 47 fC |
+| slow | 0 V | 5 | 5 | 5 | -0.66 / -1.56 mV | +3.09 / +2.21 mV | +0.15 / +0.10 mV | 107 / 35 fC |
+| slow | 3.0 V | 7 | 5 | 7 | -0.66 mV | +3.09 mV | +0.15 / +0.10 mV | 212 / 47 fC |
+| fast | 0 V | 6 | 9 | 9 | +2.00 / +1.04 mV | +19.86 / +18.89 mV | -0.18 / -1.73 mV | 106 / 34 fC |
+| fast | 3.6 V | 8 | 5 | 8 | +2.00 mV | +19.86 mV | -0.18 / -1.73 mV | 216 / 47 fC |
+
+OTA1 meets its 5 mV row at every corner and OTA2 does not. The slowest start is now OTA2 from 0 V at fast, 9 cycles, because its common mode settles 0.14 mV inside the 20 mV band and approaches it slowly, and OTA1 from the supply rail takes 8 cycles with the start clamp. Row cmfb_idle_cycles now holds the count to 9, three under the 12 idle cycles of the logic.
+
+From the supply rail the start clamp draws a steady current through the bench's hold switch, which cancelled most of the charge of the dip (6 fC at fast against a threshold of 5 fC), and pulled cmc off the rail before the old reading at 3 ns. The bench now takes the dip's charge against the 0.5 ns before it and reads the start at 1.9 ns, before the switches open.
+
+The other runs on this branch, all with the drawn blocks extracted: settling at slow 63.96 ns for integrator1 (`signoff sim signoff/integrator1.toml settling --corner slow`, 64.8 ns before) and 66.03 ns for integrator2 (`signoff sim signoff/integrator2.toml settling2 --corner slow`, 61.8 ns before); `make ratios` gives -0.004 % (a1) and +0.022 % (b1) for integrator1, unchanged, and +0.232 % (c1) and -0.199 % (a2) for integrator2, against +0.101 % and -0.084 % before, from the moved spines and the replica's tracks. LVS matched and DRC found no violation for both integrators (`signoff run signoff/integrator1.toml --only lvs` and `--only drc`, the same for integrator2), with 154 devices in integrator2 and a bounding box of 154.9 x 271.7 um (42,080 um^2, against 35,568 um^2). Integrator1 keeps its 151.2 x 299.7 um box. The steps bench (`signoff sim signoff/artsig.toml steps --corner C`) gave 0.673, 0.308 and 1.234 mV for integrator1's worst step at typical, slow and fast, against 0.67, 0.31 and 1.23 mV before and limits of 2 and 1.42 mV, and 2.68, 2.16 and 3.44 mV for integrator2's (y2_step_error_mv, which no row holds; 1.53 mV at typical before). The ota1 bench gave at least 87.6 dB of gain, 76.1 degrees of phase margin and 88.4 degrees in the CM loop over the corners, and the ota2 bench 82.2 dB, 73.5 and 84.8 degrees; the schematic OTA1 with the CMFB balance forced settles its common mode 4.2 to 4.7 mV above VREF, since its diode is centred on the extracted netlist. The 10-cycle slow slice of the conversion (ARTSIG_CYCLES=10) took 52,086 Newton iterations and 16,195 time points (131.5 CPU-s) against 51,718 and 16,057 (122.4 CPU-s) for commit 183d76e, run one after the other on the same machine while other work ran, so the eight added devices cost 0.7 % more iterations. Whole conversions and the model bench were not run again.
