@@ -73,7 +73,7 @@ xp a onb b vdd sg13_hv_pmos w=2u l=0.5u
 .ends ota1_tg
 
 .subckt ota1_ns a b on vss
-xn a on b vss sg13_hv_nmos w=1u l=0.5u
+xn a on b vss sg13_hv_nmos w=0.45u l=0.45u  $ small, since its channel charge stays on the bank
 .ends ota1_ns
 
 * OTA

@@ -29,13 +29,15 @@ xmn2 sb cmc vss vss sg13_hv_nmos w=15u l=2u ng=2
 * CMFB REFERENCE
 * Two fifths of one half of the core, its input at vref and its sink a diode through its cascode,
 * so vbn is the gate voltage at which the sinks carry the load current less half the tail's at
-* their own Vds. The banks refresh to it, so the output common mode settles at vref.
+* their own Vds. The banks refresh to it, so the output common mode settles at vref. The sink
+* copy is a little narrow, which leaves vbn about 3 mV over the sinks' gate to centre the charge
+* that the y switches leave in the 6 um banks (-2 mV at slow to +9 mV at fast).
 xmrl fr ibias vdd vdd sg13_hv_pmos w=18u l=1.5u  $ two fifths of xmp1
 xmrpc vbn vbcp fr vdd sg13_hv_pmos w=12u l=1u  $ two fifths of xmpc1
 xmri fr vref tr vss sg13_hv_nmos w=10u l=1u  $ two fifths of xm1
 xmrt tr vbt vss vss sg13_hv_nmos w=6u l=2u  $ a fifth of xmt
 xmrnc vbn vbcn sr vss sg13_hv_nmos w=4.8u l=1u  $ two fifths of xmnc1
-xmrs sr vbn vss vss sg13_hv_nmos w=6u l=2u  $ two fifths of xmn1
+xmrs sr vbn vss vss sg13_hv_nmos w=5.9u l=2u  $ 1.7 % under two fifths of xmn1, for the banks' clock charge
 
 * COMPENSATION
 xcc1 outp vss cap_cmim w=12u l=12u  $ 0.22 pF, margin for wiring
@@ -82,7 +84,7 @@ xp a onb b vdd sg13_hv_pmos w=2u l=0.5u
 .ends ota2_tg
 
 .subckt ota2_ns a b on vss
-xn a on b vss sg13_hv_nmos w=1u l=0.5u
+xn a on b vss sg13_hv_nmos w=0.45u l=0.45u  $ small, since its channel charge stays on the bank
 .ends ota2_ns
 
 * OTA

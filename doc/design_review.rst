@@ -176,17 +176,17 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - The y nodes of both CMFB banks are switched by NMOS devices alone, and the rise of each phase to channel C runs beside their drains, so the order of the p1 and p2 tracks set OTA2's common mode (-30.9 mV in one order, -0.4 mV in the other at typical).
      - serious
      - Every phase riser of the CMFB row runs up to the higher of the p1 and p2 tracks (and of p1b and p2b), so each y node takes 1.77 fF from either phase. The y switches stay NMOS (row 43).
-     - The CMFB bench with the tracks of integrator2's channel C in the other order, once, from a copy of the layout script: OTA2 moved from +11.19 to +11.31 mV at typical. Rows cmfb_common_mode_ota1 and cmfb_common_mode_ota2 at every corner.
+     - The CMFB bench with the tracks of integrator2's channel C in the other order, once, from a copy of the layout script: OTA2 moved from +11.19 to +11.31 mV at typical, with the switches of the time. Rows cmfb_common_mode_ota1 and cmfb_common_mode_ota2 at every corner.
    * - 36
      - OTA1 from the supply rail at fast took 12 cycles against the 12 idle cycles of the logic, and the slow walk was not traced.
      - serious
-     - Traced: with the outputs at ground the sinks' gates in deep inversion load cmc with about 1.6 pF against the 115 fF bank, so a phase removes about 7 % of the distance. A clamp from cmc to vbn (gate and drain on cmc) starts the walk one threshold above vbn. The slowest start is 9 cycles, three under the idle count.
+     - Traced: with the outputs at ground the sinks' gates in deep inversion load cmc with about 1.6 pF against the 115 fF bank, so a phase removes about 7 % of the distance. A clamp from cmc to vbn (gate and drain on cmc) starts the walk one threshold above vbn. The slowest start is 8 cycles, four under the idle count.
      - Row cmfb_idle_cycles, now at most 9, at every corner from either rail.
    * - 42
      - The common mode was set by a DC offset: vbn came from a diode at another length and current density than the sinks, so cmc - vbn was +8.3 mV (OTA1) and -13.0 mV (OTA2) at typical on the schematic.
      - serious
-     - OTA1's diode is re-ratioed (its error moves 1.7 mV across corners), and OTA2 refreshes its banks from a replica of one half of its core (20 uA). cmc - vbn lies within 1.8 mV of zero on the extracted integrators at every corner. OTA2 still settles 3 to 20 mV above VREF from the clock charge of its y switches, and its row stands open.
-     - The CMFB bench prints cmc - vbn and both common modes at every corner. Rows cmfb_common_mode_ota1 (met) and cmfb_common_mode_ota2 (pending).
+     - OTA1's diode is re-ratioed (its error moves 1.7 mV across corners), and OTA2 refreshes its banks from a replica of one half of its core (20 uA). The y switches shrank to 0.45 um by 0.45 um, and OTA2's replica is set 1.7 % narrow to centre the charge they still leave in its 6 um banks. On the extracted integrators OTA1 settles -1.18 to +0.37 mV and OTA2 -3.68 to +4.76 mV from VREF.
+     - The CMFB bench prints cmc - vbn and both common modes at every corner. Rows cmfb_common_mode_ota1 and cmfb_common_mode_ota2, met at every corner.
    * - 43
      - A complement-driven device on a y node cannot cure the order dependence.
      - serious

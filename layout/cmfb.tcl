@@ -9,12 +9,12 @@ proc cmfb_switches {} {
             set x x$bank$side
             set y y$bank$side
             set group [list \
-                [list xs${bank}_vbn_$side nmos 1 0.5 1 $y $refresh vbn vss] \
+                [list xs${bank}_vbn_$side nmos 0.45 0.45 1 $y $refresh vbn vss] \
                 [list xs${bank}_ref_n_$side nmos 1 0.5 1 $x $refresh vref vss] \
                 [list xs${bank}_ref_p_$side pmos 2 0.5 1 $x $refreshb vref vdd] \
                 [list xs${bank}_out_p_$side pmos 2 0.5 1 $x $holdb $output vdd] \
                 [list xs${bank}_out_n_$side nmos 1 0.5 1 $x $hold $output vss] \
-                [list xs${bank}_cmc_$side nmos 1 0.5 1 $y $hold cmc vss]]
+                [list xs${bank}_cmc_$side nmos 0.45 0.45 1 $y $hold cmc vss]]
             if {$side eq "n"} { set group [lreverse $group] }
             foreach entry $group { device {*}$entry }
         }

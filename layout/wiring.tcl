@@ -300,7 +300,10 @@ proc wire_mos {name drain gate source bulk facing {ring_side left}} {
     set ring [expr {$type eq "pmos" ? 0.77 : 0.42}]
     set rx [expr {$ring_side eq "left" ? $left + $ring : $right - $ring}]
     if {$facing eq "up"} {
-        set ry [expr {$top - $ring - 0.6}]
+        # The widened strips of a small short device reach the ring's side, so its contact
+        # moves up to the corner of the ring, clear of them.
+        set corner [expr {$w < 0.75 && $nf == 1 && $l < 1}]
+        set ry [expr {$corner ? $top - $ring : $top - $ring - 0.6}]
         via 1 $rx $ry
         set y [expr {$top + 0.3}]
         vertical metal2 $rx [expr {$ry - 0.2}] [expr {$y + 0.2}] 0.2

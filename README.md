@@ -17,7 +17,7 @@ doc/datasheet.md gives the pins, the timing, the trim, the characteristics at ea
 
 The 0.85 V mid-scale is made by capacitor ratio (17 units on VREF and 13 on VSS against 30 on VIN), so only VIN, VREF and VSS are switched. VIN must settle before CLK falls in cycle 0. The logic pulses ADVANCE at the rise of cycle 255, whose input sample has no weight, so a channel multiplexer can switch there.
 
-The switched-capacitor CMFB of both OTAs holds its state on capacitors only, so after power-up it may start anywhere between the rails. rst_n is asserted asynchronously and released through two negative-edge stages, after which the logic holds RST and keeps BUSY low for 12 more falling CLK edges, whatever START does, and the integrators are reset in every p1 meanwhile. START may be tied high, in which case the 15th falling edge after the release starts the conversion, and cycle 0 begins 14.5 to 15.5 cycles after the release. A start clamp in both CMFBs brought the slowest start to 9 cycles with integrator1, integrator2 and the comparator extracted, three under the idle count. rst_n must be asserted across any clock stop.
+The switched-capacitor CMFB of both OTAs holds its state on capacitors only, so after power-up it may start anywhere between the rails. rst_n is asserted asynchronously and released through two negative-edge stages, after which the logic holds RST and keeps BUSY low for 12 more falling CLK edges, whatever START does, and the integrators are reset in every p1 meanwhile. START may be tied high, in which case the 15th falling edge after the release starts the conversion, and cycle 0 begins 14.5 to 15.5 cycles after the release. A start clamp in both CMFBs brought the slowest start to 8 cycles with integrator1, integrator2 and the comparator extracted, four under the idle count. rst_n must be asserted across any clock stop.
 
 ## Results
 
@@ -96,17 +96,17 @@ The integrator1 configuration holds two goals of the compact floorplan, its boun
 
 Row cmfb_idle_cycles counts the cycles that the SC CMFB of both OTAs takes from either rail to bring the output common modes within 20 mV of VREF, with RST held. The logic holds RST for 14 falling edges after the release of rst_n (two release stages and 12 idle cycles), and the row holds the count to 9, so that the idle count exceeds the slowest start by three cycles. Rows cmfb_common_mode_ota1 and cmfb_common_mode_ota2 hold each settled common mode within 5 mV of VREF, and the bench prints cmc - vbn beside them.
 
-The bench holds both CMFB gates at the start voltage by switches that open 2 ns into the run. Both integrators are flat extracted netlists, so the switches name the flat nodes (xota_cmc), and a name that misses would make a new, unconnected node without an error. The target therefore dips by 0.1 V while the switches are closed, and the run stops after 3 ns and prints no figure unless each switch carried at least 5 fC (105 to 210 fC into OTA1's gate and 33 to 43 fC into OTA2's at typical). The planted fault cmfb_hold_name shows the check at work. With every drawn block extracted the operating point at slow needs nodesets at the clock generator's p1 state, as the conversion does, and then converges by gmin stepping.
+The bench holds both CMFB gates at the start voltage by switches that open 2 ns into the run. Both integrators are flat extracted netlists, so the switches name the flat nodes (xota_cmc), and a name that misses would make a new, unconnected node without an error. The target therefore dips by 0.1 V while the switches are closed, and the run stops after 3 ns and prints no figure unless the dip moved at least 5 fC through each switch, taken against the 0.5 ns before it because the start clamp draws a steady current from the supply rail (103 to 216 fC into OTA1's gate and 32 to 47 fC into OTA2's on this branch). The planted fault cmfb_hold_name shows the check at work. With every drawn block extracted the operating point at slow needs nodesets at the clock generator's p1 state, as the conversion does, and then converges by gmin stepping.
 
 With the first compact drawing both common modes settled outside the band (27 mV and 63 mV below VREF at typical), because the cmc spine ran beside the p2 spine and the y nodes of the CMFB banks took more charge from one phase than from the other. The note on the common mode of the drawn integrators gives the cause and the attempts. In the CI run above the common modes settle 2.8 to 3.9 mV below VREF (OTA1) and 0.2 to 1.3 mV below it (OTA2), and OTA1 from the supply rail at fast is the slowest case, at 12 cycles, against 10 with the first drawing. The hold switches carried 105 to 211 fC (OTA1) and 32 to 43 fC (OTA2) at every corner.
 
-From the supply rail OTA1's sinks, in deep inversion with the outputs at ground, load cmc with about 1.6 pF against the 115 fF bank capacitor, so the walk moved cmc by 7 % of its distance a phase and took 14 phases. A clamp (xmcl, gate and drain on cmc, source on vbn) now pulls cmc to about a threshold above vbn in the first phase, and is off in operation. OTA1's reference diode was re-ratioed and OTA2 got a replica of one half of its core (20 uA), so cmc - vbn lies within 1.8 mV of zero on the extracted integrators at every corner. The phase risers of the CMFB row run to the same height, so the order of the p1 and p2 tracks no longer moves the common mode (0.1 mV between the two orders). OTA2 still settles up to 20 mV above VREF from the clock charge of its banks, and row cmfb_common_mode_ota2 stands in signoff/pending. The two notes on the CMFB give the trace and the attempts. The figures below come from `signoff sim signoff/artsig.toml cmfb` on the commit that made these changes, not from a CI run, and the conversion and model benches were not run again with them.
+From the supply rail OTA1's sinks, in deep inversion with the outputs at ground, load cmc with about 1.6 pF against the 115 fF bank capacitor, so the walk moved cmc by 7 % of its distance a phase and took 14 phases. A clamp (xmcl, gate and drain on cmc, source on vbn) now pulls cmc to about a threshold above vbn in the first phase, and is off in operation. OTA1's reference diode was re-ratioed and OTA2 got a replica of one half of its core (20 uA), so that the banks refresh to the sinks' own operating point. The phase risers of the CMFB row run to the same height, so the order of the p1 and p2 tracks no longer moves the common mode (0.1 mV between the two orders). The y switches of both CMFBs are 0.45 um by 0.45 um, with 41 % of the old channel charge, and OTA2's replica is set 1.7 % narrow to centre the charge that remains (-2 mV at slow to +9 mV at fast), so OTA2 meets its 5 mV row at fast by 0.24 mV only. The two notes on the CMFB give the trace and the attempts. The figures below come from `signoff sim signoff/artsig.toml cmfb` on this branch with every drawn block extracted, not from a CI run, and the conversion and model benches were not run again with these changes.
 
 | corner | idle cycles from 0 V / from the supply | OTA1 common mode, cmc - vbn | OTA2 common mode, cmc - vbn |
 |---|---|---|---|
-| typical | 6 / 8 | +0.85 mV, +0.29 mV | +11.19 mV, -0.59 mV |
-| slow | 5 / 7 | -0.66 mV, +0.15 mV | +3.09 mV, +0.10 mV |
-| fast | 9 / 8 | +2.00 mV, -0.18 mV | +19.86 mV, -1.73 mV |
+| typical | 6 / 8 | -0.06 mV, +0.29 mV | +0.70 mV, -2.89 mV |
+| slow | 5 / 7 | -1.18 mV, +0.15 mV | -3.68 mV, -1.87 mV |
+| fast | 6 / 8 | +0.37 mV, -0.17 mV | +4.76 mV, -4.57 mV |
 
 ### Swing
 

@@ -63,7 +63,7 @@ A conversion therefore takes 256 cycles (128 us) from its cycle 0 to DONE, and b
 
 ### Power-up and idle cycles
 
-The switched-capacitor common-mode feedback of both OTAs holds its state on capacitors only, so after power-up or a clock stop the output common modes may sit anywhere between the rails. RST_N is asserted asynchronously and released through two negative-edge stages, so a release at any moment reaches every other flip-flop just after a CLK fall. The logic then keeps BUSY low and the integrators in reset for 12 more falling CLK edges, whatever START does. START may be tied high, in which case the 15th falling edge after the release starts the first conversion, and cycle 0 begins at the next rising edge, 14.5 to 15.5 cycles (7.25 to 7.75 us) after the release. The integrators are reset for 14 cycles meanwhile. The slowest start measured (OTA2 from 0 V at fast, with integrator1, integrator2 and the comparator extracted) takes 9 cycles, three under the idle count.
+The switched-capacitor common-mode feedback of both OTAs holds its state on capacitors only, so after power-up or a clock stop the output common modes may sit anywhere between the rails. RST_N is asserted asynchronously and released through two negative-edge stages, so a release at any moment reaches every other flip-flop just after a CLK fall. The logic then keeps BUSY low and the integrators in reset for 12 more falling CLK edges, whatever START does. START may be tied high, in which case the 15th falling edge after the release starts the first conversion, and cycle 0 begins at the next rising edge, 14.5 to 15.5 cycles (7.25 to 7.75 us) after the release. The integrators are reset for 14 cycles meanwhile. The slowest start measured (OTA1 from the supply rail at typical and fast, with integrator1, integrator2 and the comparator extracted) takes 8 cycles, four under the idle count.
 
 ### Trim
 
@@ -90,8 +90,8 @@ Typical is the tt process at 3.3 V and 27 C with VDDD at 1.2 V, slow is ss at 3.
 | input offset of integrator1, 30 mismatch samples (removed by the trim) | | -7.27 to 5.41 mV | | 10 mV | CI, extracted |
 | noise of one conversion, from .noise | 22.2 uV | 24.6 uV | 27.5 uV | 100 uV (stretch) | CI, extracted |
 | settling of integrator1 to 0.05 % | 64.8 ns | | | 200 ns | CI, extracted |
-| idle cycles that the CMFB needs, from 0 V and from the supply | 5, 7 | 6, 8 | 9, 8 | 9; the logic holds 14 | cmfb bench on the branch with the start clamp, extracted |
-| output common mode of OTA1 and OTA2 against VREF, RST held | -0.66, +3.09 mV | +0.85, +11.19 mV | +2.00, +19.86 mV | 5 mV (own rows; OTA2 open) | the same runs |
+| idle cycles that the CMFB needs, from 0 V and from the supply | 5, 7 | 6, 8 | 6, 8 | 9; the logic holds 14 | cmfb bench, extracted, not a CI run |
+| output common mode of OTA1 and OTA2 against VREF, RST held | -1.18, -3.68 mV | -0.06, +0.70 mV | +0.37, +4.76 mV | 5 mV (own rows) | the same runs |
 | settling after a supply ramp of 1 us and 100 us | 0.012, 0 us | | | 20 us | CI, schematic (worst corner) |
 
 With the fit driven by the clock generator, the model's untrimmed codes are within 2 codes of whole transistor conversions from 0.2 to 1.5 V at typical. The trimmed errors are those of the model, whose integrators are linear. The transistors' nonlinearity is covered by the steps row of the sign-off, which compares every integrator step near the extremes with the equations (worst 1.23 mV of y1 input-referred at fast in CI, against limits of 2 mV and of the first drawing's 1.42 mV), and by the trim note's budget.

@@ -53,7 +53,7 @@ On the schematic, vbn came from a diode at another length and current density th
 | replica at two fifths of the core (kept) | -0.5 mV | +0.5 mV | -2.1 mV |
 | the same, the replica's output at 1.5 V by an ideal source (a test of the cause) | -1.9 mV | +1.0 mV | -6.2 mV |
 
-The narrow tail copy of the smaller replica carried too little, and the replica's output voltage (0.82 V against 1.5 V at the real outputs) mattered little. On the extracted integrator2 cmc - vbn is -0.59, +0.10 and -1.73 mV. OTA1 was given no replica because its row in the compact floorplan is full up to the spines, and its bounding box is bound by the goal of 50,000 um^2.
+The narrow tail copy of the smaller replica carried too little, and the replica's output voltage (0.82 V against 1.5 V at the real outputs) mattered little. On the extracted integrator2 cmc - vbn was -0.59, +0.10 and -1.73 mV with this replica, before the centring described below. OTA1 was given no replica because its row in the compact floorplan is full up to the spines, and its bounding box is bound by the goal of 50,000 um^2.
 
 ### Order of the phase tracks
 
@@ -65,7 +65,7 @@ The rise of each phase from the CMFB row to channel C runs beside the drain of i
 | cmc from p1 / from p2 | 3.57 / 2.74 fF | 3.64 / 3.61 fF |
 | vbn from p1 / from p2 | | 6.97 / 3.59 fF, with the vss spine 3.62 / 3.59 fF |
 
-With the risers matched, the other order of the tracks in channel C of integrator2 (p1 below p2, a copy of the layout script outside the project, built and run once) moved OTA2 from +11.19 to +11.31 mV at typical from 0 V, against 30.5 mV before. The order of integrator1's (p1 below p2) and integrator2's (p2 below p1) channels stays as drawn, since it no longer matters.
+With the risers matched (and the y switches still 1 um by 0.5 um), the other order of the tracks in channel C of integrator2 (p1 below p2, a copy of the layout script outside the project, built and run once) moved OTA2 from +11.19 to +11.31 mV at typical from 0 V, against 30.5 mV before. The order of integrator1's (p1 below p2) and integrator2's (p2 below p1) channels stays as drawn, since it no longer matters.
 
 ### Clock charge of OTA2
 
@@ -82,7 +82,17 @@ With cmc - vbn near zero, OTA2 still settles 11 mV above VREF at typical. The y 
 | 1.5 pF on cmc | +15.4 mV (1 pF on vbn too: -7.9 mV) | |
 | y switches 0.35 um by 0.45 um instead of 1 um by 0.5 um | +0.15 mV (1 pF on vbn too: -6.75 mV) | -0.5 mV |
 
-Only the smaller y switches brought OTA2 near VREF without a capacitor tuned to one corner, because their channel charge (a third of today's) is what the floating y nodes and the weak vbn pass on to the bank of 6 um. They could not be drawn: below 1 um of width the strips and gate pads of layout/wiring.tcl break the kit's metal rules (M2.b space, and M1.d and M2.d area), in eight sizes tried from 0.35 to 0.75 um wide and 0.45 to 0.6 um long. The row cmfb_common_mode_ota2 therefore stands open, and the next attempt is a wiring of the small strips that passes DRC, then the smaller switches at every corner.
+Only the smaller y switches brought OTA2 near VREF without a capacitor tuned to one corner, because their channel charge is what the floating y nodes and the weak vbn pass on to the bank of 6 um. Below 1 um of width the strips and gate pads of layout/wiring.tcl first broke the kit's metal rules (M2.b space, and M1.d and M2.d area), because the widened strips of a short device reached the ring contact on its side. That contact now goes to the corner of the ring for a device under 0.75 um wide and 1 um long, which only the y switches are. At 0.45 um by 0.45 um they pass DRC (0.4 um still fails M1.d, and a metal1 extension for it M1.b). The y switches of both OTAs are now 0.45 um by 0.45 um, with 41 % of the old channel charge.
+
+| drawn y switches, every block extracted | OTA2 common mode, slow / typical / fast | cmc - vbn, slow / typical / fast |
+|---|---|---|
+| 1 um by 0.5 um | +3.09 / +11.19 / +19.86 mV | +0.10 / -0.59 / -1.73 mV |
+| 0.5 um by 0.45 um | / +4.27 / +9.54 mV | / -0.55 / -1.69 mV |
+| 0.45 um by 0.45 um | / +3.36 / +8.09 mV | / -0.55 / -1.68 mV |
+| the same, replica sink 5.8 um | -5.97 / -2.03 / +1.35 mV | -3.92 / -5.28 / -7.53 mV |
+| the same, replica sink 5.9 um (kept) | -3.68 / +0.70 / +4.76 mV | -1.87 / -2.89 / -4.57 mV |
+
+The charge left in the banks still moves from about -2 mV at slow to +9 mV at fast. The replica's sink copy is therefore 1.7 % narrower than two fifths of a sink, which sets cmc - vbn a few mV negative and centres the sum. This is a cancellation of the clock charge by a ratio of the circuit, so it no longer depends on the wiring, but it holds only as long as the switches and the banks keep their sizes.
 
 ### Results
 
@@ -90,14 +100,14 @@ Only the smaller y switches brought OTA2 near VREF without a capacitor tuned to 
 
 | corner | start | OTA1 cycles | OTA2 cycles | idle_cycles | OTA1 common mode (end of p2 / of p1) | OTA2 common mode (end of p2 / of p1) | cmc - vbn, OTA1 / OTA2 | hold charge, OTA1 / OTA2 |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0 V | 6 | 6 | 6 | +0.85 / -0.04 mV | +11.19 / +10.43 mV | +0.29 / -0.59 mV | 106 / 35 fC |
-| typical | 3.3 V | 8 | 5 | 8 | +0.85 mV | +11.19 mV | +0.29 / -0.59 mV | 214 / 47 fC |
-| slow | 0 V | 5 | 5 | 5 | -0.66 / -1.56 mV | +3.09 / +2.21 mV | +0.15 / +0.10 mV | 107 / 35 fC |
-| slow | 3.0 V | 7 | 5 | 7 | -0.66 mV | +3.09 mV | +0.15 / +0.10 mV | 212 / 47 fC |
-| fast | 0 V | 6 | 9 | 9 | +2.00 / +1.04 mV | +19.86 / +18.89 mV | -0.18 / -1.73 mV | 106 / 34 fC |
-| fast | 3.6 V | 8 | 5 | 8 | +2.00 mV | +19.86 mV | -0.18 / -1.73 mV | 216 / 47 fC |
+| typical | 0 V | 6 | 5 | 6 | -0.06 / -0.65 mV | +0.70 / +0.56 mV | +0.29 / -2.89 mV | 104 / 33 fC |
+| typical | 3.3 V | 8 | 5 | 8 | -0.06 mV | +0.70 mV | +0.29 / -2.89 mV | 214 / 47 fC |
+| slow | 0 V | 5 | 5 | 5 | -1.18 / -2.00 mV | -3.68 / -4.27 mV | +0.15 / -1.87 mV | 104 / 34 fC |
+| slow | 3.0 V | 7 | 5 | 7 | -1.18 mV | -3.68 mV | +0.15 / -1.87 mV | 212 / 47 fC |
+| fast | 0 V | 6 | 5 | 6 | +0.37 / -0.15 mV | +4.76 / +4.65 mV | -0.17 / -4.57 mV | 103 / 32 fC |
+| fast | 3.6 V | 8 | 5 | 8 | +0.37 mV | +4.76 mV | -0.17 / -4.57 mV | 215 / 47 fC |
 
-OTA1 meets its 5 mV row at every corner and OTA2 does not. The slowest start is now OTA2 from 0 V at fast, 9 cycles, because its common mode settles 0.14 mV inside the 20 mV band and approaches it slowly, and OTA1 from the supply rail takes 8 cycles with the start clamp. Row cmfb_idle_cycles now holds the count to 9, three under the 12 idle cycles of the logic.
+Both common modes meet their 5 mV rows at every corner, OTA2 at fast by only 0.24 mV, since the clock charge of its banks spans 8.4 mV over the corners. The slowest start is OTA1 from the supply rail, 8 cycles at typical and fast with the start clamp, and row cmfb_idle_cycles now holds the count to 9, three under the 12 idle cycles of the logic. The settled common modes are the same from either rail.
 
 From the supply rail the start clamp draws a steady current through the bench's hold switch, which cancelled most of the charge of the dip (6 fC at fast against a threshold of 5 fC), and pulled cmc off the rail before the old reading at 3 ns. The bench now takes the dip's charge against the 0.5 ns before it and reads the start at 1.9 ns, before the switches open.
 

@@ -69,5 +69,6 @@ An NMOS of 2 um by 1 um with its gate and drain on cmc and its source on vbn (xm
 |---|---|---|
 | extracted integrators of the compact drawing, no clamp | 12 cycles | -947 mV |
 | the same netlists with the clamp added by hand (outside the project) | 8 cycles | -12 mV |
+| the clamp drawn, with the other changes of the common-mode note | 8 cycles (7 at slow) | within 20 mV |
 
 The clamp is drawn on the axis of the CMFB row of both integrators, between the two switches of cmc, so it needs no new track. The figures with the redrawn blocks are in the results of the note on the common mode of the drawn integrators.
