@@ -111,4 +111,8 @@ Both common modes meet their 5 mV rows at every corner, OTA2 at fast by only 0.2
 
 From the supply rail the start clamp draws a steady current through the bench's hold switch, which cancelled most of the charge of the dip (6 fC at fast against a threshold of 5 fC), and pulled cmc off the rail before the old reading at 3 ns. The bench now takes the dip's charge against the 0.5 ns before it and reads the start at 1.9 ns, before the switches open.
 
-The other runs on this branch, all with the drawn blocks extracted: settling at slow 63.96 ns for integrator1 (`signoff sim signoff/integrator1.toml settling --corner slow`, 64.8 ns before) and 66.03 ns for integrator2 (`signoff sim signoff/integrator2.toml settling2 --corner slow`, 61.8 ns before); `make ratios` gives -0.004 % (a1) and +0.022 % (b1) for integrator1, unchanged, and +0.232 % (c1) and -0.199 % (a2) for integrator2, against +0.101 % and -0.084 % before, from the moved spines and the replica's tracks. LVS matched and DRC found no violation for both integrators (`signoff run signoff/integrator1.toml --only lvs` and `--only drc`, the same for integrator2), with 154 devices in integrator2 and a bounding box of 154.9 x 271.7 um (42,080 um^2, against 35,568 um^2). Integrator1 keeps its 151.2 x 299.7 um box. The steps bench (`signoff sim signoff/artsig.toml steps --corner C`) gave 0.673, 0.308 and 1.234 mV for integrator1's worst step at typical, slow and fast, against 0.67, 0.31 and 1.23 mV before and limits of 2 and 1.42 mV, and 2.68, 2.16 and 3.44 mV for integrator2's (y2_step_error_mv, which no row holds; 1.53 mV at typical before). The ota1 bench gave at least 87.6 dB of gain, 76.1 degrees of phase margin and 88.4 degrees in the CM loop over the corners, and the ota2 bench 82.2 dB, 73.5 and 84.8 degrees; the schematic OTA1 with the CMFB balance forced settles its common mode 4.2 to 4.7 mV above VREF, since its diode is centred on the extracted netlist. The 10-cycle slow slice of the conversion (ARTSIG_CYCLES=10) took 52,086 Newton iterations and 16,195 time points (131.5 CPU-s) against 51,718 and 16,057 (122.4 CPU-s) for commit 183d76e, run one after the other on the same machine while other work ran, so the eight added devices cost 0.7 % more iterations. Whole conversions and the model bench were not run again.
+The other runs on this branch, all with the drawn blocks extracted and the final sizes: settling at slow 64.20 ns for integrator1 (`signoff sim signoff/integrator1.toml settling --corner slow`, 64.8 ns before) and 66.01 ns for integrator2 (`signoff sim signoff/integrator2.toml settling2 --corner slow`, 61.8 ns before). `make ratios` gives -0.004 % (a1) and +0.022 % (b1) for integrator1, unchanged, and +0.232 % (c1) and -0.199 % (a2) for integrator2, against +0.101 % and -0.084 % before, from the moved spines and the replica's tracks. LVS matched and DRC found no violation for both integrators (`signoff run signoff/integrator1.toml --only lvs` and `--only drc`, the same for integrator2), with 154 devices in integrator2 and a bounding box of 154.9 x 271.7 um (42,080 um^2, against 35,568 um^2). Integrator1 keeps its 151.2 x 299.7 um box.
+
+The steps bench (`signoff sim signoff/artsig.toml steps --corner C`) gave 0.690, 0.307 and 1.271 mV for integrator1's worst step at typical, slow and fast, against 0.67, 0.31 and 1.23 mV before and limits of 2 and 1.42 mV, and 2.68, 2.16 and 3.45 mV for integrator2's (y2_step_error_mv, which no row holds; 1.53 mV at typical before). The ota1 bench gave at least 87.6 dB of gain, 76.4 degrees of phase margin and 88.1 degrees in the CM loop over the corners, and the ota2 bench 82.2 dB, 73.9 and 84.4 degrees. On the schematic OTA1 with the CMFB balance forced settles its common mode 4.0 to 4.8 mV above VREF, since its diode is centred on the extracted netlist.
+
+The 10-cycle slow slice of the conversion (ARTSIG_CYCLES=10, with the y switches and the replica sink still at their first sizes, the same devices) took 52,086 Newton iterations and 16,195 time points (131.5 CPU-s) against 51,718 and 16,057 (122.4 CPU-s) for commit 183d76e, run one after the other on the same machine while other work ran, so the eight added devices cost 0.7 % more iterations. Whole conversions and the model bench were not run again.
