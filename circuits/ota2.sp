@@ -37,7 +37,7 @@ xmrpc vbn vbcp fr vdd sg13_hv_pmos w=12u l=1u  $ two fifths of xmpc1
 xmri fr vref tr vss sg13_hv_nmos w=10u l=1u  $ two fifths of xm1
 xmrt tr vbt vss vss sg13_hv_nmos w=6u l=2u  $ a fifth of xmt
 xmrnc vbn vbcn sr vss sg13_hv_nmos w=4.8u l=1u  $ two fifths of xmnc1
-xmrs sr vbn vss vss sg13_hv_nmos w=5.9u l=2u  $ 1.7 % under two fifths of xmn1, for the banks' clock charge
+xmrs sr vbn vss vss sg13_hv_nmos w=6u l=2u  $ two fifths of xmn1
 
 * COMPENSATION
 xcc1 outp vss cap_cmim w=12u l=12u  $ 0.22 pF, margin for wiring
@@ -46,12 +46,12 @@ xcc2 outn vss cap_cmim w=12u l=12u  $ 0.22 pF, margin for wiring
 
 * SWITCHED-CAPACITOR CMFB
 .subckt ota2_cmfb vdd vss vref vbn outp outn cmc p1 p1b p2 p2b
-xcsp outp cmc cap_cmim w=6u l=6u
-xcsn outn cmc cap_cmim w=6u l=6u
+xcsp outp cmc cap_cmim w=8.5u l=8.5u  $ as OTA1's, so the y switches' charge moves the common mode half as far
+xcsn outn cmc cap_cmim w=8.5u l=8.5u
 
 * bank a: refreshed in p1, on the outputs in p2
-xcap xap yap cap_cmim w=6u l=6u
-xcan xan yan cap_cmim w=6u l=6u
+xcap xap yap cap_cmim w=8.5u l=8.5u
+xcan xan yan cap_cmim w=8.5u l=8.5u
 xsa1 xap vref p1 p1b vdd vss ota2_tg
 xsa2 xan vref p1 p1b vdd vss ota2_tg
 xsa3 yap vbn p1 vss ota2_ns
@@ -62,8 +62,8 @@ xsa7 yap cmc p2 vss ota2_ns
 xsa8 yan cmc p2 vss ota2_ns
 
 * bank b: refreshed in p2, on the outputs in p1
-xcbp xbp ybp cap_cmim w=6u l=6u
-xcbn xbn ybn cap_cmim w=6u l=6u
+xcbp xbp ybp cap_cmim w=8.5u l=8.5u
+xcbn xbn ybn cap_cmim w=8.5u l=8.5u
 xsb1 xbp vref p2 p2b vdd vss ota2_tg
 xsb2 xbn vref p2 p2b vdd vss ota2_tg
 xsb3 ybp vbn p2 vss ota2_ns
