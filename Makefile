@@ -137,6 +137,7 @@ loads: layout
 CORNER ?= typical
 INPUTS ?= 0.2 0.4 0.6 0.85 1.1 1.3 1.5
 JOBS   ?= 4
+CROSSINGS_JOBS ?= 2
 SWEEP  := doc/sweep$(if $(filter typical,$(CORNER)),,_$(CORNER))
 
 sweep: rtl model layout
@@ -169,7 +170,7 @@ cputime-record:
 # Shortest bench of each block at the crossings of the supply, temperature and process ranges.
 crossings: layout
 	mkdir -p $(BUILD)/crossings
-	$(SIGNOFF) sim crossings/artsig_crossings.toml startup ota1 ota2 latch clocks steps -j 2 \
+	$(SIGNOFF) sim crossings/artsig_crossings.toml startup ota1 ota2 latch clocks steps hold cmfb -j $(CROSSINGS_JOBS) \
 	  > $(BUILD)/crossings/result.txt; status=$$?; cat $(BUILD)/crossings/result.txt; exit $$status
 
 signoff: rtl model layout

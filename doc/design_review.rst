@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by reading and arithmetic, with an ideal model of the modulator equations, and reported only faults that they could show with a failing case. No circuit was simulated in the review. A later review of one change to the plan (the advance output and the idle cycles of the common-mode feedback) added rows 8 and 9, and a second reading of the plan added rows 10 to 12. Rows 13 to 19 come from a review of the first whole circuit, which read every netlist and bench, ran CI on a clean clone and ran conversions at 0.2, 0.85 and 1.5 V at each corner. Rows 20 to 26 come from a review of the project after integrator1 was drawn, made before the model, the trim, the logic bench and the flow were built. It read every netlist, bench and configuration, ran CI on a clean clone, and worked the cases of the remaining work by reading, arithmetic and an ideal model of the equations; nothing was simulated on transistors for it. Rows 27 and 28 were raised when the datasheet was planned, after the model and the trim were built. Rows 29, 31, 33 and 34 come from the review of the work beyond the specification. Row 29 compared the model's codes with whole transistor conversions and reran the fit with the clock generator; the others were worked by reading, arithmetic and a python model of the idle counter, with nothing simulated on transistors. Rows 30 and 32 of that review belong to the power-down mode and to the decimator, which are not built yet. No requirement was eased for any fix.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by reading and arithmetic, with an ideal model of the modulator equations, and reported only faults that they could show with a failing case. No circuit was simulated in the review. A later review of one change to the plan (the advance output and the idle cycles of the common-mode feedback) added rows 8 and 9, and a second reading of the plan added rows 10 to 12. Rows 13 to 19 come from a review of the first whole circuit, which read every netlist and bench, ran CI on a clean clone and ran conversions at 0.2, 0.85 and 1.5 V at each corner. Rows 20 to 26 come from a review of the project after integrator1 was drawn, made before the model, the trim, the logic bench and the flow were built. It read every netlist, bench and configuration, ran CI on a clean clone, and worked the cases of the remaining work by reading, arithmetic and an ideal model of the equations; nothing was simulated on transistors for it. Rows 27 and 28 were raised when the datasheet was planned, after the model and the trim were built. Rows 29, 31, 33 and 34 come from the review of the work beyond the specification. Row 29 compared the model's codes with whole transistor conversions and reran the fit with the clock generator; the others were worked by reading, arithmetic and a python model of the idle counter, with nothing simulated on transistors. Rows 30 and 32 of that review belong to the power-down mode and to the decimator, which are not built yet. Rows 35 to 41 come from the review of the compact drawing, which read the extracted netlists, the CMFB bench's runs and CI's run folders and made a few runs outside the project on the CI build. Rows 42 and 43 come from a review of the plan's change for the robustness of the drawn core, worked by reading and arithmetic. Rows 44 and 45 of that review belong to the power-down mode and the redrawn clock generator. No requirement was eased for any fix.
 
 .. list-table::
    :header-rows: 1
@@ -182,10 +182,35 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - serious
      - Traced: with the outputs at ground the sinks' gates in deep inversion load cmc with about 1.6 pF against the 115 fF bank, so a phase removes about 7 % of the distance. A clamp from cmc to vbn (gate and drain on cmc) starts the walk one threshold above vbn. The slowest start is 8 cycles, four under the idle count.
      - Row cmfb_idle_cycles, now at most 9, at every corner from either rail.
+   * - 37
+     - Magic wrote the diffusion of a whole node on one device and lean.tcl multiplied a merged device's junctions by its fingers, so integrator1's folded node xota_xcore_fa carried 338.7 um^2 against the 76.1 um^2 that Magic measured. The kit's subcircuit adds junctions of its own wherever as is 0. The comparator dropped its extracted junctions instead, so two blocks followed two rules.
+     - minor
+     - Every drawn block is extracted with Magic's distributed junctions (``ext2spice -d``), so each device line carries its share of its nodes' diffusion by width and the shares add up to Magic's totals. lean.tcl multiplies a merged line's per-finger share by its fingers and refuses a MOS line with ad, as, pd or ps missing or 0. The comparator's own rule is gone.
+     - tests/lean.test on netlists with known shares, a line with as = 0, a garbled value and a missing file. Every row of the three blocks in CI.
+   * - 38
+     - No figure showed the stability of the drawn OTAs: the ota1 and ota2 benches hold the schematic OTAs alone.
+     - serious
+     - Bench hold applies a small charge step to the summing nodes (differential) and to cmc (common mode) of both extracted integrators in the hold phase and reads the highest point of each response against its settled value. The loop of the flat netlist cannot be opened, so the limit is the 13 % overshoot of a two-pole loop with the specification's 55 deg of phase margin. Every response is monotonic, on the extracted netlists and on the schematics (--schematic), at every corner and at the six crossings.
+     - Row hold_step_peak at every corner; tests/hold_step.test checks the measure on RLC steps of known damping.
+   * - 39
+     - The VREF current of a 0.85 V conversion was 2.731 uA at typical against the 2.5 uA goal of the compact floorplan, because integrator2's DAC bottom-plate nets carried 64 to 69 fF of wiring each.
+     - minor
+     - Integrator2's DAC units stand in columns beside its array, above their switches, with their tracks at the foot of the switch channel. Their nets carry 14 to 16 fF, and the conversion draws 2.358 uA at typical. The DAC ratio a2 moved by about +0.8 %, which scales only the residue; the model fits it.
+     - Row vref_current_compact at typical, with the three attempts in the integrator2 layout note.
+   * - 40
+     - CI kept three and a half minutes of margin, and the slow conversion took 1,448 CPU-s. KLU found no operating point for the whole deck.
+     - serious
+     - The conversion deck finds its operating point with the default solver in a 2 fs transient, hands every node inside the blocks to the KLU run as .ic, and fails if the KLU run starts more than 0.1 mV away or steps. Codes, errors, VREF and supply currents are unchanged at every corner, and a whole slow conversion took 787 CPU-s with its block runs (1,309 with the default solver on the same machine). The steps deck gave figures that moved in the fourth digit on KLU and keeps the default solver; the other transient decks were not tried.
+     - CI's wall time and the conversion's CPU time in the README; the slices and whole runs in the note on the conversion's CPU time; tests/hold.test on the hand-over of the operating point.
+   * - 41
+     - Nothing recorded a conversion right after an over-range input.
+     - minor
+     - None needed: a conversion at VIN = VDD followed at once by one at 0.2 V gives the same second code as a single 0.2 V conversion at slow (-14144) and at fast (-14150), with KLU and with the default solver.
+     - ``make overrange`` (datasheet configuration), recorded in the datasheet and doc/overrange.txt. Not part of CI.
    * - 42
      - The common mode was set by a DC offset: vbn came from a diode at another length and current density than the sinks, so cmc - vbn was +8.3 mV (OTA1) and -13.0 mV (OTA2) at typical on the schematic.
      - serious
-     - OTA1's diode is re-ratioed (its error moves 1.7 mV across corners), and OTA2 refreshes its banks from a replica of one half of its core (20 uA). The y switches shrank to 0.45 um by 0.45 um, and OTA2's replica is set 1.7 % narrow to centre the charge they still leave in its 6 um banks. On the extracted integrators OTA1 settles -1.18 to +0.37 mV and OTA2 -3.68 to +4.76 mV from VREF.
+     - OTA1's diode is re-ratioed (its error moves 1.7 mV across corners), and OTA2 refreshes its banks from a replica of one half of its core at two fifths of its currents (20 uA). The y switches shrank to 0.45 um by 0.45 um, and OTA2's CMFB capacitors grew from 6 um to OTA1's 8.5 um, which halves the common-mode shift of the clock charge that the switches still leave (+10.3 mV at fast with 6 um). On the extracted integrators OTA1 settles -1.24 to +0.34 mV and OTA2 -1.93 to +2.41 mV from VREF.
      - The CMFB bench prints cmc - vbn and both common modes at every corner. Rows cmfb_common_mode_ota1 and cmfb_common_mode_ota2, met at every corner.
    * - 43
      - A complement-driven device on a y node cannot cure the order dependence.

@@ -146,7 +146,7 @@ Each planted fault is a patch in tests/faults/ whose first lines say that it is 
 
 | fault | patch | caught by |
 |---|---|---|
-| the compensation capacitors of OTA2 wired to the folded nodes instead of the outputs | ota2_compensation_node.patch | row ota2_phase_margin, bench ota2 (signoff/artsig.toml) |
+| the compensation capacitors of OTA2 wired to the sources of its NMOS cascodes instead of the outputs | ota2_compensation_node.patch | row ota2_cm_phase_margin, bench ota2 (signoff/artsig.toml) |
 | integrator2 netlisted and drawn with one unit of each DAC half in the sampling group (c1 0.6, a2 0.2) | integrator2_dac_unit_in_sampling_group.patch | row model_untrimmed_ends, bench model (signoff/artsig.toml) |
 | the decimator's last cycle forms raw = S2 + S1 instead of S2 + 2 S1 | logic_raw_sum.patch | row logic_bench, bench logic (signoff/artsig.toml) |
 | the CMFB bench's hold switch of OTA1 names the schematic's node xota.cmc inside the flat extracted integrator1 | cmfb_hold_name.patch | row cmfb_idle_cycles, bench cmfb (signoff/artsig.toml): no hold charge, so no figure |
