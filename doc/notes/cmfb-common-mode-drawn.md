@@ -116,3 +116,16 @@ The other runs on this branch, all with the drawn blocks extracted and the final
 The steps bench (`signoff sim signoff/artsig.toml steps --corner C`) gave 0.690, 0.307 and 1.271 mV for integrator1's worst step at typical, slow and fast, against 0.67, 0.31 and 1.23 mV before and limits of 2 and 1.42 mV, and 2.68, 2.16 and 3.45 mV for integrator2's (y2_step_error_mv, which no row holds; 1.53 mV at typical before). The ota1 bench gave at least 87.6 dB of gain, 76.4 degrees of phase margin and 88.1 degrees in the CM loop over the corners, and the ota2 bench 82.2 dB, 73.9 and 84.4 degrees. On the schematic OTA1 with the CMFB balance forced settles its common mode 4.0 to 4.8 mV above VREF, since its diode is centred on the extracted netlist.
 
 The 10-cycle slow slice of the conversion (ARTSIG_CYCLES=10, with the y switches and the replica sink still at their first sizes, the same devices) took 52,086 Newton iterations and 16,195 time points (131.5 CPU-s) against 51,718 and 16,057 (122.4 CPU-s) for commit 183d76e, run one after the other on the same machine while other work ran, so the eight added devices cost 0.7 % more iterations. Whole conversions and the model bench were not run again.
+
+### Banks of 8.5 um in OTA2
+
+Merged with the DAC columns of integrator2 (the integrator2 layout note) and the distributed junctions, OTA2 settled at +1.03, -3.77 and +5.69 mV at typical, slow and fast, so the row missed at fast by 0.69 mV. The clock charge that the banks keep, the common mode less cmc - vbn, spanned -1.89 mV (slow) to +10.28 mV (fast), and a ratio of the replica can shift that span but not narrow it. OTA2's sense and bank capacitors were therefore raised from 6 um to OTA1's 8.5 um, which doubles the capacitance that takes the same switch charge, and the replica's sink copy went back to two fifths of a sink (6 um). Integrator2's bounding box did not change, since the CMFB row had room for the larger units. `signoff sim signoff/artsig.toml cmfb --corner C` on the merge commit 9365cb4 and on 06fe0ec, every drawn block extracted:
+
+| OTA2, every drawn block extracted | slow | typical | fast |
+|---|---|---|---|
+| 6 um banks, replica sink 5.9 um, merged: common mode | -3.77 mV | +1.03 mV | +5.69 mV |
+| the same: cmc - vbn | -1.88 mV | -2.90 mV | -4.59 mV |
+| 8.5 um banks, replica sink 6 um (kept): common mode | -1.93 mV | +0.29 mV | +2.41 mV |
+| the same: cmc - vbn | +0.12 mV | -0.55 mV | -1.67 mV |
+
+OTA1 settled at -1.24, -0.13 and +0.34 mV, and the slowest start stayed at 8 cycles (OTA1 from the supply rail at typical and fast). Integrator2's settling at slow rose from 66.0 to 73.8 ns (`signoff sim signoff/integrator2.toml settling2 --corner slow`, limit 200 ns), and OTA2's margins on the schematic bench are 78.8 and 81.8 degrees at fast (differential and common mode). With the larger load the planted fault that wired OTA2's compensation capacitors to the folded nodes left 56.3 degrees at fast and was no longer caught, so it was remade on the sources of the NMOS cascodes, where the common-mode margin falls to 43.8 degrees.
