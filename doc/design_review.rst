@@ -176,7 +176,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - The y nodes of both CMFB banks are switched by NMOS devices alone, and the rise of each phase to channel C runs beside their drains, so the order of the p1 and p2 tracks set OTA2's common mode (-30.9 mV in one order, -0.4 mV in the other at typical).
      - serious
      - Every phase riser of the CMFB row runs up to the higher of the p1 and p2 tracks (and of p1b and p2b), so each y node takes 1.77 fF from either phase. The y switches stay NMOS (row 43).
-     - The CMFB bench with the tracks of integrator2's channel C in the other order, once, from a copy of the layout script: OTA2 moved from +11.19 to +11.31 mV at typical, with the switches of the time. Rows cmfb_common_mode_ota1 and cmfb_common_mode_ota2 at every corner.
+     - The CMFB bench with the tracks of integrator2's channel C in the other order, once, from a copy of the layout script on the final sizes: OTA2 +0.33 mV at typical and +2.46 mV at fast, against +0.29 and +2.41 mV in the order kept. Rows cmfb_common_mode_ota1 and cmfb_common_mode_ota2 at every corner.
    * - 36
      - OTA1 from the supply rail at fast took 12 cycles against the 12 idle cycles of the logic, and the slow walk was not traced.
      - serious

@@ -129,3 +129,5 @@ Merged with the DAC columns of integrator2 (the integrator2 layout note) and the
 | the same: cmc - vbn | +0.12 mV | -0.55 mV | -1.67 mV |
 
 OTA1 settled at -1.24, -0.13 and +0.34 mV, and the slowest start stayed at 8 cycles (OTA1 from the supply rail at typical and fast). Integrator2's settling at slow rose from 66.0 to 73.8 ns (`signoff sim signoff/integrator2.toml settling2 --corner slow`, limit 200 ns), and OTA2's margins on the schematic bench are 78.8 and 81.8 degrees at fast (differential and common mode). With the larger load the planted fault that wired OTA2's compensation capacitors to the folded nodes left 56.3 degrees at fast and was no longer caught, so it was remade on the sources of the NMOS cascodes, where the common-mode margin falls to 43.8 degrees.
+
+The other order of the tracks (p1 below p2 in channel C of integrator2, the layout script edited in a clone outside the project, built and run once) gave OTA2 +0.33 mV at typical and +2.46 mV at fast on the final sizes, against +0.29 and +2.41 mV in the order kept, and OTA1 -0.13 and +0.33 mV against -0.13 and +0.34 mV.
