@@ -61,20 +61,20 @@ model/artsig_model.sv is a real-number model of the modulator around the project
 
 | parameter | from | typical, no mismatch |
 |---|---|---|
-| B1, A1 | fit of integrator1's steps | 0.300022, 0.299985 |
-| C1, A2 | fit of integrator2's steps | 0.500505, 0.299523 |
-| LEAK1, LEAK2 | the same fits | -1.2e-4, -7.5e-4 |
-| STEP1, STEP2 | the same fits (OTA offset and switch charge) | 0.009 mV, 0.081 mV |
+| B1, A1 | fit of integrator1's steps | 0.300033, 0.299992 |
+| C1, A2 | fit of integrator2's steps | 0.499159, 0.302369 |
+| LEAK1, LEAK2 | the same fits | -1.5e-4, -8.5e-4 |
+| STEP1, STEP2 | the same fits (OTA offset and switch charge) | -0.033 mV, -0.192 mV |
 | RESET1, RESET2 | y1 and y2 after the reset phase | 0 |
 | COMPARATOR_OFFSET | bisection of the drawn comparator's threshold | +0.30 mV |
-| NOISE_SAMPLE, NOISE_CONVERSION | the noise testbench's .noise estimate, white and below 3.9 kHz | 267 uV, 15 uV |
+| NOISE_SAMPLE, NOISE_CONVERSION | the noise testbench's .noise estimate, white and below 3.9 kHz | 266 uV, 15 uV |
 | SEED | fixed | 1000 + the sample's seed |
 
 The block runs (benches/lib/fit.tcl) take both integrators, the bias cell, the comparator and the clock generator, driven from CLK (1.2 V, 1 ns edges) and RST through kit buffers as in the conversion, through two idle reset cycles and the first nine steps of a conversion with the known bits of the ideal loop, once at 0.2 V and once at 1.5 V, and fit each step by least squares. The phases are the clock generator's own, since ideal phases with aligned complements missed the charge of the CMFB switches where p1b and p1 cross 0.7 ns apart and put the model's gain 0.1 % high. The doc/notes/ note on the fit gives its checks and traces the negative leak2 to the switch edges of OTA2's CMFB. `make model-params` writes the typical parameters to model/typical.params (the table above, every drawn block extracted), which `make trim` and `make model-codes` read.
 
 The model bench derives the trim words at 3.3 V and 27 C on the same process corner and mismatch sample from 8 model conversions averaged at 0.2 V and at 1.5 V, holds them at the corner's supply and temperature, converts 0.2 to 1.5 V every 50 mV and prints the worst error. It also prints the fitted parameters and the untrimmed error at 0.2, 0.85 and 1.5 V. A run took 34 to 94 s of wall time in CI. The conversion bench runs the same block runs at its own corner beside the conversion, and prints delta_mv, the model's untrimmed 0.85 V result less the transistors'. doc/trim.md gives the trim procedure and the trimmed error budget with its drift term.
 
-Because the two-point trim removes what a circuit slip does to gain and offset, row model_untrimmed_ends of the project's configuration holds the model's untrimmed error at 0.2 V and 1.5 V within 2 mV at typical. The planted fault on it netlists and draws integrator2 with one unit of each DAC half in the sampling group (c1 0.6, a2 0.2), and the ends move to -4.60 and +4.60 mV (`signoff sim signoff/artsig.toml model --corner typical --samples 0` on a patched clone).
+Because the two-point trim removes what a circuit slip does to gain and offset, row model_untrimmed_ends of the project's configuration holds the model's untrimmed error at 0.2 V and 1.5 V within 2 mV at typical. The planted fault on it netlists and draws integrator2 with one unit of each DAC half in the sampling group (c1 0.6, a2 0.2), and the ends move to -4.60 and +4.14 mV (`signoff sim signoff/artsig.toml model --corner typical --samples 0` on a patched clone of the DAC-column layout, before the CMFB's last changes).
 
 ### Layout
 
@@ -94,35 +94,29 @@ The integrator1 configuration holds two goals of the compact floorplan, its boun
 
 ### Start-up of the CMFB
 
-Row cmfb_idle_cycles counts the cycles that the SC CMFB of both OTAs takes from either rail to bring the output common modes within 20 mV of VREF, with RST held. The logic holds RST for 14 falling edges after the release of rst_n (two release stages and 12 idle cycles), and the row holds the count to 9, so that the idle count exceeds the slowest start by three cycles. Rows cmfb_common_mode_ota1 and cmfb_common_mode_ota2 hold each settled common mode within 5 mV of VREF, and the bench prints cmc - vbn beside them.
+Row cmfb_idle_cycles counts the cycles that the SC CMFB of both OTAs takes from either rail to bring the output common modes within 20 mV of VREF, with RST held. The logic holds RST for 14 falling edges after the release of rst_n (two release stages and 12 idle cycles), and the row holds the count to 9, so that the idle count exceeds the slowest start by at least three cycles. Rows cmfb_common_mode_ota1 and cmfb_common_mode_ota2 hold each settled common mode within 5 mV of VREF, and the bench prints cmc - vbn beside them.
 
-The bench holds both CMFB gates at the start voltage by switches that open 2 ns into the run. Both integrators are flat extracted netlists, so the switches name the flat nodes (xota_cmc), and a name that misses would make a new, unconnected node without an error. The target therefore dips by 0.1 V while the switches are closed, and the run stops after 3 ns and prints no figure unless the dip moved at least 5 fC through each switch, taken against the 0.5 ns before it because the start clamp draws a steady current from the supply rail (103 to 216 fC into OTA1's gate and 32 to 47 fC into OTA2's on this branch). The planted fault cmfb_hold_name shows the check at work. With every drawn block extracted the operating point at slow needs nodesets at the clock generator's p1 state, as the conversion does, and then converges by gmin stepping.
+The common mode is set by the circuit, not by the wiring. The SC CMFB holds out_cm - VREF at cmc - vbn plus the charge that the clocks leave in its banks. OTA1's reference diode is re-ratioed to the sinks' operating point, and OTA2 refreshes its banks from a replica of one half of its core at two fifths of its currents (20 uA more from the supply). The y switches of both CMFBs are 0.45 um by 0.45 um, OTA2's capacitors are 8.5 um like OTA1's, and every phase riser of the CMFB row runs to the higher of the p1 and p2 tracks, so the order of the two tracks moves OTA2's common mode by less than 0.1 mV. From the supply rail OTA1's sinks, in deep inversion with the outputs at ground, load cmc with about 1.6 pF against the 115 fF bank, so the walk moved cmc by 7 % of its distance a phase. A clamp in each CMFB (gate and drain on cmc, source on vbn, off in operation) now pulls cmc to about a threshold above vbn in the first phase. The two notes on the CMFB give the trace and the attempts.
 
-With the first compact drawing both common modes settled outside the band (27 mV and 63 mV below VREF at typical), because the cmc spine ran beside the p2 spine and the y nodes of the CMFB banks took more charge from one phase than from the other. The note on the common mode of the drawn integrators gives the cause and the attempts. In the CI run above the common modes settle 2.8 to 3.9 mV below VREF (OTA1) and 0.2 to 1.3 mV below it (OTA2), and OTA1 from the supply rail at fast is the slowest case, at 12 cycles, against 10 with the first drawing. The hold switches carried 105 to 211 fC (OTA1) and 32 to 43 fC (OTA2) at every corner.
+The bench holds both CMFB gates at the start voltage by switches that open 2 ns into the run. Both integrators are flat extracted netlists, so the switches name the flat nodes (xota_cmc), and a name that misses would make a new, unconnected node without an error. The target therefore dips by 0.1 V while the switches are closed, and the run stops and prints no figure unless the dip moved at least 5 fC through each switch, taken against the 0.5 ns before it because the start clamp draws a steady current from the supply rail. The planted fault cmfb_hold_name shows the check at work. With every drawn block extracted the operating point at slow needs nodesets at the clock generator's p1 state, as the conversion does.
 
-From the supply rail OTA1's sinks, in deep inversion with the outputs at ground, load cmc with about 1.6 pF against the 115 fF bank capacitor, so the walk moved cmc by 7 % of its distance a phase and took 14 phases. A clamp (xmcl, gate and drain on cmc, source on vbn) now pulls cmc to about a threshold above vbn in the first phase, and is off in operation. OTA1's reference diode was re-ratioed and OTA2 got a replica of one half of its core (20 uA), so that the banks refresh to the sinks' own operating point. The phase risers of the CMFB row run to the same height, so the order of the p1 and p2 tracks no longer moves the common mode (0.1 mV between the two orders). The y switches of both CMFBs are 0.45 um by 0.45 um, with 41 % of the old channel charge, and OTA2's replica is set 1.7 % narrow to centre the charge that remains (-2 mV at slow to +9 mV at fast), so OTA2 meets its 5 mV row at fast by 0.24 mV only. The two notes on the CMFB give the trace and the attempts. The figures below come from `signoff sim signoff/artsig.toml cmfb` on this branch with every drawn block extracted, not from a CI run, and the conversion and model benches were not run again with these changes.
-
-| corner | idle cycles from 0 V / from the supply | OTA1 common mode, cmc - vbn | OTA2 common mode, cmc - vbn |
-|---|---|---|---|
-| typical | 6 / 8 | -0.06 mV, +0.29 mV | +0.70 mV, -2.89 mV |
-| slow | 5 / 7 | -1.18 mV, +0.15 mV | -3.68 mV, -1.87 mV |
-| fast | 6 / 8 | +0.37 mV, -0.17 mV | +4.76 mV, -4.57 mV |
+@CMFB_CI@
 
 ### Swing
 
-`make sweep` on commit 2132734 ran whole conversions with every drawn block extracted at seven inputs at typical, four at a time (doc/sweep.txt, with the printed lines in doc/sweep.log). The settled figures are the extremes of the differential outputs read 3 ns before every CLK edge, and the peaks are the extremes over the whole run, edge spikes included, against a budget of 1.2 V. The slow and fast corners were run again at 0.2 V only (commits ecedb0c and 8de8356, doc/sweep_slow.txt and doc/sweep_fast.txt), for the over-range runs of the datasheet.
+`make sweep` on commit 320044e ran whole conversions with every drawn block extracted at seven inputs at typical, five at a time (doc/sweep.txt, with the printed lines in doc/sweep.log). The settled figures are the extremes of the differential outputs read 3 ns before every CLK edge, and the peaks are the extremes over the whole run, edge spikes included, against a budget of 1.2 V. The slow and fast corners were run at 0.2 V only, on the DAC-column layout before the CMFB's last changes (commits ecedb0c and 8de8356, doc/sweep_slow.txt and doc/sweep_fast.txt), for the over-range runs of the datasheet.
 
 | input | code (ideal) | error | settled y1 | peak y1 | settled y2 | VREF current | model code |
 |---|---|---|---|---|---|---|---|
-| 0.2 V | -14148 (-14144) | -0.18 mV | 0.163 / -1.134 V | 0.320 / -1.147 V | 0.387 / -0.796 V | 2.91 uA | -14148 |
-| 0.4 V | -9794 (-9792) | -0.09 mV | 0.358 / -0.949 V | 0.488 / -0.976 V | 0.424 / -0.654 V | 2.86 uA | -9794 |
-| 0.6 V | -5440 (-5440) | 0 | 0.375 / -0.750 V | 0.489 / -0.794 V | 0.445 / -0.563 V | 2.80 uA | -5440 |
-| 0.85 V | 2 (0) | +0.09 mV | 0.459 / -0.450 V | 0.550 / -0.526 V | 0.443 / -0.449 V | 2.73 uA | 0 |
-| 1.1 V | 5444 (5440) | +0.18 mV | 0.832 / -0.445 V | 0.888 / -0.542 V | 0.568 / -0.461 V | 2.66 uA | 5442 |
-| 1.3 V | 9798 (9792) | +0.28 mV | 0.916 / -0.387 V | 0.957 / -0.507 V | 0.561 / -0.487 V | 2.60 uA | 9796 |
-| 1.5 V | 14152 (14144) | +0.37 mV | 1.116 / -0.255 V | 1.138 / -0.403 V | 0.749 / -0.449 V | 2.55 uA | 14150 |
+| 0.2 V | -14152 (-14144) | -0.37 mV | 0.263 / -1.131 V | 0.417 / -1.144 V | 0.414 / -0.787 V | 2.53 uA | -14150 |
+| 0.4 V | -9798 (-9792) | -0.28 mV | 0.352 / -0.999 V | 0.484 / -1.023 V | 0.424 / -0.693 V | 2.48 uA | -9796 |
+| 0.6 V | -5444 (-5440) | -0.18 mV | 0.443 / -0.826 V | 0.555 / -0.866 V | 0.460 / -0.604 V | 2.42 uA | -5444 |
+| 0.85 V | -2 (0) | -0.09 mV | 0.450 / -0.456 V | 0.543 / -0.531 V | 0.453 / -0.454 V | 2.35 uA | -2 |
+| 1.1 V | 5440 (5440) | 0 | 0.828 / -0.449 V | 0.886 / -0.547 V | 0.595 / -0.454 V | 2.28 uA | 5438 |
+| 1.3 V | 9792 (9792) | 0 | 0.955 / -0.352 V | 0.995 / -0.475 V | 0.648 / -0.454 V | 2.22 uA | 9792 |
+| 1.5 V | 14144 (14144) | 0 | 1.066 / -0.255 V | 1.091 / -0.404 V | 0.716 / -0.454 V | 2.17 uA | 14144 |
 
-The model codes are `make model-codes LIMIT=0.2` with model/typical.params from `make model-params` on the same netlists: the model is within 2 codes (0.092 mV) of the transistors at every input, against 16 and 12 codes at 0.2 and 1.5 V when the fit used ideal phases. The runs took 2580 s of wall time and 9065 CPU-s of ngspice analysis in all, beside the CI run above.
+The model codes are `make model-codes LIMIT=0.2` with model/typical.params from `make model-params` on the same netlists: the model is within 2 codes (0.092 mV) of the transistors at every input. The error now falls from -0.37 mV at 0.2 V to 0 at 1.5 V, a gain error of 0.03 % that the trim removes, where the previous drawing gave -0.18 to +0.37 mV. The runs took 1530 s of wall time and 5371 CPU-s of ngspice analysis in all, beside `make model-params` and the CMFB runs of the other track order.
 
 ### CPU time
 

@@ -124,15 +124,15 @@ The logic's power has not been simulated with the activity of a conversion. The 
 
 ### VREF current against the input
 
-The VREF current falls slowly with the input, because the input branch's 17-unit group recharges from VREF after the bottom plates of both input branches are shorted, and that charge shrinks as VIN rises. By design the DAC draws a constant charge every cycle, and with its wiring it rises slightly with VIN. The table comes from whole transistor conversions with every drawn block extracted at typical (`make sweep` on commit 2132734, doc/sweep.txt with its log doc/sweep.log). The plot below and the slow figures were not redrawn and still show the first drawing (commit 07a9122), which drew 4.3 to 4.7 uA.
+The VREF current falls slowly with the input, because the input branch's 17-unit group recharges from VREF after the bottom plates of both input branches are shorted, and that charge shrinks as VIN rises. By design the DAC draws a constant charge every cycle. The table comes from whole transistor conversions with every drawn block extracted at typical (`make sweep` on commit 320044e, doc/sweep.txt with its log doc/sweep.log), and the plot below reads the same table.
 
 | input | 0.2 V | 0.4 V | 0.6 V | 0.85 V | 1.1 V | 1.3 V | 1.5 V |
 |---|---|---|---|---|---|---|---|
-| VREF current, typical | 2.91 uA | 2.86 uA | 2.80 uA | 2.73 uA | 2.66 uA | 2.60 uA | 2.55 uA |
+| VREF current, typical | 2.53 uA | 2.48 uA | 2.42 uA | 2.35 uA | 2.28 uA | 2.22 uA | 2.17 uA |
 
 ![VREF current against input](vref_current.png)
 
-The VREF current rose from 1.9 uA on the schematic to 4.5 uA when integrator1 was first drawn, and fell to 2.7 uA with the compact floorplan. The breakdown below is that of the first drawing and was not rerun. The loads bench (`make loads`, datasheet/artsig_datasheet.toml, typical, extracted integrator1) gives every element of integrator1 on VREF an ammeter of its own, named by the net that it switches, and drives both integrators with the bits of the ideal loop for 40 cycles. Its averages over cycles 8 to 40 with a 1 kOhm source are:
+The VREF current rose from 1.9 uA on the schematic to 4.5 uA when integrator1 was first drawn, fell to 2.7 uA with the compact floorplan and to 2.35 uA with integrator2's DAC units in columns beside its array. The breakdown below is that of the first drawing and was not rerun. The loads bench (`make loads`, datasheet/artsig_datasheet.toml, typical, extracted integrator1) gives every element of integrator1 on VREF an ammeter of its own, named by the net that it switches, and drives both integrators with the bits of the ideal loop for 40 cycles. Its averages over cycles 8 to 40 with a 1 kOhm source are:
 
 | branch of integrator1 | 0.2 V | 0.85 V | 1.5 V | design current at 0.85 V | extracted capacitance of the net, largest couplings |
 |---|---|---|---|---|---|
@@ -173,23 +173,23 @@ So a source of up to 20 kOhm settles to within a fifth of a code, and 30 kOhm le
 
 ### Swing
 
-The first integrator's differential output must stay within 1.2 V. Its extremes over a run include edge spikes, so the conversion bench reads both outputs 3 ns before every CLK edge, where each phase has settled, as well as their extremes over the whole run (`make sweep` with every drawn block extracted on commit 2132734 at typical, ecedb0c at slow and 8de8356 at fast, and on commit 07a9122 at slow with the first drawing, not rerun). The slow and fast runs at 0.2 V solved with KLU.
+The first integrator's differential output must stay within 1.2 V. Its extremes over a run include edge spikes, so the conversion bench reads both outputs 3 ns before every CLK edge, where each phase has settled, as well as their extremes over the whole run (`make sweep` with every drawn block extracted on commit 320044e at typical, on ecedb0c at slow and 8de8356 at fast with the DAC-column layout before the CMFB's last changes, and on commit 07a9122 at slow with the first drawing, not rerun). Every run solved with KLU.
 
 | corner, input | code (ideal) | untrimmed error | y1 settled, max and min | y1 peak, max and min | y2 settled, max and min | CPU |
 |---|---|---|---|---|---|---|
-| typical, 0.2 V | -14148 (-14144) | -0.18 mV | 0.163, -1.134 V | 0.320, -1.147 V | 0.387, -0.796 V | 1405 s |
-| typical, 0.4 V | -9794 (-9792) | -0.09 mV | 0.358, -0.949 V | 0.488, -0.976 V | 0.424, -0.654 V | 1424 s |
-| typical, 0.6 V | -5440 (-5440) | 0 | 0.375, -0.750 V | 0.489, -0.794 V | 0.445, -0.563 V | 1425 s |
-| typical, 0.85 V | 2 (0) | +0.09 mV | 0.459, -0.450 V | 0.550, -0.526 V | 0.443, -0.449 V | 1425 s |
-| typical, 1.1 V | 5444 (5440) | +0.18 mV | 0.832, -0.445 V | 0.888, -0.542 V | 0.568, -0.461 V | 1142 s |
-| typical, 1.3 V | 9798 (9792) | +0.28 mV | 0.916, -0.387 V | 0.957, -0.507 V | 0.561, -0.487 V | 1115 s |
-| typical, 1.5 V | 14152 (14144) | +0.37 mV | 1.116, -0.255 V | 1.138, -0.403 V | 0.749, -0.449 V | 1129 s |
+| typical, 0.2 V | -14152 (-14144) | -0.37 mV | 0.263, -1.131 V | 0.417, -1.144 V | 0.414, -0.787 V | 767 s |
+| typical, 0.4 V | -9798 (-9792) | -0.28 mV | 0.352, -0.999 V | 0.484, -1.023 V | 0.424, -0.693 V | 769 s |
+| typical, 0.6 V | -5444 (-5440) | -0.18 mV | 0.443, -0.826 V | 0.555, -0.866 V | 0.460, -0.604 V | 793 s |
+| typical, 0.85 V | -2 (0) | -0.09 mV | 0.450, -0.456 V | 0.543, -0.531 V | 0.453, -0.454 V | 789 s |
+| typical, 1.1 V | 5440 (5440) | 0 | 0.828, -0.449 V | 0.886, -0.547 V | 0.595, -0.454 V | 772 s |
+| typical, 1.3 V | 9792 (9792) | 0 | 0.955, -0.352 V | 0.995, -0.475 V | 0.648, -0.454 V | 735 s |
+| typical, 1.5 V | 14144 (14144) | 0 | 1.066, -0.255 V | 1.091, -0.404 V | 0.716, -0.454 V | 746 s |
 | slow, 0.2 V | -14144 (-14144) | 0 | 0.386, -1.144 V | 0.516, -1.155 V | 0.491, -0.807 V | 814 s |
 | fast, 0.2 V | -14150 (-14144) | -0.28 mV | 0.264, -1.042 V | 0.405, -1.058 V | 0.369, -0.683 V | 782 s |
 | slow, 0.2 V, first drawing | -14126 (-14144) | +0.83 mV | 0.285, -1.125 V | 0.346, -1.125 V | 0.461, -0.782 V | 1089 s |
 | slow, 1.5 V, first drawing | 14148 (14144) | +0.18 mV | 1.078, -0.255 V | 1.086, -0.324 V | 0.676, -0.450 V | 1104 s |
 
-At typical y1 now settles at -1.134 V at 0.2 V, 66 mV inside the budget, and its peaks with edge spikes reach -1.147 V. At slow it settles at -1.144 V (56 mV inside) with peaks of -1.155 V, and at fast at -1.042 V. The slow and fast corners were run at 0.2 V only, so their margin at 1.5 V with the compact floorplan is not known. The first drawing's slow rows are from doc/sweep_slow.txt of commit 07a9122. The typical runs took 2580 s of wall time, four at a time beside a CI run, and the CPU column is ngspice's analysis time of each run. The plot below was not redrawn and shows the first drawing.
+At typical y1 settles at -1.131 V at 0.2 V, 69 mV inside the budget, and its peaks with edge spikes reach -1.144 V. At slow it settled at -1.144 V (56 mV inside) with peaks of -1.155 V on the earlier layout, and at fast at -1.042 V. The slow and fast corners were run at 0.2 V only, so their margin at 1.5 V with the compact floorplan is not known. The typical runs took 1530 s of wall time, five at a time, and the CPU column is ngspice's analysis time of each run. The plot below reads doc/sweep.txt of commit 320044e.
 
 ![Swing of the integrators against input](swing.png)
 

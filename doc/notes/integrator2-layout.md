@@ -43,6 +43,8 @@ With attempt 1 and both integrators extracted, the steps bench at typical gave 0
 
 Attempts 6 and 7 came with the DAC units moved out of the array (see the VREF current below). In attempt 6 the top-plate drop of each DAC column ran 1.05 um beside its bottom-plate exit down to channel S and added 4.0 % to Cd2 against 2.3 % to Ci2. With the exit at the inner edge of the column and the drop at its outer side, 2.8 um apart, a2 came to +0.77 %, which scales the residue and leaves the converter's gain to integrator1. With attempt 7, both integrators extracted and the junctions counted once, the steps bench at typical gave 0.740 mV for integrator1's worst step and 3.25 mV for integrator2's (`signoff sim signoff/artsig.toml steps --corner typical` on this branch). Attempt 7 is the layout under sign-off.
 
+The CMFB's refresh from the sinks' operating point then moved integrator2's spines 10 um out and added the replica's tracks to channel O, and OTA2's CMFB capacitors grew to 8.5 um (the note on the common mode of the drawn integrators). With those changes `make ratios` gives +0.869 % for a2 and -0.112 % for c1 (commit 32c015e), the bounding box is 154.9 x 208.7 um (32,321 um^2), and the model's fit follows the ratios (a2 0.302369 and c1 0.499159 in model/typical.params), so its codes stay within 2 codes of `make sweep` at every input.
+
 ## VREF current
 
 Each DAC side of integrator2 recharges one half of Cd2 from VREF in every cycle, whichever the bit, so the wiring of the bottom-plate nets dpa, dpb, dna and dnb is drawn from VREF as the capacitors are. While the DAC units stood in the array, each net ran down the array in a metal4 track under the slabs of other groups, with a second slab in the other half of the array, and then across channel S to the switches at the ends of the switch row. The nets carried 64 to 69 fF of wiring against 47 fF of capacitor each, and the mean VREF current of a 0.85 V conversion was 2.73 uA at typical against 2.29 uA with integrator2 a schematic without wire loads. The compact floorplan aims at 2.5 uA.
