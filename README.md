@@ -21,32 +21,36 @@ The switched-capacitor CMFB of both OTAs holds its state on capacitors only, so 
 
 ## Results
 
-The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone on 8 cores with an empty HOME (commit 2132734, exit 0, SIGNOFF PASS on all four configurations, all 28 items of the converter met and all five planted faults caught). That run took 36.5 min of wall time, because `make sweep` ran four conversions on the same machine beside it. Integrator1, integrator2 and the comparator are simulated as their extracted layouts (capacitance only) in every bench that holds them. The bias and the clock generator are schematics with estimated wire loads. The model rows are the real-number model's, with parameters from block runs of those same netlists at the same corner and sample. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C. The column "first drawing" gives the CI run of commit cdd7dc6, with integrator1 in its first drawing and the other blocks schematics.
+The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone on 8 cores with an empty HOME (commit 32c015e, exit 0, SIGNOFF PASS on all four configurations, all 32 items of the converter met and all five planted faults caught). That run took 19 min 7 s of wall time with nothing else on the machine. Integrator1, integrator2 and the comparator are simulated as their extracted layouts (capacitance only) in every bench that holds them. The bias and the clock generator are schematics with estimated wire loads. The model rows are the real-number model's, with parameters from block runs of those same netlists at the same corner and sample. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C. The column "previous" gives the CI run of commit 2132734, the compact floorplan before the CMFB's refresh from the sinks, the DAC columns of integrator2 and the distributed junctions.
 
-| bench | figure | typical | slow | fast | first drawing (typ / slow / fast) | limit |
+| bench | figure | typical | slow | fast | previous (typ / slow / fast) | limit |
 |---|---|---|---|---|---|---|
-| conversion | error of an untrimmed 0.85 V conversion (code) | 0.092 mV (2) | 0.092 mV (2) | 0.184 mV (4) | 0.643 / 0.552 / 0.735 mV | 1 mV at typical, 2 mV at every corner; 0.3 mV at typical (own row) |
-| conversion | mean current from the 3.3 V supply | 0.391 mA | 0.306 mA | 0.529 mA | 0.392 / 0.308 / 0.530 mA | at most 0.9 mA at typical |
-| conversion | mean VREF current | 2.73 uA | 2.91 uA | 2.55 uA | 4.48 / 4.68 / 4.28 uA | goal 2.5 uA at typical, not met (pending) |
-| conversion | model minus transistors, untrimmed 0.85 V | -0.092 mV | -0.092 mV | -0.092 mV | -0.092 mV at each | within 1 mV at every corner |
-| model | worst error after the two-point trim, 0.2 to 1.5 V every 50 mV, 5 mismatch samples | 0.14 mV | 0.14 to 0.28 mV | 0.28 to 0.41 mV | 0.09 to 0.23 / 0.09 to 0.28 / 0.18 to 0.46 mV | within 1 mV, 0.5 mV (stretch) |
-| model | untrimmed error at 0.2 V and at 1.5 V, no mismatch | -0.18, +0.28 mV | | | +0.28, +0.74 mV | within 2 mV at typical (own row) |
-| offset | integrator1 input-referred, 30 mismatch samples | -7.27 to 5.41 mV | | | -3.97 to 6.36 mV | within 10 mV |
-| settling | integrator1 to 0.05 % | | 64.8 ns | | 82.1 ns | at most 200 ns at slow; goal 70 ns |
-| noise | one conversion, estimated from .noise | 24.6 uV | 22.2 uV | 27.5 uV | 23.8 / 21.6 / 26.4 uV | under 100 uV (stretch) |
-| steps | worst integrator1 step against the equations, input-referred | 0.67 mV | 0.31 mV | 1.23 mV | 1.20 / 1.05 / 1.42 mV | at most 2 mV, and 1.42 mV (own rows) |
-| cmfb | idle cycles from 0 V / from the supply | 5 / 10 | 5 / 9 | 6 / 12 | 7 / 9, 6 / 9, 8 / 10 | at most 12 (own row, now 9; see Start-up of the CMFB for the figures with the start clamp) |
-| ota1 | DC gain, hold phase (worst corner) | 87.4 dB | | | 87.4 dB | at least 60 dB |
-| ota1 | phase margin, hold phase (worst corner) | 76.3 deg | | | 76.3 deg | at least 55 deg |
-| ota2 | phase margin, hold phase (worst corner) | 73.6 deg | | | 73.6 deg | at least 55 deg |
+| conversion | error of an untrimmed 0.85 V conversion (code) | -0.092 mV (-2) | -0.092 mV (-2) | -0.092 mV (-2) | 0.092 / 0.092 / 0.184 mV | 1 mV at typical, 2 mV at every corner; 0.3 mV at typical (own row) |
+| conversion | mean current from the 3.3 V supply | 0.411 mA | 0.322 mA | 0.556 mA | 0.391 / 0.306 / 0.529 mA | at most 0.9 mA at typical |
+| conversion | mean VREF current | 2.35 uA | 2.53 uA | 2.17 uA | 2.73 / 2.91 / 2.55 uA | at most 2.5 uA at typical (own row) |
+| conversion | model minus transistors, untrimmed 0.85 V | 0 | 0 | 0 | -0.092 mV at each | within 1 mV at every corner |
+| model | worst error after the two-point trim, 0.2 to 1.5 V every 50 mV, 5 mismatch samples | 0.09 to 0.18 mV | 0.18 to 0.32 mV | 0.14 to 0.32 mV | 0.14 / 0.14 to 0.28 / 0.28 to 0.41 mV | within 1 mV, 0.5 mV (stretch) |
+| model | untrimmed error at 0.2 V and at 1.5 V, no mismatch | -0.28 mV, 0 | | | -0.18, +0.28 mV | within 2 mV at typical (own row) |
+| offset | integrator1 input-referred, 30 mismatch samples | -7.41 to 6.68 mV | | | -7.27 to 5.41 mV | within 10 mV |
+| settling | integrator1 to 0.05 % | | 66.3 ns | | 64.8 ns | at most 200 ns at slow; goal 70 ns |
+| noise | one conversion, estimated from .noise | 24.5 uV | 22.2 uV | 27.4 uV | 24.6 / 22.2 / 27.5 uV | under 100 uV (stretch) |
+| steps | worst integrator1 step against the equations, input-referred | 0.75 mV | 0.37 mV | 1.30 mV | 0.67 / 0.31 / 1.23 mV | at most 2 mV, and 1.42 mV (own rows) |
+| cmfb | idle cycles from 0 V / from the supply | 6 / 8 | 5 / 7 | 6 / 8 | 5 / 10, 5 / 9, 6 / 12 | at most 9 (own row) |
+| cmfb | OTA1 / OTA2 output common mode against VREF | -0.12 / +0.29 mV | -1.24 / -1.93 mV | +0.34 / +2.41 mV | -2.8 to -3.9 / -0.2 to -1.3 mV | within 5 mV (own rows) |
+| hold | highest reading of a small hold-phase step, both integrators, DM and CM (worst) | 100.02 % | 100.01 % | 100.02 % | | at most 113 % (own row) |
+| ota1 | DC gain, hold phase (worst corner) | 87.6 dB | | | 87.4 dB | at least 60 dB |
+| ota1 | phase margin, hold phase (worst corner) | 76.4 deg | | | 76.3 deg | at least 55 deg |
+| ota2 | phase margin, hold phase (worst corner) | 78.8 deg | | | 73.6 deg | at least 55 deg |
 | latch | lowest bit in p2 of cycle 0 (worst corner) | 3.00 V | | | 3.00 V | at least 2.7 V (own row) |
 | clocks | non-overlap gaps (worst corner) | 2.76, 2.80 ns | | | 2.76, 2.80 ns | at least 1 ns (own row) |
 | logic | failed checks of the logic bench, outputs unknown after reset | 0, 0 | | | 0, 0 | 0, 0 |
-| flow | worst slack at the slow and fast library corners, 5 % derate | 0.327 ns (slow), 0.107 ns (fast) | | | 0.332, 0.111 ns | at least 0 |
+| flow | worst slack at the slow and fast library corners, 5 % derate | 0.327 ns (slow), 0.107 ns (fast) | | | 0.327, 0.107 ns | at least 0 |
 
 The worst-corner rows give the figure that signoff reports for the item, whichever corner it came from. The OTAs, the latch and the clock generator are held alone by their benches, so the drawn blocks leave them as they were.
 
-The untrimmed error fell from 14 codes to 2 with the compact floorplan, the VREF current from 4.48 to 2.73 uA, and settling at slow from 82.1 to 64.8 ns. The VREF current with integrator2 still a schematic was 2.29 uA; the rest is the wiring of integrator2's DAC bottom-plate nets, and the 2.5 uA goal stands in signoff/pending. The offset samples fall on other devices than in the earlier run, since the extracted netlist lists its instances in another order, so the two offset ranges are not the same draws.
+The VREF current fell from 2.73 to 2.35 uA at typical when integrator2's DAC units moved into columns beside its array, and row vref_current_compact now holds it under the 2.5 uA goal of the compact floorplan at typical. The OTA2 replica of the CMFB adds 20 uA to the supply current. The extracted netlists now count each node's junction once (the note on the junctions), which moved integrator1's settling at slow from 64.8 to 66.3 ns. The offset samples fall on other devices than in the earlier run, since the netlists changed, so the two offset ranges are not the same draws.
+
+The loop of a drawn integrator is one flat net from the OTA's output through Ci to its gate, so no probe can open it. Bench hold therefore puts a small charge step on the summing nodes (about 14 mV differential at y1 and 21 mV at y2) and on cmc (about 11 and 21 mV of common mode) of both extracted integrators in the hold phase, with Ci in the feedback and the next stage as load, and reads the highest point of each response against its settled value. Row hold_step_peak holds it to 113 %, the overshoot of a two-pole loop with the 55 deg of phase margin that the specification asks of OTA1 in the hold phase. Every response is monotonic on the extracted netlists (at most 100.02 % in CI) and on the schematics (100.00 % at each corner, `signoff sim signoff/artsig.toml hold --schematic` on commit 0d6e546), so the wiring leaves both loops overdamped, which a two-pole loop is above about 76 deg. Shrinking OTA1's compensation capacitors to 2 um in a copy of the extracted netlist of commit 183d76e gave 102.5 %, so the bench reads a loss of margin before the loop rings.
 
 The logic bench runs 53 conversions of the logic around the model in Icarus and checks 133,564 outputs against a reference that it computes from the model's bit stream, including releases of rst_n 50 ps before and after a CLK fall. Both slacks are hold slacks; the setup slack is 45.8 ns at slow and 48.2 ns at fast, and the logic takes 28,330 um^2 at 53 % utilization.
 
@@ -82,13 +86,15 @@ Integrator1, integrator2 and the comparator are drawn by Magic Tcl scripts from 
 
 | block | bounding box | wiring | row of its own configuration | first drawing (CI of 99e94da) |
 |---|---|---|---|---|
-| integrator1 | 45,309 um^2 (151.2 x 299.7 um) | 2.05 pF | settling at slow 64.8 ns (200 ns) | 153,290 um^2, 4.73 pF, 82.1 ns |
-| integrator2 | 35,568 um^2 (134.9 x 263.7 um) | 1.43 pF | settling at slow 61.8 ns (200 ns) | not drawn |
-| comparator | 3,127 um^2 (88.8 x 35.0 um) | 0.16 pF | threshold at slow +0.01 mV (5 mV) | not drawn |
+| integrator1 | 45,309 um^2 (151.2 x 299.7 um) | 2.07 pF | settling at slow 66.1 ns (200 ns) | 153,290 um^2, 4.73 pF, 82.1 ns |
+| integrator2 | 32,321 um^2 (154.9 x 208.7 um) | 1.48 pF | settling at slow 73.8 ns (200 ns) | not drawn |
+| comparator | 3,127 um^2 (88.8 x 35.0 um) | 0.16 pF | threshold at slow +0.03 mV (5 mV) | not drawn |
 
-Both integrators are one floorplan (layout/floorplan.tcl) with their own device and array lists. The array stands in two mirrored halves of 16 rows (integrator1) or 18 rows (integrator2), each in its own ring of dummy units, with the top-plate buses in a gutter on the axis. Every group has its centroid at the centre and the P and N halves mirror each other. The bottom plates of neighbouring units of one net share a metal5 slab, which leaves the array once. Under the array stand the integrator's switches, the OTA's NMOS row (input pair A B B A with dummies), its PMOS row, its capacitors and the CMFB switches, each row beside a channel of short tracks that run only between the points that touch them. Nets shared by several channels join on metal5 spines at the sides. The ratio errors by `make ratios` are -0.004 % (a1) and +0.022 % (b1) for integrator1 and +0.101 % (c1) and -0.084 % (a2) for integrator2. The comparator stands in two rows mirrored about its input pair, which is split A B B A with dummies. The layout notes in doc/notes/ give the attempts.
+The figures are those of the configurations of the blocks in the CI run of commit 32c015e.
 
-The integrator1 configuration holds two goals of the compact floorplan, its bounding box under 50,000 um^2 and its settling at slow under 70 ns, and the converter's configuration holds the untrimmed 0.85 V conversion within 0.3 mV at typical (row conversion_compact) and the worst integrator1 step within 1.42 mV, the first drawing's worst (row integrator_steps_compact). The mean VREF current of a conversion stays over its goal of 2.5 uA (2.73 uA at typical with every drawn block extracted, against 2.29 uA with integrator2 a schematic) and stands in signoff/pending.
+Both integrators are one floorplan (layout/floorplan.tcl) with their own device and array lists. The array stands in two mirrored halves of 16 rows (integrator1) or 6 rows of 5 (integrator2), each in its own ring of dummy units, with the top-plate buses in a gutter on the axis. Integrator2's 12 DAC units stand beside its array in columns of three, right above their switches, since its DAC ratio sets only the size of the residue. Every group has its centroid at the centre and the P and N halves mirror each other. The bottom plates of neighbouring units of one net share a metal5 slab, which leaves the array once. Under the array stand the integrator's switches, the OTA's NMOS row (input pair A B B A with dummies), its PMOS row, its capacitors and the CMFB switches, each row beside a channel of short tracks that run only between the points that touch them. Nets shared by several channels join on metal5 spines at the sides. The ratio errors by `make ratios` are -0.004 % (a1) and +0.022 % (b1) for integrator1 and -0.112 % (c1) and +0.869 % (a2) for integrator2, whose DAC columns take some coupling from their top-plate drops. The model's fit follows a2, and it scales only the residue. The comparator stands in two rows mirrored about its input pair, which is split A B B A with dummies. The layout notes in doc/notes/ give the attempts.
+
+The integrator1 configuration holds two goals of the compact floorplan, its bounding box under 50,000 um^2 and its settling at slow under 70 ns, and the converter's configuration holds the untrimmed 0.85 V conversion within 0.3 mV at typical (row conversion_compact) and the worst integrator1 step within 1.42 mV, the first drawing's worst (row integrator_steps_compact). Row vref_current_compact holds the mean VREF current of a 0.85 V conversion under 2.5 uA at typical (2.35 uA in CI), after three recorded attempts on integrator2's DAC (the integrator2 layout note).
 
 ![integrator1](doc/integrator1_layout.png)
 
@@ -100,7 +106,15 @@ The common mode is set by the circuit, not by the wiring. The SC CMFB holds out_
 
 The bench holds both CMFB gates at the start voltage by switches that open 2 ns into the run. Both integrators are flat extracted netlists, so the switches name the flat nodes (xota_cmc), and a name that misses would make a new, unconnected node without an error. The target therefore dips by 0.1 V while the switches are closed, and the run stops and prints no figure unless the dip moved at least 5 fC through each switch, taken against the 0.5 ns before it because the start clamp draws a steady current from the supply rail. The planted fault cmfb_hold_name shows the check at work. With every drawn block extracted the operating point at slow needs nodesets at the clock generator's p1 state, as the conversion does.
 
-@CMFB_CI@
+The figures below are those of the CI run of commit 32c015e, with integrator1, integrator2 and the comparator extracted. The settled common modes are read at the end of p2 of the 24th cycle and are the same from either rail.
+
+| corner | idle cycles from 0 V / from the supply | OTA1 common mode, cmc - vbn | OTA2 common mode, cmc - vbn | hold charge from 0 V / from the supply, OTA1 and OTA2 |
+|---|---|---|---|---|
+| typical | 6 / 8 | -0.12 mV, +0.29 mV | +0.29 mV, -0.55 mV | 103 / 216 fC, 41 / 55 fC |
+| slow | 5 / 7 | -1.24 mV, +0.15 mV | -1.93 mV, +0.12 mV | 103 / 214 fC, 43 / 56 fC |
+| fast | 6 / 8 | +0.34 mV, -0.17 mV | +2.41 mV, -1.67 mV | 102 / 218 fC, 40 / 55 fC |
+
+OTA1 from the supply rail is the slowest case at every corner; it took 12 cycles at fast in the previous CI run. With p1 below p2 in channel C of integrator2 (the other order, a copy of the layout script run once on commit 320044e) OTA2 settled at +0.33 mV at typical and +2.46 mV at fast.
 
 ### Swing
 
@@ -120,19 +134,20 @@ The model codes are `make model-codes LIMIT=0.2` with model/typical.params from 
 
 ### CPU time
 
-Each run is one ngspice thread. doc/cputime.txt holds ngspice's own analysis time in the CI run above (`make cputime-record` on its build folder), summed over the decks of a run and over the samples and `at` values of a bench at each corner, and `make cputime` prints a later run's figures beside it. The machine ran `make sweep` beside CI, so these figures are higher than those of an idle machine, and CPU figures are compared within one run only.
+Each run is one ngspice thread. doc/cputime.txt holds ngspice's own analysis time in the CI run above (`make cputime-record` on its build folder), summed over the decks of a run and over the samples and `at` values of a bench at each corner, and `make cputime` prints a later run's figures beside it. CPU figures are compared within one run only.
 
 | bench | runs a corner | typical | slow | fast |
 |---|---|---|---|---|
-| conversion | 1 | 1698 s | 2173 s | 1675 s |
-| model | 6 | 532 s | 915 s | 860 s |
-| offset | 30 | 819 s | | |
-| cmfb | 2 | 190 s | 270 s | 163 s |
-| settling | 1 | | 153 s | |
-| steps | 1 | 119 s | 149 s | 118 s |
-| clocks, latch, startup, ota1, ota2, noise | 1 or 2 | 63 s in all | 63 s | 54 s |
+| conversion | 1 | 969 s | 1005 s | 963 s |
+| model | 6 | 385 s | 506 s | 384 s |
+| offset | 30 | 406 s | | |
+| cmfb | 2 | 151 s | 237 s | 133 s |
+| settling | 1 | | 117 s | |
+| steps | 1 | 87 s | 105 s | 91 s |
+| hold | 1 | 35 s | 43 s | 30 s |
+| clocks, latch, startup, ota1, ota2, noise | 1 or 2 | 47 s in all | 47 s | 43 s |
 
-The slow conversion took 2063 s of wall time and sets CI's length. It stays over the aim of 15 CPU-min and stands in signoff/pending. Its 10-cycle slice at slow, timed by Newton iterations before and after each block was drawn, went from 54,821 iterations (first drawing with the release stages of rst_n) to 54,559 with the comparator's estimated parasitics and 52,206 with every drawn block extracted, so the drawn blocks added no time points (the note on the conversion's CPU time). The fit through the clock generator costs about 2.4 times the CPU of the fit with ideal phases, which the model's figure shows. CI has not been timed on an idle machine with this commit, so whether it stays under 30 minutes on 8 cores is not known from this run.
+The conversion deck solves with KLU after the default solver has found its operating point in a short run and handed it over as .ic, which gives the same codes and figures at every corner (the note on the conversion's CPU time). The slow conversion took 917 s of wall time and 1005 CPU-s with its block runs for the model (920 CPU-s for the conversion itself), against 2173 CPU-s in the previous CI run beside `make sweep`. CI took 19 min 7 s on 8 cores. The aim of 15 CPU-min for the slow conversion is missed by 105 CPU-s in CI, where the machine runs every configuration at once, though a KLU run on the earlier netlists of commit d669a7c took 787 CPU-s on a lightly loaded machine, so it stays in signoff/pending. The other transient decks keep the default solver.
 
 ### Planted faults
 

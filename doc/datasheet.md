@@ -75,26 +75,27 @@ where C(V) is the ideal code. The words are held on the pins (fuses or a registe
 
 ## Characteristics
 
-Typical is the tt process at 3.3 V and 27 C with VDDD at 1.2 V, slow is ss at 3.0 V and -20 C with VDDD at 1.08 V and worst-case passives, and fast is ff at 3.6 V and 85 C with VDDD at 1.32 V and best-case passives. Each figure names its run and its netlist. "CI" is `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone of commit 2132734. "Extracted" means that integrator1, integrator2 and the comparator are their extracted layouts (capacitance only) and the bias and the clock generator are schematics with estimated wire loads, which is how every bench that holds them runs. "First drawing" marks runs of commit 07a9122, with integrator1 in its first drawing and the other blocks schematics, which have not been rerun. "Model" is the real-number model with parameters from transistor block runs of those same netlists.
+Typical is the tt process at 3.3 V and 27 C with VDDD at 1.2 V, slow is ss at 3.0 V and -20 C with VDDD at 1.08 V and worst-case passives, and fast is ff at 3.6 V and 85 C with VDDD at 1.32 V and best-case passives. Each figure names its run and its netlist. "CI" is `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone of commit 32c015e. "Extracted" means that integrator1, integrator2 and the comparator are their extracted layouts (capacitance only, each node's junctions counted once) and the bias and the clock generator are schematics with estimated wire loads, which is how every bench that holds them runs. "First drawing" marks runs of commit 07a9122, with integrator1 in its first drawing and the other blocks schematics, which have not been rerun. "Model" is the real-number model with parameters from transistor block runs of those same netlists.
 
 ### Conversion
 
 | parameter | slow | typical | fast | limit | run, netlist |
 |---|---|---|---|---|---|
-| trimmed error, worst over 0.2 to 1.5 V every 50 mV, min and max over 5 mismatch samples | 0.14 to 0.28 mV | 0.14 mV | 0.28 to 0.41 mV | 1 mV | CI, model |
-| trimmed error, worst over 0.2 to 1.5 V every 1 mV, no mismatch | -0.21 mV | +0.20 mV | +0.29 mV | 1 mV | `make plots` on 07a9122, model, first drawing |
-| untrimmed error at 0.85 V | 0.092 mV | 0.092 mV | 0.184 mV | 1 mV at typical, 2 mV | CI, extracted |
-| untrimmed error at 0.2 V and 1.5 V | 0.00 mV, +0.18 mV (1.5 V: first drawing) | -0.18, +0.37 mV | -0.28 mV at 0.2 V | 2 mV (model row, typical) | `make sweep` on 2132734 (typical), ecedb0c (slow, 0.2 V), 8de8356 (fast) and 07a9122 (slow, 1.5 V), extracted |
-| model minus transistors, untrimmed 0.85 V | -0.092 mV | -0.092 mV | -0.092 mV | 1 mV | CI, model and extracted |
-| model minus transistors, untrimmed, 0.2 to 1.5 V | | within 0.092 mV | | | `make model-codes` against `make sweep` on 2132734 |
-| input offset of integrator1, 30 mismatch samples (removed by the trim) | | -7.27 to 5.41 mV | | 10 mV | CI, extracted |
-| noise of one conversion, from .noise | 22.2 uV | 24.6 uV | 27.5 uV | 100 uV (stretch) | CI, extracted |
-| settling of integrator1 to 0.05 % | 64.8 ns | | | 200 ns | CI, extracted |
-| idle cycles that the CMFB needs, from 0 V and from the supply | 5, 7 | 6, 8 | 6, 8 | 9; the logic holds 14 | cmfb bench, extracted, not a CI run |
-| output common mode of OTA1 and OTA2 against VREF, RST held | -1.18, -3.68 mV | -0.06, +0.70 mV | +0.37, +4.76 mV | 5 mV (own rows) | the same runs |
+| trimmed error, worst over 0.2 to 1.5 V every 50 mV, min and max over 5 mismatch samples | 0.18 to 0.32 mV | 0.09 to 0.18 mV | 0.14 to 0.32 mV | 1 mV | CI, model |
+| trimmed error, worst over 0.2 to 1.5 V every 1 mV, no mismatch | @TRIM_SLOW@ | @TRIM_TYP@ | @TRIM_FAST@ | 1 mV | `make plots` on @PLOTS_COMMIT@, model |
+| untrimmed error at 0.85 V | -0.092 mV | -0.092 mV | -0.092 mV | 1 mV at typical, 2 mV | CI, extracted |
+| untrimmed error at 0.2 V and 1.5 V | @SLOW02@ at 0.2 V | -0.37 mV, 0 | @FAST02@ at 0.2 V | 2 mV (model row, typical) | `make sweep` on 320044e (typical) and @SWEEP02_COMMIT@ (slow and fast, 0.2 V only), extracted |
+| model minus transistors, untrimmed 0.85 V | 0 | 0 | 0 | 1 mV | CI, model and extracted |
+| model minus transistors, untrimmed, 0.2 to 1.5 V | | within 0.092 mV | | | `make model-codes` against `make sweep` on 320044e |
+| input offset of integrator1, 30 mismatch samples (removed by the trim) | | -7.41 to 6.68 mV | | 10 mV | CI, extracted |
+| noise of one conversion, from .noise | 22.2 uV | 24.5 uV | 27.4 uV | 100 uV (stretch) | CI, extracted |
+| settling of integrator1 to 0.05 % | 66.3 ns | | | 200 ns | CI, extracted |
+| idle cycles that the CMFB needs, from 0 V and from the supply | 5, 7 | 6, 8 | 6, 8 | 9; the logic holds 14 | CI, extracted |
+| output common mode of OTA1 and OTA2 against VREF, RST held | -1.24, -1.93 mV | -0.12, +0.29 mV | +0.34, +2.41 mV | 5 mV (own rows) | CI, extracted |
+| highest reading of a small hold-phase step, both OTAs, DM and CM | 100.01 % | 100.02 % | 100.02 % | 113 % (own row) | CI, extracted |
 | settling after a supply ramp of 1 us and 100 us | 0.012, 0 us | | | 20 us | CI, schematic (worst corner) |
 
-With the fit driven by the clock generator, the model's untrimmed codes are within 2 codes of whole transistor conversions from 0.2 to 1.5 V at typical. The trimmed errors are those of the model, whose integrators are linear. The transistors' nonlinearity is covered by the steps row of the sign-off, which compares every integrator step near the extremes with the equations (worst 1.23 mV of y1 input-referred at fast in CI, against limits of 2 mV and of the first drawing's 1.42 mV), and by the trim note's budget.
+With the fit driven by the clock generator, the model's untrimmed codes are within 2 codes of whole transistor conversions from 0.2 to 1.5 V at typical. The trimmed errors are those of the model, whose integrators are linear. The transistors' nonlinearity is covered by the steps row of the sign-off, which compares every integrator step near the extremes with the equations (worst 1.30 mV of y1 input-referred at fast in CI, against limits of 2 mV and of the first drawing's 1.42 mV), and by the trim note's budget.
 
 ![Trimmed error against input at the three corners](trimmed_error.png)
 
@@ -115,10 +116,10 @@ The two-conversion runs are `make overrange` on commit d669a7c (doc/overrange.tx
 
 | parameter | slow | typical | fast | limit | run, netlist |
 |---|---|---|---|---|---|
-| mean VDD current during a conversion | 0.306 mA | 0.391 mA | 0.529 mA | 0.9 mA at typical | CI, extracted |
-| mean VREF current during a conversion at 0.85 V | 2.91 uA | 2.73 uA | 2.55 uA | reported; goal 2.5 uA at typical, not met | CI, extracted |
-| energy of a conversion from VDD | 118 nJ | 165 nJ | 244 nJ | | the current above times the supply and 128 us |
-| energy of a conversion from VREF | 0.56 nJ | 0.52 nJ | 0.49 nJ | | the same at 1.5 V |
+| mean VDD current during a conversion | 0.322 mA | 0.411 mA | 0.556 mA | 0.9 mA at typical | CI, extracted |
+| mean VREF current during a conversion at 0.85 V | 2.53 uA | 2.35 uA | 2.17 uA | 2.5 uA at typical (own row) | CI, extracted |
+| energy of a conversion from VDD | 124 nJ | 173 nJ | 256 nJ | | the current above times the supply and 128 us |
+| energy of a conversion from VREF | 0.49 nJ | 0.45 nJ | 0.42 nJ | | the same at 1.5 V |
 
 The logic's power has not been simulated with the activity of a conversion. The flow's vectorless estimate at its default activity is 0.21 mW at the slow library corner and 0.32 mW at the fast one, which would add 26 to 41 nJ a conversion. It is likely above the real figure, because the trim's inputs change once a conversion, while the estimate assumes the flow's default switching activity on every input.
 
@@ -195,7 +196,7 @@ At typical y1 settles at -1.131 V at 0.2 V, 69 mV inside the budget, and its pea
 
 ### Logic
 
-artsig_logic runs through the kit's stock OpenROAD flow with the 2 MHz clock, the slow and fast library corners and a 5 % derate on cell and net delays (bench flow of the sign-off, `make flow`). CI on commit 2132734 printed the hold slacks and the violations; the setup slacks come from `signoff sim signoff/artsig.toml flow --corner typical` on commit ec78700, with the same logic and constraints, whose hold slacks were the same:
+artsig_logic runs through the kit's stock OpenROAD flow with the 2 MHz clock, the slow and fast library corners and a 5 % derate on cell and net delays (bench flow of the sign-off, `make flow`). CI on commit 32c015e printed the hold slacks and the violations; the setup slacks come from `signoff sim signoff/artsig.toml flow --corner typical` on commit ec78700, with the same logic and constraints, whose hold slacks were the same:
 
 | parameter | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | limit |
 |---|---|---|---|
@@ -203,7 +204,7 @@ artsig_logic runs through the kit's stock OpenROAD flow with the 2 MHz clock, th
 | worst hold slack | 0.327 ns | 0.107 ns | 0 |
 | violations after detailed routing | 0 | | 0 |
 
-The logic takes 28,330 um^2 at 53 % utilization. rst_n is a false path, since it reaches only the two release stages. The logic bench (`make logic`) runs 53 conversions of the logic around the model in Icarus, checks 133,564 outputs against values that it computes from the model's bit stream, including releases of rst_n 50 ps before and after a CLK fall, and found no failure and no unknown output after reset, in CI on commit 2132734.
+The logic takes 28,330 um^2 at 53 % utilization. rst_n is a false path, since it reaches only the two release stages. The logic bench (`make logic`) runs 53 conversions of the logic around the model in Icarus, checks 133,564 outputs against values that it computes from the model's bit stream, including releases of rst_n 50 ps before and after a CLK fall, and found no failure and no unknown output after reset, in CI on commit 32c015e.
 
 ## Layout
 
@@ -211,11 +212,11 @@ Integrator1, integrator2 and the comparator are drawn by Magic Tcl scripts from 
 
 | block | bounding box | wiring capacitance | row of its own configuration | run |
 |---|---|---|---|---|
-| integrator1 | 151.2 x 299.7 um, 45,309 um^2 | 2.05 pF | settling to 0.05 % at slow, 64.7 ns (200 ns) | `signoff run signoff/integrator1.toml` in the CI run of commit 2132734 |
-| integrator2 | 134.9 x 263.7 um, 35,568 um^2 | 1.43 pF | settling to 0.05 % at slow, 61.8 ns (200 ns) | `signoff run signoff/integrator2.toml` in the CI run of commit 2132734 |
-| comparator | 88.8 x 35.0 um, 3,127 um^2 | 0.16 pF | threshold at slow, +0.01 mV (5 mV) | `signoff run signoff/comparator.toml` in the CI run of commit 2132734 |
+| integrator1 | 151.2 x 299.7 um, 45,309 um^2 | 2.07 pF | settling to 0.05 % at slow, 66.1 ns (200 ns) | `signoff run signoff/integrator1.toml` in the CI run of commit 32c015e |
+| integrator2 | 154.9 x 208.7 um, 32,321 um^2 | 1.48 pF | settling to 0.05 % at slow, 73.8 ns (200 ns) | `signoff run signoff/integrator2.toml` in the CI run of commit 32c015e |
+| comparator | 88.8 x 35.0 um, 3,127 um^2 | 0.16 pF | threshold at slow, +0.03 mV (5 mV) | `signoff run signoff/comparator.toml` in the CI run of commit 32c015e |
 
-Both integrators share one floorplan. The capacitor array stands in two mirrored halves, each in its own ring of dummy units, with the top-plate buses in a gutter on the axis between them. The integrator's switches stand in a row under the array, then the OTA's NMOS row (input pair A B B A with dummies at the centre), its PMOS row, its capacitors and the row of CMFB switches. Each net runs on a short track of the channel between two rows, and the nets that several channels share join on metal5 spines at the sides. The comparator stands in two rows mirrored about its input pair, which is split A B B A with dummies. The plots colour the main nets, traced through the metal stack by `make plot`.
+Both integrators share one floorplan. The capacitor array stands in two mirrored halves, each in its own ring of dummy units, with the top-plate buses in a gutter on the axis between them. Integrator2's DAC units stand in columns beside its array, right above their switches. The integrator's switches stand in a row under the array, then the OTA's NMOS row (input pair A B B A with dummies at the centre), its PMOS row, its capacitors and the row of CMFB switches. Each net runs on a short track of the channel between two rows, and the nets that several channels share join on metal5 spines at the sides. The comparator stands in two rows mirrored about its input pair, which is split A B B A with dummies. The plots colour the main nets, traced through the metal stack by `make plot`.
 
 ![Layout of integrator1](integrator1_layout.png)
 
