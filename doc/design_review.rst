@@ -200,7 +200,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 40
      - CI kept three and a half minutes of margin, and the slow conversion took 1,448 CPU-s. KLU found no operating point for the whole deck.
      - serious
-     - The conversion deck finds its operating point with the default solver in a 2 fs transient, hands every node inside the blocks to the KLU run as .ic, and fails if the KLU run starts more than 0.1 mV away or steps. Codes, errors, VREF and supply currents are unchanged at every corner, and a whole slow conversion took 787 CPU-s with its block runs (1,309 with the default solver on the same machine). The steps deck gave figures that moved in the fourth digit on KLU and keeps the default solver; the other transient decks were not tried.
+     - The conversion deck finds its operating point with the default solver in a 2 fs transient, hands every node inside the blocks to the KLU run as .ic, and fails if the KLU run starts more than 0.1 mV away or steps. Codes, errors, VREF and supply currents are unchanged at every corner, and a whole slow conversion took 787 CPU-s with its block runs on a lightly loaded machine (1,309 with the default solver). In the CI run of commit 32c015e it took 1,005 CPU-s with every configuration running at once, which is still over the 900 CPU-s aim (listed in signoff/pending), and CI took 19 min 7 s on 8 cores. The steps deck gave figures that moved in the fourth digit on KLU and keeps the default solver; the other transient decks were not tried.
      - CI's wall time and the conversion's CPU time in the README; the slices and whole runs in the note on the conversion's CPU time; tests/hold.test on the hand-over of the operating point.
    * - 41
      - Nothing recorded a conversion right after an over-range input.

@@ -1,6 +1,6 @@
 # CPU time of the conversion deck
 
-The plan holds the whole-circuit conversion under 30 CPU-min a corner, and the aim with the drawn blocks extracted is 15 CPU-min at the slow corner. The deck limits the step to 5 ns, restores trtol to 7 and keeps the project's reltol of 1e-4 (gear). It now solves with KLU, after a short run with the default solver has found the operating point, and a whole slow conversion takes about 13 CPU-min with its block runs for the model. Looser step control was tried first, in three attempts that cut the time by half or more, and each either moved the result or stopped whole runs with a time step too small.
+The plan holds the whole-circuit conversion under 30 CPU-min a corner, and the aim with the drawn blocks extracted is 15 CPU-min at the slow corner. The deck limits the step to 5 ns, restores trtol to 7 and keeps the project's reltol of 1e-4 (gear). It now solves with KLU, after a short run with the default solver has found the operating point, and a whole slow conversion took about 13 CPU-min with its block runs for the model on a lightly loaded machine and 17 CPU-min in CI. Looser step control was tried first, in three attempts that cut the time by half or more, and each either moved the result or stopped whole runs with a time step too small.
 
 ## Where the time goes
 
@@ -26,7 +26,7 @@ The stops of attempts 1 and 3 came 4 to 5 ns after a CLK rise, as p1 rises and t
 
 ## What the deck keeps
 
-The deck keeps the settings of line 0, which have never stopped in a whole run here. The first integrator's capacitor units are each their own instance, as the offset row needs. With the default solver the conversion at slow stayed over the 15 CPU-min aim, and KLU (below) brings it under. In the CI run with integrator1 extracted (commit 07ed6a4) the conversion took 1554, 2023 and 1572 CPU-s at typical, slow and fast, with 12 idle cycles before cycle 0 and the configuration of integrator1 running beside it. In the next CI run (commit 5451fe0, the same deck with the reordered capacitor array) it took 1863, 2342 and 1871 CPU-s, and in the CI run of commit 5df426d, with the same deck and the block runs for the model beside it, 801, 1163 and 795 CPU-s. Neither change has been broken down.
+The deck keeps the settings of line 0, which have never stopped in a whole run here. The first integrator's capacitor units are each their own instance, as the offset row needs. With the default solver the conversion at slow stayed over the 15 CPU-min aim, and KLU (below) brings it under on a lightly loaded machine but not in CI. In the CI run with integrator1 extracted (commit 07ed6a4) the conversion took 1554, 2023 and 1572 CPU-s at typical, slow and fast, with 12 idle cycles before cycle 0 and the configuration of integrator1 running beside it. In the next CI run (commit 5451fe0, the same deck with the reordered capacitor array) it took 1863, 2342 and 1871 CPU-s, and in the CI run of commit 5df426d, with the same deck and the block runs for the model beside it, 801, 1163 and 795 CPU-s. Neither change has been broken down.
 
 The 1 ns reference for the result is the same deck with the step limited to 1 ns, at typical and 0.85 V: code 0 in 1,683 CPU-s. The deck as kept gives code 0 there too.
 
@@ -79,7 +79,7 @@ Each whole run is `signoff sim signoff/artsig.toml conversion --corner C` at 0.8
 | slow | 2 (2) | 0.0919 (0.092) | 2.9112 (2.911) | 0.3064 (0.306) | -0.0919 (-0.092) | 591,318 | 182,498 | 740, 1.7, 45.5 |
 | fast | 4 (4) | 0.1838 (0.184) | 2.5500 (2.550) | 0.5286 (0.529) | -0.0919 (-0.092) | 573,269 | 176,496 | 702, 1.7, 40.1 |
 
-The settled and peak swings of y1 and y2 at typical are those of the default solver's run of make sweep at 0.85 V (0.459 and -0.450 V settled, 0.550 and -0.526 V peak for y1). A KLU run at typical and 0.2 V (`ARTSIG_VIN=0.2`, 567,122 iterations, 756 CPU-s) gave code -14148, 2.914 uA and 0.3908 mA, as the default solver's run of make sweep on commit 2132734 did, with the same settled and peak y1. Its settled y2 extremes moved by 1 mV (0.386 and -0.797 V against 0.387 and -0.796 V). The codes and figures do not move at any corner, so the conversion deck keeps KLU. The slow conversion took 787 CPU-s with its block runs, under the aim of 900.
+The settled and peak swings of y1 and y2 at typical are those of the default solver's run of make sweep at 0.85 V (0.459 and -0.450 V settled, 0.550 and -0.526 V peak for y1). A KLU run at typical and 0.2 V (`ARTSIG_VIN=0.2`, 567,122 iterations, 756 CPU-s) gave code -14148, 2.914 uA and 0.3908 mA, as the default solver's run of make sweep on commit 2132734 did, with the same settled and peak y1. Its settled y2 extremes moved by 1 mV (0.386 and -0.797 V against 0.387 and -0.796 V). The codes and figures do not move at any corner, so the conversion deck keeps KLU. The slow conversion took 787 CPU-s with its block runs in that run, under the aim of 900, and 1005 CPU-s in CI (below).
 
 For a whole run on the same machine, the slow deck that the KLU run wrote was run again with ngspice alone without `option klu` and the .ic file, that is the deck with the default solver. It ran later than the KLU run, beside other runs of the machine at a similar load.
 
@@ -95,3 +95,5 @@ KLU takes 43 % less CPU for the same iterations and time points, as on the slice
 KLU breaks .noise, so it serves the transient decks only. Of the others only the steps deck was tried, at slow: the deck that `signoff sim signoff/artsig.toml steps --corner slow` wrote, run again with ngspice alone with `option klu` before its transients. KLU found both operating points by itself (dynamic gmin stepping), and the run took 149 s of wall time against 195 s with the default solver. Its figures moved in the fourth digit: step_error_mv 0.30788 against 0.30811 and y2_step_error_mv 1.25168 against 1.25155, with input_gain unchanged. The steps deck is not what sets CI's length, so it keeps the default solver and its figures stay comparable with earlier runs. Settling, latch, clocks, startup, offset, the CMFB bench and the model's block runs were not run on KLU and keep the default solver.
 
 The over-range bench reuses the conversion deck, so it solves with KLU too. Its two conversions (VDD, then 0.2 V) gave the same four codes at slow and fast with the default solver (commit 163b382) and with KLU (commit d669a7c, `make overrange`), in 2528 and 1591 CPU-s against 1435 and 1418. The held operating points matched the default solver's within 3.2e-10 V.
+
+In the CI run of commit 32c015e on a clean clone (8 cores, nothing else on the machine, every configuration at once) the conversion on KLU took 969, 1005 and 963 CPU-s at typical, slow and fast with its block runs for the model, of which the conversion deck itself took 893, 920 and 886 CPU-s and the hand-over of the operating point 3.3, 5.4 and 2.2 CPU-s. The slow run took 917 s of wall time and CI 19 min 7 s. The slow figure is over the aim of 900 CPU-s in CI, where the machine is loaded, so the aim stays in signoff/pending.
