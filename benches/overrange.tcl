@@ -40,20 +40,12 @@ exec iverilog -g2012 -o [file join $dir artsig_logic.vvp] [file join $root rtl a
 set file [open [file join $dir cells.spice]]
 set cells [read $file]
 close $file
+if {[catch {hold::cmc_nodes $cells} nodes]} {
+    puts stderr "overrange: $nodes"
+    exit 2
+}
 foreach stage {1 2} {
-    set body ""
-    set first [string first ".subckt integrator$stage " [string tolower $cells]]
-    if {$first >= 0} {
-        set body [string range $cells $first [string first ".ends" [string tolower $cells] $first]]
-    }
-    if {[regexp {\mxota_cmc\M} $body]} {
-        set cmc($stage) xdut.xintegrator$stage.xota_cmc
-    } elseif {[regexp "(?n)^\\.subckt ota$stage " $cells]} {
-        set cmc($stage) xdut.xintegrator$stage.xota.cmc
-    } else {
-        puts stderr "overrange: no cmc node of OTA$stage in the netlist of the cells"
-        exit 2
-    }
+    set cmc($stage) [dict get $nodes $stage]
 }
 
 # DECK
@@ -121,15 +113,7 @@ foreach pattern {{(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)una
 }
 
 # KLU's operating point against the default solver's, which wrnodev hands over to 6 digits
-if {[catch {
-    set file [open [file join $dir operating_point.log]]
-    set hold_log [read $file]
-    close $file
-    lassign [hold::largest_difference $hold_log $log] hold_difference hold_node
-    if {$hold_difference > 1e-4} {
-        error [format "the operating point of the run is %.3g V off the default solver's at %s" $hold_difference $hold_node]
-    }
-} message]} {
+if {[catch {hold::check $dir $log} message]} {
     puts stderr "overrange: $message"
     exit 1
 }

@@ -79,4 +79,42 @@ test solution-empty {a table without rows fails} -body {
     hold::initial_solution [solution {}]
 } -returnCodes error -match glob -result {*holds no node voltage*}
 
+# CMFB NODES
+test cmc-extracted {a flat extracted integrator names its cmc xota_cmc} -body {
+    hold::cmc_nodes ".subckt integrator1 a b\nc1 xota_cmc 0 1f\n.ends\n.subckt integrator2 a b\nc2 xota_cmc 0 1f\n.ends\n"
+} -result {1 xdut.xintegrator1.xota_cmc 2 xdut.xintegrator2.xota_cmc}
+
+test cmc-schematic {a schematic integrator names its cmc through the OTA's subcircuit} -body {
+    hold::cmc_nodes ".subckt ota1 a b\n.ends\n.subckt ota2 a b\n.ends\n.subckt integrator1 a b\nxota a b ota1\n.ends\n.subckt integrator2 a b\nxota a b ota2\n.ends\n"
+} -result {1 xdut.xintegrator1.xota.cmc 2 xdut.xintegrator2.xota.cmc}
+
+test cmc-missing {a netlist without OTA2's node fails} -body {
+    hold::cmc_nodes ".subckt integrator1 a b\nc1 xota_cmc 0 1f\n.ends\n"
+} -returnCodes error -match glob -result {*no cmc node of OTA2*}
+
+# CHECK OF THE HAND-OVER
+test check-close {a run within 0.1 mV of the default solver passes} -setup {
+    set folder [makeDirectory hold_check]
+    makeFile [solution {a 1.0 b 2.0}] operating_point.log $folder
+} -body {
+    hold::check $folder [solution {a 1.00005 b 2.0}]
+} -cleanup {
+    removeDirectory hold_check
+} -result {}
+
+test check-far {a run 0.2 mV off the default solver fails and names the node} -setup {
+    set folder [makeDirectory hold_check]
+    makeFile [solution {a 1.0 b 2.0}] operating_point.log $folder
+} -body {
+    hold::check $folder [solution {a 1.0 b 2.0002}]
+} -cleanup {
+    removeDirectory hold_check
+} -returnCodes error -match glob -result {*off the default solver's at b*}
+
+test check-no-log {a missing log of the default solver fails} -body {
+    hold::check [makeDirectory hold_check_empty] [solution {a 1.0}]
+} -cleanup {
+    removeDirectory hold_check_empty
+} -returnCodes error -match glob -result {*operating_point.log*}
+
 cleanupTests

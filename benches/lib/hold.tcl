@@ -122,3 +122,36 @@ proc hold::largest_difference {first second} {
     }
     return [list $largest $where]
 }
+
+# The node of each OTA's cmc in the cells' netlist, flat (xota_cmc) in an extracted integrator
+# and hierarchical (xota.cmc) in a schematic one
+proc hold::cmc_nodes {cells} {
+    set lower [string tolower $cells]
+    set nodes {}
+    foreach stage {1 2} {
+        set body ""
+        set first [string first ".subckt integrator$stage " $lower]
+        if {$first >= 0} {
+            set body [string range $cells $first [string first ".ends" $lower $first]]
+        }
+        if {[regexp {\mxota_cmc\M} $body]} {
+            dict set nodes $stage xdut.xintegrator$stage.xota_cmc
+        } elseif {[regexp "(?n)^\\.subckt ota$stage " $cells]} {
+            dict set nodes $stage xdut.xintegrator$stage.xota.cmc
+        } else {
+            error "no cmc node of OTA$stage in the netlist of the cells"
+        }
+    }
+    return $nodes
+}
+
+# Fails where the KLU run's first solution is over 0.1 mV off the default solver's
+proc hold::check {dir log} {
+    set file [open [file join $dir operating_point.log]]
+    set hold_log [read $file]
+    close $file
+    lassign [hold::largest_difference $hold_log $log] difference node
+    if {$difference > 1e-4} {
+        error [format "the operating point of the run is %.3g V off the default solver's at %s" $difference $node]
+    }
+}
