@@ -118,6 +118,9 @@ let f_cm_mhz = f_cm/1e6
 print gain_db pm_deg cm_pm_deg loop_db f_loop_mhz cm_loop_db f_cm_mhz
 
 * integration phase, Cs2 and Cd2 on the inputs
+* At ss_cold_high the operating point of this phase failed from scratch (timestep too small at
+* ibias), so the shunt conductance of every node is raised for it alone.
+option rshunt=1e12
 alter vp1 dc=0
 alter vp1b dc=$vsupply
 alter vp2 dc=$vsupply

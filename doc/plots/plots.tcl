@@ -123,7 +123,7 @@ if {"swing" in $names || "vref_current" in $names} {
         lappend assignments "[regsub {_(v|ua)$} $column {}]=[expr {$index + 1}]"
     }
     set text [join $lines \n]
-    if {![regexp {on commit ([^:]+): whole conversions with the extracted (\S+)} $text -> commit extracted]
+    if {![regexp -line {on commit ([^:]+): whole conversions with (.+) extracted$} $text -> commit extracted]
             || ![regexp {at the (\S+) corner} $text -> corner]} {
         fail "$sweep names no commit, extracted block or corner in its header"
     }

@@ -4,7 +4,7 @@ set output output
 
 set title "Differential swing of the integrators over whole transistor conversions"
 set label 1 sprintf("Data: %s from make sweep, commit %s, %s corner.\n\
-Whole transistor conversions with the extracted %s.\n\
+Whole transistor conversions with %s extracted.\n\
 Settled values are read at the end of every phase, peaks include the edge spikes.", \
     sweep_table, commit, corner, extracted) at screen 0.01, 0.075 font ",7"
 set bmargin 7

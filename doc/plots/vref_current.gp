@@ -4,7 +4,7 @@ set output output
 
 set title "Mean VREF current over a whole transistor conversion"
 set label 1 sprintf("Data: %s from make sweep, commit %s, %s corner.\n\
-Whole transistor conversions with the extracted %s.", sweep_table, commit, corner, extracted) \
+Whole transistor conversions with %s extracted.", sweep_table, commit, corner, extracted) \
     at screen 0.01, 0.05 font ",7"
 set bmargin 6
 set xlabel "input (V)"

@@ -82,7 +82,7 @@ Typical is the tt process at 3.3 V and 27 C with VDDD at 1.2 V, slow is ss at 3.
 | parameter | slow | typical | fast | limit | run, netlist |
 |---|---|---|---|---|---|
 | trimmed error, worst over 0.2 to 1.5 V every 50 mV, min and max over 5 mismatch samples | 0.18 to 0.32 mV | 0.09 to 0.18 mV | 0.14 to 0.32 mV | 1 mV | CI, model |
-| trimmed error, worst over 0.2 to 1.5 V every 1 mV, no mismatch | @TRIM_SLOW@ | @TRIM_TYP@ | @TRIM_FAST@ | 1 mV | `make plots` on @PLOTS_COMMIT@, model |
+| trimmed error, worst over 0.2 to 1.5 V every 1 mV, no mismatch | +0.25 mV | +0.19 mV | -0.23 mV | 1 mV | `make plots` on e9ac70c, model |
 | untrimmed error at 0.85 V | -0.092 mV | -0.092 mV | -0.092 mV | 1 mV at typical, 2 mV | CI, extracted |
 | untrimmed error at 0.2 V and 1.5 V | @SLOW02@ at 0.2 V | -0.37 mV, 0 | @FAST02@ at 0.2 V | 2 mV (model row, typical) | `make sweep` on 320044e (typical) and @SWEEP02_COMMIT@ (slow and fast, 0.2 V only), extracted |
 | model minus transistors, untrimmed 0.85 V | 0 | 0 | 0 | 1 mV | CI, model and extracted |
@@ -226,4 +226,4 @@ Both integrators share one floorplan. The capacitor array stands in two mirrored
 
 ## Curves
 
-`make plots` draws the three curves with gnuplot (doc/plots/plots.tcl) and `make plot` the layout plot. For the trimmed error it runs the model bench at each corner without mismatch, trims at 3.3 V and 27 C on the corner's process, holds the words at the corner's supply and temperature, and converts every 1 mV from 0.2 to 1.5 V. The plot above came from `tclsh doc/plots/plots.tcl trimmed_error` on commit 07a9122, which gave trim words of offset 11 and gain 32757 at typical (10 and 32760 at slow, 13 and 32753 at fast) and took 3.2 min. The swing and VREF plots read doc/sweep.txt. Each plot's caption names its data and commit.
+`make plots` draws the three curves with gnuplot (doc/plots/plots.tcl) and `make plot` the layout plots. For the trimmed error it runs the model bench at each corner without mismatch, trims at 3.3 V and 27 C on the corner's process, holds the words at the corner's supply and temperature, and converts every 1 mV from 0.2 to 1.5 V. The plot above came from `make plots` on commit e9ac70c (with the plot scripts' header fix uncommitted), which gave trim words of offset -3 and gain 32761 at typical (-3 and 32766 at slow, -3 and 32756 at fast) and took 9 min on a loaded machine. The swing and VREF plots read doc/sweep.txt of commit 320044e. Each plot's caption names its data and commit.
