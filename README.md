@@ -92,7 +92,7 @@ Integrator1, integrator2 and the comparator are drawn by Magic Tcl scripts from 
 
 The figures are those of the configurations of the blocks in the CI run of commit 32c015e.
 
-Both integrators are one floorplan (layout/floorplan.tcl) with their own device and array lists. The array stands in two mirrored halves of 16 rows (integrator1) or 6 rows of 5 (integrator2), each in its own ring of dummy units, with the top-plate buses in a gutter on the axis. Integrator2's 12 DAC units stand beside its array in columns of three, right above their switches, since its DAC ratio sets only the size of the residue. Every group has its centroid at the centre and the P and N halves mirror each other. The bottom plates of neighbouring units of one net share a metal5 slab, which leaves the array once. Under the array stand the integrator's switches, the OTA's NMOS row (input pair A B B A with dummies), its PMOS row, its capacitors and the CMFB switches, each row beside a channel of short tracks that run only between the points that touch them. Nets shared by several channels join on metal5 spines at the sides. The ratio errors by `make ratios` are -0.004 % (a1) and +0.022 % (b1) for integrator1 and -0.112 % (c1) and +0.869 % (a2) for integrator2, whose DAC columns take some coupling from their top-plate drops. The model's fit follows a2, and it scales only the residue. The comparator stands in two rows mirrored about its input pair, which is split A B B A with dummies. The layout notes in doc/notes/ give the attempts.
+Both integrators are one floorplan (layout/floorplan.tcl) with their own device and array lists. The array stands in two mirrored halves of 16 rows (integrator1) or 6 rows of 5 (integrator2), each in its own ring of dummy units, with the top-plate buses in a gutter on the axis. Integrator2's 12 DAC units stand beside its array in columns of three, right above their switches, since its DAC ratio sets only the size of the residue. Every group has its centroid at the centre and the P and N halves mirror each other. The bottom plates of neighbouring units of one net share a metal5 slab, which leaves the array once. Under the array stand the integrator's switches, the OTA's NMOS row (input pair A B B A with dummies), its PMOS row, its capacitors and the CMFB switches, each row beside a channel of short tracks that run only between the points that touch them. Nets shared by several channels join on metal5 spines at the sides. The ratio errors by `make ratios` are -0.004 % (a1) and +0.022 % (b1) for integrator1 and -0.112 % (c1) and +0.869 % (a2) for integrator2, whose DAC columns take some coupling from their top-plate drops. The model's fit follows a2, and it scales only the residue. The comparator stands in two rows mirrored about its input pair, which is split A B B A with dummies. Magic writes each node's source and drain junctions spread over the node's devices by width (`ext2spice -d`), and layout/lean.tcl keeps that share on every merged device, so each junction is counted once in all three blocks (the note on the junctions). The layout notes in doc/notes/ give the attempts.
 
 The integrator1 configuration holds two goals of the compact floorplan, its bounding box under 50,000 um^2 and its settling at slow under 70 ns, and the converter's configuration holds the untrimmed 0.85 V conversion within 0.3 mV at typical (row conversion_compact) and the worst integrator1 step within 1.42 mV, the first drawing's worst (row integrator_steps_compact). Row vref_current_compact holds the mean VREF current of a 0.85 V conversion under 2.5 uA at typical (2.35 uA in CI), after three recorded attempts on integrator2's DAC (the integrator2 layout note).
 
@@ -180,11 +180,11 @@ Sign-off needs `signoff`, which is installed on every machine of the project. On
 | `make plots` | draws the datasheet's curves with gnuplot (Debian's gnuplot-nox) from the model and doc/sweep.txt |
 | `make plot` | draws the layout plots of the drawn blocks, with the main nets in colour |
 | `make ratios` | prints the ratio errors of both integrators that the extracted wiring causes (layout notes) |
-| `make crossings` | runs the shortest bench of each block at the crossings of the ranges (doc/crossings.md) |
+| `make crossings` | runs the shortest bench of each block, the hold-phase steps and the CMFB bench at the crossings of the ranges (`CROSSINGS_JOBS`, doc/crossings.md) |
 | `make cputime` | tabulates the CPU time of every bench from the folders of `make signoff`, beside the run recorded in doc/cputime.txt (`make cputime-record RUN=...` writes it) |
 | `make model` | compiles the model with the logic in Icarus and lints it with Verilator |
 | `make model-params` | runs the model bench at typical without mismatch and writes its parameters to model/typical.params |
 | `make trim` | derives the trim words from 8 model conversions at 0.2 V and 1.5 V (`PARAMS=FILE` for other parameters), or from a tester's result file (`RESULTS=FILE`) |
-| `make test` | runs the tests of the project's measurement, fit, model, trim and operating-point hand-over scripts |
+| `make test` | runs the tests of the project's measurement, fit, model, trim, operating-point hand-over, netlist-lean and hold-step scripts |
 
 CI is `.ci/run`.
