@@ -50,7 +50,7 @@ The worst-corner rows give the figure that signoff reports for the item, whichev
 
 The VREF current fell from 2.73 to 2.35 uA at typical when integrator2's DAC units moved into columns beside its array, and row vref_current_compact now holds it under the 2.5 uA goal of the compact floorplan at typical. The OTA2 replica of the CMFB adds 20 uA to the supply current. The extracted netlists now count each node's junction once (the note on the junctions), which moved integrator1's settling at slow from 64.8 to 66.3 ns. The offset samples fall on other devices than in the earlier run, since the netlists changed, so the two offset ranges are not the same draws.
 
-The loop of a drawn integrator is one flat net from the OTA's output through Ci to its gate, so no probe can open it. Bench hold therefore puts a small charge step on the summing nodes (about 14 mV differential at y1 and 21 mV at y2) and on cmc (about 11 and 21 mV of common mode) of both extracted integrators in the hold phase, with Ci in the feedback and the next stage as load, and reads the highest point of each response against its settled value. Row hold_step_peak holds it to 113 %, the overshoot of a two-pole loop with the 55 deg of phase margin that the specification asks of OTA1 in the hold phase. Every response is monotonic on the extracted netlists (at most 100.02 % in CI) and on the schematics (100.00 % at each corner, `signoff sim signoff/artsig.toml hold --schematic` on commit 0d6e546), so the wiring leaves both loops overdamped, which a two-pole loop is above about 76 deg. Shrinking OTA1's compensation capacitors to 2 um in a copy of the extracted netlist of commit 183d76e gave 102.5 %, so the bench reads a loss of margin before the loop rings.
+The loop of a drawn integrator is one flat net from the OTA's output through Ci to its gate, so no probe can open it. Bench hold therefore puts a small charge step on the summing nodes (about 14 mV differential at y1 and 21 mV at y2) and on cmc (about 11 and 21 mV of common mode) of both extracted integrators in the hold phase, with Ci in the feedback and the next stage as load, and reads the highest point of each response against its settled value. Row hold_step_peak holds it to 113 %, the overshoot of a two-pole loop with the 55 deg of phase margin that the specification asks of OTA1 in the hold phase. Every response is monotonic on the extracted netlists (at most 100.02 % in CI) and on the schematics (100.00 % at each corner, `signoff sim signoff/artsig.toml hold --schematic` on commit 4ee783f and before it on 0d6e546), so the wiring leaves both loops overdamped, which a two-pole loop is above about 76 deg. Shrinking OTA1's compensation capacitors to 2 um in a copy of the extracted netlist of commit 183d76e gave 102.5 %, so the bench reads a loss of margin before the loop rings.
 
 The logic bench runs 53 conversions of the logic around the model in Icarus and checks 133,564 outputs against a reference that it computes from the model's bit stream, including releases of rst_n 50 ps before and after a CLK fall. Both slacks are hold slacks; the setup slack is 45.8 ns at slow and 48.2 ns at fast, and the logic takes 28,330 um^2 at 53 % utilization.
 
