@@ -105,12 +105,12 @@ A channel with an open thermistor or divider presents VDD at VIN for a whole con
 
 | corner | first code, VIN = VDD | second code, 0.2 V | single conversion at 0.2 V | second minus single |
 |---|---|---|---|---|
-| slow (3.0 V) | 26276 | -14144 | -14144 | 0 |
-| fast (3.6 V) | 32640 | -14150 | -14150 | 0 |
+| slow (3.0 V) | 26272 | -14146 | -14146 | 0 |
+| fast (3.6 V) | 32640 | -14154 | -14154 | 0 |
 
 The second conversion lands on the code of a conversion at 0.2 V with no over-range input before it, at both corners. Both over-range codes lie far above the code of 1.5 V (14144), so in these runs the result itself shows the open channel. Typical was not run.
 
-The two-conversion runs are `make overrange` on commit d669a7c (doc/overrange.txt, with the printed lines in doc/overrange.log). They solve with KLU after the default solver has found the operating point, and took 1435 and 1418 CPU-s. The same runs on commit 163b382 with the default solver gave the same four codes in 2528 and 1591 CPU-s. The single conversions are `make sweep` runs at 0.2 V of commits ecedb0c (slow) and 8de8356 (fast), also on KLU (doc/sweep_slow.txt and doc/sweep_fast.txt).
+The two-conversion runs are `make overrange` on commit fd0a888 (doc/overrange.txt, with the printed lines in doc/overrange.log), with the netlists of the CI run of commit 32c015e, and the single conversions are `make sweep` runs at 0.2 V of the same commit (doc/sweep_slow.txt and doc/sweep_fast.txt). They solve with KLU after the default solver has found the operating point, and took 2053 and 1970 CPU-s on a loaded machine. On the earlier DAC-column layout, before the CMFB's last changes, the same runs gave 26276 and -14144 at slow and 32640 and -14150 at fast, equal to their single conversions, with KLU (commit d669a7c) and with the default solver (commit 163b382).
 
 ### Supply, reference and energy
 
