@@ -118,7 +118,7 @@ OTA1 from the supply rail is the slowest case at every corner; it took 12 cycles
 
 ### Swing
 
-`make sweep` on commit 320044e ran whole conversions with every drawn block extracted at seven inputs at typical, five at a time (doc/sweep.txt, with the printed lines in doc/sweep.log). The settled figures are the extremes of the differential outputs read 3 ns before every CLK edge, and the peaks are the extremes over the whole run, edge spikes included, against a budget of 1.2 V. The slow and fast corners were run at 0.2 V only, on the DAC-column layout before the CMFB's last changes (commits ecedb0c and 8de8356, doc/sweep_slow.txt and doc/sweep_fast.txt), for the over-range runs of the datasheet.
+`make sweep` on commit 320044e ran whole conversions with every drawn block extracted at seven inputs at typical, five at a time (doc/sweep.txt, with the printed lines in doc/sweep.log). The settled figures are the extremes of the differential outputs read 3 ns before every CLK edge, and the peaks are the extremes over the whole run, edge spikes included, against a budget of 1.2 V. The slow and fast corners were run at 0.2 V only, on commit fd0a888 with the same netlists (doc/sweep_slow.txt and doc/sweep_fast.txt), for the over-range runs of the datasheet: -14146 (-0.09 mV) at slow and -14154 (-0.46 mV) at fast, with y1 settling at -1.044 and -1.104 V.
 
 | input | code (ideal) | error | settled y1 | peak y1 | settled y2 | VREF current | model code |
 |---|---|---|---|---|---|---|---|

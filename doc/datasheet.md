@@ -84,7 +84,7 @@ Typical is the tt process at 3.3 V and 27 C with VDDD at 1.2 V, slow is ss at 3.
 | trimmed error, worst over 0.2 to 1.5 V every 50 mV, min and max over 5 mismatch samples | 0.18 to 0.32 mV | 0.09 to 0.18 mV | 0.14 to 0.32 mV | 1 mV | CI, model |
 | trimmed error, worst over 0.2 to 1.5 V every 1 mV, no mismatch | +0.25 mV | +0.19 mV | -0.23 mV | 1 mV | `make plots` on e9ac70c, model |
 | untrimmed error at 0.85 V | -0.092 mV | -0.092 mV | -0.092 mV | 1 mV at typical, 2 mV | CI, extracted |
-| untrimmed error at 0.2 V and 1.5 V | @SLOW02@ at 0.2 V | -0.37 mV, 0 | @FAST02@ at 0.2 V | 2 mV (model row, typical) | `make sweep` on 320044e (typical) and @SWEEP02_COMMIT@ (slow and fast, 0.2 V only), extracted |
+| untrimmed error at 0.2 V and 1.5 V | -0.09 mV at 0.2 V | -0.37 mV, 0 | -0.46 mV at 0.2 V | 2 mV (model row, typical) | `make sweep` on 320044e (typical) and fd0a888 (slow and fast, 0.2 V only), extracted |
 | model minus transistors, untrimmed 0.85 V | 0 | 0 | 0 | 1 mV | CI, model and extracted |
 | model minus transistors, untrimmed, 0.2 to 1.5 V | | within 0.092 mV | | | `make model-codes` against `make sweep` on 320044e |
 | input offset of integrator1, 30 mismatch samples (removed by the trim) | | -7.41 to 6.68 mV | | 10 mV | CI, extracted |
@@ -174,7 +174,7 @@ So a source of up to 20 kOhm settles to within a fifth of a code, and 30 kOhm le
 
 ### Swing
 
-The first integrator's differential output must stay within 1.2 V. Its extremes over a run include edge spikes, so the conversion bench reads both outputs 3 ns before every CLK edge, where each phase has settled, as well as their extremes over the whole run (`make sweep` with every drawn block extracted on commit 320044e at typical, on ecedb0c at slow and 8de8356 at fast with the DAC-column layout before the CMFB's last changes, and on commit 07a9122 at slow with the first drawing, not rerun). Every run solved with KLU.
+The first integrator's differential output must stay within 1.2 V. Its extremes over a run include edge spikes, so the conversion bench reads both outputs 3 ns before every CLK edge, where each phase has settled, as well as their extremes over the whole run (`make sweep` with every drawn block extracted on commit 320044e at typical and on fd0a888, with the same netlists, at slow and fast, and on commit 07a9122 at slow with the first drawing, not rerun). Every run solved with KLU.
 
 | corner, input | code (ideal) | untrimmed error | y1 settled, max and min | y1 peak, max and min | y2 settled, max and min | CPU |
 |---|---|---|---|---|---|---|
@@ -185,12 +185,12 @@ The first integrator's differential output must stay within 1.2 V. Its extremes 
 | typical, 1.1 V | 5440 (5440) | 0 | 0.828, -0.449 V | 0.886, -0.547 V | 0.595, -0.454 V | 772 s |
 | typical, 1.3 V | 9792 (9792) | 0 | 0.955, -0.352 V | 0.995, -0.475 V | 0.648, -0.454 V | 735 s |
 | typical, 1.5 V | 14144 (14144) | 0 | 1.066, -0.255 V | 1.091, -0.404 V | 0.716, -0.454 V | 746 s |
-| slow, 0.2 V | -14144 (-14144) | 0 | 0.386, -1.144 V | 0.516, -1.155 V | 0.491, -0.807 V | 814 s |
-| fast, 0.2 V | -14150 (-14144) | -0.28 mV | 0.264, -1.042 V | 0.405, -1.058 V | 0.369, -0.683 V | 782 s |
+| slow, 0.2 V | -14146 (-14144) | -0.09 mV | 0.262, -1.044 V | 0.401, -1.058 V | 0.387, -0.681 V | 944 s |
+| fast, 0.2 V | -14154 (-14144) | -0.46 mV | 0.273, -1.104 V | 0.415, -1.117 V | 0.425, -0.768 V | 902 s |
 | slow, 0.2 V, first drawing | -14126 (-14144) | +0.83 mV | 0.285, -1.125 V | 0.346, -1.125 V | 0.461, -0.782 V | 1089 s |
 | slow, 1.5 V, first drawing | 14148 (14144) | +0.18 mV | 1.078, -0.255 V | 1.086, -0.324 V | 0.676, -0.450 V | 1104 s |
 
-At typical y1 settles at -1.131 V at 0.2 V, 69 mV inside the budget, and its peaks with edge spikes reach -1.144 V. At slow it settled at -1.144 V (56 mV inside) with peaks of -1.155 V on the earlier layout, and at fast at -1.042 V. The slow and fast corners were run at 0.2 V only, so their margin at 1.5 V with the compact floorplan is not known. The typical runs took 1530 s of wall time, five at a time, and the CPU column is ngspice's analysis time of each run. The plot below reads doc/sweep.txt of commit 320044e.
+At typical y1 settles at -1.131 V at 0.2 V, 69 mV inside the budget, and its peaks with edge spikes reach -1.144 V. At slow it settles at -1.044 V with peaks of -1.058 V, and at fast at -1.104 V with peaks of -1.117 V (83 mV inside). The slow and fast corners were run at 0.2 V only, so their margin at 1.5 V with the compact floorplan is not known. The typical runs took 1530 s of wall time, five at a time, and the CPU column is ngspice's analysis time of each run. The plot below reads doc/sweep.txt of commit 320044e.
 
 ![Swing of the integrators against input](swing.png)
 
