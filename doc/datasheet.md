@@ -190,7 +190,7 @@ The first integrator's differential output must stay within 1.2 V. Its extremes 
 | slow, 0.2 V, first drawing | -14126 (-14144) | +0.83 mV | 0.285, -1.125 V | 0.346, -1.125 V | 0.461, -0.782 V | 1089 s |
 | slow, 1.5 V, first drawing | 14148 (14144) | +0.18 mV | 1.078, -0.255 V | 1.086, -0.324 V | 0.676, -0.450 V | 1104 s |
 
-At typical y1 settles at -1.131 V at 0.2 V, 69 mV inside the budget, and its peaks with edge spikes reach -1.144 V. At slow it settles at -1.044 V with peaks of -1.058 V, and at fast at -1.104 V with peaks of -1.117 V (83 mV inside). The slow and fast corners were run at 0.2 V only, so their margin at 1.5 V with the compact floorplan is not known. The typical runs took 1530 s of wall time, five at a time, and the CPU column is ngspice's analysis time of each run. The plot below reads doc/sweep.txt of commit 320044e.
+At typical y1 settles at -1.131 V at 0.2 V, 69 mV inside the budget, and its peaks with edge spikes reach -1.144 V. At slow it settles at -1.044 V with peaks of -1.058 V, and at fast at -1.104 V (96 mV inside) with peaks of -1.117 V. The slow and fast corners were run at 0.2 V only, so their margin at 1.5 V with the compact floorplan is not known. The typical runs took 1530 s of wall time, five at a time, and the CPU column is ngspice's analysis time of each run. The plot below reads doc/sweep.txt of commit 320044e.
 
 ![Swing of the integrators against input](swing.png)
 
