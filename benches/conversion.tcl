@@ -118,8 +118,8 @@ foreach pattern $patterns {
 }
 
 # KLU's operating point against the default solver's, which wrnodev hands over to 6 digits
-if {[catch {hold::check $dir $log} message]} {
-    puts stderr "conversion: $message"
+if {[catch {hold::check $dir $log} hold_difference]} {
+    puts stderr "conversion: $hold_difference"
     exit 1
 }
 

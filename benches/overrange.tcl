@@ -113,8 +113,8 @@ foreach pattern {{(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)una
 }
 
 # KLU's operating point against the default solver's, which wrnodev hands over to 6 digits
-if {[catch {hold::check $dir $log} message]} {
-    puts stderr "overrange: $message"
+if {[catch {hold::check $dir $log} hold_difference]} {
+    puts stderr "overrange: $hold_difference"
     exit 1
 }
 

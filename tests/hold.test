@@ -97,10 +97,10 @@ test check-close {a run within 0.1 mV of the default solver passes} -setup {
     set folder [makeDirectory hold_check]
     makeFile [solution {a 1.0 b 2.0}] operating_point.log $folder
 } -body {
-    hold::check $folder [solution {a 1.00005 b 2.0}]
+    format %.5f [hold::check $folder [solution {a 1.00005 b 2.0}]]
 } -cleanup {
     removeDirectory hold_check
-} -result {}
+} -result 0.00005
 
 test check-far {a run 0.2 mV off the default solver fails and names the node} -setup {
     set folder [makeDirectory hold_check]

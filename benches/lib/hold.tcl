@@ -145,7 +145,8 @@ proc hold::cmc_nodes {cells} {
     return $nodes
 }
 
-# Fails where the KLU run's first solution is over 0.1 mV off the default solver's
+# The largest difference of the KLU run's first solution from the default solver's, which fails
+# above 0.1 mV
 proc hold::check {dir log} {
     set file [open [file join $dir operating_point.log]]
     set hold_log [read $file]
@@ -154,4 +155,5 @@ proc hold::check {dir log} {
     if {$difference > 1e-4} {
         error [format "the operating point of the run is %.3g V off the default solver's at %s" $difference $node]
     }
+    return $difference
 }
