@@ -15,3 +15,10 @@ At slow, with the extracted integrator1, the operating point needs ngspice's fal
 
 - Cause: the bench failed on any log line with "failed", and the warnings of the gmin and source stepping that come before the fallback contain that word.
 - Fix: lines that begin with "Warning" are left out of that pattern. Errors, a failed transient operating point ("Error: Transient op failed") and a time step too small still stop the run.
+
+## The hand-over's difference was not printed
+
+When the lookup of the cmc nodes and the check of the handed-over operating point moved into benches/lib/hold.tcl, shared with the over-range bench, the whole conversion of the next CI run (commit 5da5da4) converted to the end and then stopped on its report line, which still printed the variable that the old inline check had set. The 4-cycle slice that was run after the change ends before that line, so it did not show the fault.
+
+- Cause: the shared check kept the largest difference to itself, and the bench's report read a variable that no longer existed.
+- Fix: the check returns the difference, the benches take it from the check's call, and tests/hold.test checks the value returned.
