@@ -217,3 +217,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - serious
      - The y switches stay NMOS and the risers are matched (row 35).
      - As row 35.
+   * - 44
+     - The datasheet named no VREF source, though the switched groups draw charge from VREF at each phase edge.
+     - minor
+     - The Pins row asks for 100 nF at the pin and 10 Ohm or less, as in the benches.
+     - Documents only.

@@ -21,7 +21,7 @@ The switched-capacitor CMFB of both OTAs holds its state on capacitors only, so 
 
 ## Results
 
-The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone on 8 cores with an empty HOME (commit 32c015e, exit 0, SIGNOFF PASS on all four configurations, all 32 items of the converter met and all five planted faults caught). That run took 19 min 7 s of wall time with nothing else on the machine. Integrator1, integrator2 and the comparator are simulated as their extracted layouts (capacitance only) in every bench that holds them. The bias and the clock generator are schematics with estimated wire loads. The model rows are the real-number model's, with parameters from block runs of those same netlists at the same corner and sample. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C. The column "previous" gives the CI run of commit 2132734, the compact floorplan before the CMFB's refresh from the sinks, the DAC columns of integrator2 and the distributed junctions.
+The figures below were printed by `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone on 8 cores with an empty HOME (commit 32c015e, exit 0, SIGNOFF PASS on all four configurations, all 32 items of the converter met and all five planted faults caught). That run took 19 min 7 s of wall time with nothing else on the machine. Integrator1, integrator2 and the comparator are simulated as their extracted layouts (capacitance only) in every bench that holds them. The bias and the clock generator are schematics with estimated wire loads. Every bench that switches capacitors onto VREF drives it from 1.5 V through 10 Ohm with 100 nF at the pin, and the OTA loop-gain benches hold it at an ideal 1.5 V. The model rows are the real-number model's, with parameters from block runs of those same netlists at the same corner and sample. Typical is tt, 3.3 V and 27 C, slow is ss, 3.0 V and -20 C, and fast is ff, 3.6 V and 85 C. The column "previous" gives the CI run of commit 2132734, the compact floorplan before the CMFB's refresh from the sinks, the DAC columns of integrator2 and the distributed junctions.
 
 | bench | figure | typical | slow | fast | previous (typ / slow / fast) | limit |
 |---|---|---|---|---|---|---|

@@ -28,7 +28,7 @@ and its ideal value is (VIN - 0.85 V) * 32640 / 1.5 V, so one code is 45.96 uV a
 | VDD | supply | 3.0 to 3.6 V | analog supply |
 | VSS | supply | 0 V | ground of both domains |
 | VDDD | supply | 1.2 V | logic supply, and the comparator's down shifter |
-| VREF | input | 1.5 V | reference; it sets the full scale and the common mode of both integrators |
+| VREF | input | 1.5 V | reference; it sets the full scale and the common mode of both integrators. Decouple it with 100 nF at the pin and drive it through 10 Ohm or less, as every bench that switches it does: the switched groups draw charge from VREF at each phase edge, so a reference without decoupling moves the untrimmed result |
 | VIN | input | 0.2 to 1.5 V | the voltage to convert, sampled on 30 unit capacitors |
 | CLK | input | VDDD | 2 MHz at 50 % duty cycle, p1 (sampling) while high |
 | RST_N | input | VDDD | asynchronous reset, low active; must be asserted across any clock stop |
@@ -75,7 +75,7 @@ where C(V) is the ideal code. The words are held on the pins (fuses or a registe
 
 ## Characteristics
 
-Typical is the tt process at 3.3 V and 27 C with VDDD at 1.2 V, slow is ss at 3.0 V and -20 C with VDDD at 1.08 V and worst-case passives, and fast is ff at 3.6 V and 85 C with VDDD at 1.32 V and best-case passives. Each figure names its run and its netlist. "CI" is `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone of commit 32c015e. "Extracted" means that integrator1, integrator2 and the comparator are their extracted layouts (capacitance only, each node's junctions counted once) and the bias and the clock generator are schematics with estimated wire loads, which is how every bench that holds them runs. "First drawing" marks runs of commit 07a9122, with integrator1 in its first drawing and the other blocks schematics, which have not been rerun. "Model" is the real-number model with parameters from transistor block runs of those same netlists.
+Typical is the tt process at 3.3 V and 27 C with VDDD at 1.2 V, slow is ss at 3.0 V and -20 C with VDDD at 1.08 V and worst-case passives, and fast is ff at 3.6 V and 85 C with VDDD at 1.32 V and best-case passives. Every bench that switches capacitors onto VREF drives it from 1.5 V through 10 Ohm with 100 nF at the pin; the OTA loop-gain benches hold it at an ideal 1.5 V. Each figure names its run and its netlist. "CI" is `signoff run signoff/artsig.toml` inside `.ci/run` on a clean clone of commit 32c015e. "Extracted" means that integrator1, integrator2 and the comparator are their extracted layouts (capacitance only, each node's junctions counted once) and the bias and the clock generator are schematics with estimated wire loads, which is how every bench that holds them runs. "First drawing" marks runs of commit 07a9122, with integrator1 in its first drawing and the other blocks schematics, which have not been rerun. "Model" is the real-number model with parameters from transistor block runs of those same netlists.
 
 ### Conversion
 
